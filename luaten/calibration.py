@@ -1,0 +1,32 @@
+from luaten import sim
+
+STAGES = (1, 2, 3)
+BITS = range(6)
+
+
+def calibrate(folder, corner):
+    """The calibration pass: the whole circuit with the search logic, up to done plus a few cycles."""
+    path = sim.deck("cal_pass.sp", folder, "cal_pass.sp", [f".param celsius={corner['temp']}"])
+    figures = sim.run(path)
+    cycles, iptat, power = sim.need(figures, "cycles", "iptat_in", "power_mw")
+    replicas = sim.need(figures, *(f"replica{stage}" for stage in STAGES))
+    codes = []
+    for stage in STAGES:
+        levels = sim.need(figures, *(f"bit{stage}_{bit}" for bit in BITS))
+        codes.append(sum((level > float(corner["vlogic"]) / 2) << bit for bit, level in enumerate(levels)))
+    return {"cycles": cycles, "iptat": iptat, "power_mw": power, "replicas": replicas, "codes": codes}
+
+
+def replica_error_pct(result):
+    target = 50 * result["iptat"]
+    return max(abs(current / target - 1) * 100 for current in result["replicas"])
+
+
+def tie_codes(folder, codes):
+    """Levels for the buffer inputs of a pass with the codes frozen."""
+    lines = [f".param c{stage}_{bit}={(code >> bit) & 1}" for stage, code in zip(STAGES, codes) for bit in BITS]
+    (folder / "codes.spice").write_text("\n".join(lines) + "\n")
+
+
+def agreement_pct(first, second):
+    return max(abs(later / earlier - 1) * 100 for earlier, later in zip(first, second))

@@ -1,0 +1,53 @@
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b.*$|timestep too small|simulation\(s\) aborted|"
+                     r"^.*\bfailed!.*$|no such vector|^Undefined parameter.*$|Unable to open.*$")
+FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """The run folder, the corner and the netlists that the sign-off tool hands to a command bench."""
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        corner = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("corner", "vdd", "temp", "vlogic")}
+        header, netlist = pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set; run the bench through signoff") from None
+    corner["seed"] = os.environ.get("SIGNOFF_SEED", "")
+    return folder, corner, header, netlist
+
+
+def deck(template, folder, name, lines=()):
+    """Copy a bench deck into the run folder, with the project root filled in and lines put after its title."""
+    text = (ROOT / "benches" / template).read_text().replace("$ROOT", str(ROOT))
+    title, _, body = text.partition("\n")
+    path = folder / name
+    path.write_text("\n".join([title, *lines, body]))
+    return path
+
+
+def run(path):
+    """Run one deck in its own folder and return the figures that it printed."""
+    log = path.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or (bad := FAILURE.search(text)):
+        reason = bad.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
+        raise SimulationError(f"{path.name} failed ({reason[:160]}); see {log}")
+    return {name.lower(): float(value) for name, value in FIGURE.findall(text)}
+
+
+def need(figures, *names):
+    if missing := [name for name in names if name not in figures]:
+        raise SimulationError(f"the simulation printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
