@@ -7,6 +7,7 @@ from luaten import calibration, sim, tone  # noqa: E402
 
 TONE_HZ = 32e9
 PERIODS = 16
+SOURCE_DBM = -40
 
 
 def main():
@@ -14,7 +15,8 @@ def main():
     first = calibration.calibrate(folder, corner)
     calibration.tie_codes(folder, first["codes"])
 
-    path = sim.deck("tone_pass.sp", folder, "tone_pass.sp", [f".param celsius={corner['temp']}"])
+    lines = [f".param celsius={corner['temp']}", f".param amplitude={tone.incident_volts(SOURCE_DBM):.6g}"]
+    path = sim.deck("tone_pass.sp", folder, "tone_pass.sp", lines)
     figures = sim.run(path)
     frozen = sim.need(figures, "replica1_op", "replica2_op", "replica3_op")
     ratios = [rf / (8 * replica) for rf, replica in zip(sim.need(figures, "rf1_op", "rf2_op", "rf3_op"), frozen)]

@@ -6,7 +6,7 @@ luaten 32 GHz tone through the circuit with its codes frozen
 .include spice/luaten_analog.spice
 .include codes.spice
 
-.param tone=32g amplitude=3.162m
+.param tone=32g
 .csparam tone={tone}
 
 * supplies and reference

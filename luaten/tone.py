@@ -50,3 +50,8 @@ def compression_point(powers_dbm, gains_db, drop_db=1.0):
     lower = upper - 1
     share = (drop_db - loss[lower]) / (loss[upper] - loss[lower])
     return powers[lower] + share * (powers[upper] - powers[lower])
+
+
+def incident_volts(power_dbm, resistance=50.0):
+    """Peak incident wave of a source that makes power_dbm available into a matched load."""
+    return np.sqrt(2 * resistance * 1e-3 * 10 ** (power_dbm / 10))

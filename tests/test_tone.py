@@ -97,3 +97,8 @@ def test_compression_point_needs_compression():
 def test_compression_point_needs_rising_powers():
     with pytest.raises(ValueError, match="rise"):
         tone.compression_point([-30, -40], [20.0, 18.0])
+
+
+def test_incident_wave_of_a_source():
+    assert tone.incident_volts(-40) == pytest.approx(3.1623e-3, rel=1e-4)
+    assert tone.incident_volts(0) == pytest.approx(0.31623, rel=1e-4)
