@@ -16,21 +16,16 @@ def main():
     calibration.tie_codes(folder, first["codes"])
 
     lines = [f".param celsius={corner['temp']}", f".param amplitude={tone.incident_volts(SOURCE_DBM):.6g}"]
-    path = sim.deck("tone_pass.sp", folder, "tone_pass.sp", lines)
-    figures = sim.run(path)
-    frozen = sim.need(figures, "replica1_op", "replica2_op", "replica3_op")
-    ratios = [rf / (8 * replica) for rf, replica in zip(sim.need(figures, "rf1_op", "rf2_op", "rf3_op"), frozen)]
+    figures = sim.run(sim.deck("tone_pass.sp", folder, "tone_pass.sp", lines))
     time, source, output = tone.read_columns(folder / "tone.txt", 3)
 
-    for stage, code in zip(calibration.STAGES, first["codes"]):
-        print(f"code{stage} = {code}")
-    for stage, ratio in zip(calibration.STAGES, ratios):
-        print(f"rf_to_replica{stage} = {ratio:.5f}")
-    print(f"cycles = {first['cycles']:.0f}")
-    print(f"replica_error_pct = {calibration.replica_error_pct(first):.4f}")
-    print(f"pass_agreement_pct = {calibration.agreement_pct(first['replicas'], frozen):.4f}")
-    print(f"power_mw = {first['power_mw']:.4f}")
-    print(f"gain_32g_db = {tone.gain_db(time, source, output, TONE_HZ, PERIODS):.4f}")
+    results = calibration.frozen_figures(first, figures)
+    results["cycles"] = first["cycles"]
+    results["replica_error_pct"] = calibration.replica_error_pct(first)
+    results["power_mw"] = first["power_mw"]
+    results["gain_32g_db"] = tone.gain_db(time, source, output, TONE_HZ, PERIODS)
+    for name, value in results.items():
+        print(f"{name} = {value:.5g}")
 
 
 if __name__ == "__main__":

@@ -30,3 +30,13 @@ def tie_codes(folder, codes):
 
 def agreement_pct(first, second):
     return max(abs(later / earlier - 1) * 100 for earlier, later in zip(first, second))
+
+
+def frozen_figures(first, figures):
+    """Codes, RF-to-replica ratios and the agreement of a frozen pass with the calibration pass."""
+    replicas = sim.need(figures, *(f"replica{stage}_op" for stage in STAGES))
+    radio = sim.need(figures, *(f"rf{stage}_op" for stage in STAGES))
+    lines = {f"code{stage}": code for stage, code in zip(STAGES, first["codes"])}
+    lines.update({f"rf_to_replica{stage}": rf / (8 * replica) for stage, rf, replica in zip(STAGES, radio, replicas)})
+    lines["pass_agreement_pct"] = agreement_pct(first["replicas"], replicas)
+    return lines

@@ -1,0 +1,29 @@
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from luaten import calibration, rf, sim  # noqa: E402
+
+
+def main():
+    folder, corner, _, _ = sim.environment()
+    first = calibration.calibrate(folder, corner)
+    calibration.tie_codes(folder, first["codes"])
+
+    figures = sim.run(sim.deck("rf_pass.sp", folder, "rf_pass.sp", [f".param celsius={corner['temp']}"]))
+    network = rf.two_port(folder / "forward.txt", folder / "reverse.txt")
+    network.write_touchstone(str(folder / "lna"))
+
+    results = calibration.frozen_figures(first, figures)
+    results.update(rf.figures(network, *rf.noise_figure_db(folder / "noise.txt")))
+    for name, value in results.items():
+        print(f"{name} = {value:.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, ValueError, OSError) as failure:
+        print(f"rf bench: {failure}", file=sys.stderr)
+        sys.exit(1)
