@@ -6,7 +6,7 @@ luaten calibration pass, whole circuit with the search logic co-simulated
 .include spice/luaten_analog.spice
 .include spice/cal_sar_cosim.spice
 
-.param tclk=20n t_iptat=0.5u t_reset=1u t_enable=2.5u
+.param tclk=20n t_reset=0.5u t_enable=2.5u
 .param t_stop={t_enable + 121*tclk}
 .csparam t_stop={t_stop}
 .csparam tclk={tclk}
@@ -14,9 +14,11 @@ luaten calibration pass, whole circuit with the search logic co-simulated
 .csparam vlogic_level={vlogic}
 
 * supplies and reference
-vvcc vcc 0 pwl(0 0 0.3u {vdd})
-vvlogic vlogic 0 pwl(0 0 0.3u {vlogic})
-iptat_src 0 ptat_src pwl(0 0 {t_iptat} 0 {t_iptat + 50n} {10u*(celsius + 273.15)/300.15})
+* supplies and iptat start settled from the operating point, because a supply ramp
+* stalls the solver on the HBT self-heating node near zero current
+vvcc vcc 0 {vdd}
+vvlogic vlogic 0 {vlogic}
+iptat_src 0 ptat_src {10u*(celsius + 273.15)/300.15}
 rptat_leak ptat_src 0 10meg
 vipt ptat_src iptat 0
 

@@ -6,6 +6,12 @@ BITS = range(6)
 
 def calibrate(folder, corner):
     """The calibration pass: the whole circuit with the search logic, up to done plus a few cycles."""
+    logic = sim.ROOT / "build" / "cal_sar.vvp"
+    if not logic.is_file():
+        raise sim.SimulationError(f"{logic} is missing; run make rtl")
+    link = folder / "cal_sar.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(logic)
     path = sim.deck("cal_pass.sp", folder, "cal_pass.sp", [f".param celsius={corner['temp']}"])
     figures = sim.run(path)
     cycles, iptat, power = sim.need(figures, "cycles", "iptat_in", "power_mw")

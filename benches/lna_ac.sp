@@ -1,0 +1,91 @@
+lna_rf small-signal testbench: s-parameters, stability and noise figure
+
+* corner: swap the model file and the supply and temperature line below
+* (tt 1.5 V 27 C, ss 1.425 V -40 C or 105 C, ff 1.575 V -40 C)
+.include /work/scratch/ngspice/models_tt.spice
+.param vsup=1.5 tc=27
+.options temp=27
+.csparam tc={tc}
+
+.include /work/main/spice/coil.spice
+.include /work/main/build/netlist/hbt_core.spice
+.include /work/main/build/netlist/match_in.spice
+.include /work/main/build/netlist/interstage.spice
+.include /work/main/build/netlist/match_out.spice
+.include /work/main/spice/lna_rf.spice
+
+vcc vcc 0 {vsup}
+xlna in out vcc 0 vb1 vb2 vb3 lna_rf
+
+* ptat replica feeds, 500 uA at 27 C
+ib1 vcc vb1 {500u*(tc+273.15)/300.15}
+ib2 vcc vb2 {500u*(tc+273.15)/300.15}
+ib3 vcc vb3 {500u*(tc+273.15)/300.15}
+
+* 50 ohm ports
+vs1 src1 0 dc 0 ac 1
+rs1 src1 in 50
+vs2 src2 0 dc 0 ac 0
+rs2 src2 out 50
+
+.options method=gear reltol=1e-4 sparse
+.control
+set noaskquit
+op
+let iq1 = @q.xlna.xcore.xq1.qnpn13g2[ic]
+let iq3 = @q.xlna.xcore.xq3.qnpn13g2[ic]
+let iq5 = @q.xlna.xcore.xq5.qnpn13g2[ic]
+let ratio1 = iq1/(8*@q.xlna.xcore.xqr1.qnpn13g2[ic])
+let ratio2 = iq3/(8*@q.xlna.xcore.xqr2.qnpn13g2[ic])
+let ratio3 = iq5/(8*@q.xlna.xcore.xqr3.qnpn13g2[ic])
+let vce1 = v(xlna.xcore.mid1) - v(xlna.e1)
+let vce2 = v(xlna.xcore.mid2) - v(xlna.e2)
+let vce3 = v(xlna.xcore.mid3) - v(xlna.e3)
+let icc = -i(vcc)
+print iq1 iq3 iq5 ratio1 ratio2 ratio3 vce1 vce2 vce3 icc
+
+* replica cascode of stage 1
+let vce_qrc1 = v(vb1) - v(xlna.xcore.rep1)
+let vbc_qrc1 = v(xlna.xcore.rcb1) - v(vb1)
+let ib_qrc1 = @q.xlna.xcore.xqrc1.qnpn13g2[ib]
+let vce_qr1 = v(xlna.xcore.rep1) - v(xlna.xcore.repe1)
+print vce_qrc1 vbc_qrc1 ib_qrc1 vce_qr1
+
+* port 1 driven
+ac lin 60 1g 60g
+* port 2 driven
+alter @vs1[acmag] = 0
+alter @vs2[acmag] = 1
+ac lin 60 1g 60g
+alter @vs1[acmag] = 1
+alter @vs2[acmag] = 0
+
+let s11 = 2*ac1.v(in) - 1
+let s21 = 2*ac1.v(out)
+let s12 = 2*ac2.v(in)
+let s22 = 2*ac2.v(out) - 1
+let delta = s11*s22 - s12*s21
+let kroll = (1 - mag(s11)^2 - mag(s22)^2 + mag(delta)^2)/(2*mag(s12*s21))
+let dmag = mag(delta)
+let s21db = db(s21)
+let s11db = db(s11)
+let s22db = db(s22)
+meas ac s21_min min s21db from=24g to=40g
+meas ac s21_peak max s21db
+meas ac s21_32g find s21db at=32g
+meas ac s11_max max s11db from=24g to=40g
+meas ac s22_max max s22db from=24g to=40g
+meas ac k_min min kroll
+meas ac delta_max max dmag
+
+* noise figure with the 50 ohm source, sparse solver (klu breaks .noise)
+noise v(out) vs1 lin 17 24g 40g
+* the spectrum is the plot before the integrated one
+setplot previous
+let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*(tc+273.15)*50))
+let nf_max = vecmax(nf)
+let nf_32g = nf[8]
+print nf_max nf_32g
+print ac2.s21_min ac2.s21_32g ac2.s21_peak ac2.s11_max ac2.s22_max ac2.k_min ac2.delta_max
+.endc
+.end

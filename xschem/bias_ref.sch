@@ -1,0 +1,135 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=vcc}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=gnd}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=iptat}
+C {opin.sym} -200 120 0 0 {name=p4 lab=vgn}
+C {opin.sym} -200 160 0 0 {name=p5 lab=vt1}
+C {opin.sym} -200 200 0 0 {name=p6 lab=vt2}
+C {opin.sym} -200 240 0 0 {name=p7 lab=vt3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=Mdiode
+l=7u
+w=7u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 180 0 0 0 {name=l1 sig_type=std_logic lab=iptat}
+C {lab_pin.sym} 220 -30 2 0 {name=l2 sig_type=std_logic lab=iptat}
+C {lab_pin.sym} 220 30 2 0 {name=l3 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 220 0 2 0 {name=l4 sig_type=std_logic lab=gnd}
+T {W/L 1 at 10 uA for gm/Id near 4, 49 um2 for the target ratio} 180 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 200 -300 0 0 {name=Rvgn
+w=1u
+l=28u
+model=rsil
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 200 -330 3 0 {name=l5 sig_type=std_logic lab=iptat}
+C {lab_pin.sym} 200 -270 1 0 {name=l6 sig_type=std_logic lab=vgn}
+T {200 ohm joins iptat to the vgn line, no dc flows in it} 180 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=Mtarget
+l=7u
+w=140.3u
+ng=20
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 0 0 0 {name=l7 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 620 -30 2 0 {name=l8 sig_type=std_logic lab=tgate}
+C {lab_pin.sym} 620 30 2 0 {name=l9 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 620 0 2 0 {name=l10 sig_type=std_logic lab=gnd}
+T {20 diode fingers, 0.2% wider to put vt copies at 200 uA} 580 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 300 0 0 {name=Mtarget_master
+l=2u
+w=720u
+ng=90
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 180 300 0 0 {name=l11 sig_type=std_logic lab=tgate}
+C {lab_pin.sym} 220 270 2 0 {name=l12 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 220 330 2 0 {name=l13 sig_type=std_logic lab=tgate}
+C {lab_pin.sym} 220 300 2 0 {name=l14 sig_type=std_logic lab=vcc}
+T {wide for headroom of the target sink at slow_hot} 180 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=Mvt1
+l=2u
+w=720u
+ng=90
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 300 0 0 {name=l15 sig_type=std_logic lab=tgate}
+C {lab_pin.sym} 620 270 2 0 {name=l16 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 620 330 2 0 {name=l17 sig_type=std_logic lab=vt1}
+C {lab_pin.sym} 620 300 2 0 {name=l18 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 300 0 0 {name=Mvt2
+l=2u
+w=720u
+ng=90
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 300 0 0 {name=l19 sig_type=std_logic lab=tgate}
+C {lab_pin.sym} 1020 270 2 0 {name=l20 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1020 330 2 0 {name=l21 sig_type=std_logic lab=vt2}
+C {lab_pin.sym} 1020 300 2 0 {name=l22 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=Mvt3
+l=2u
+w=720u
+ng=90
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 300 0 0 {name=l23 sig_type=std_logic lab=tgate}
+C {lab_pin.sym} 1420 270 2 0 {name=l24 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1420 330 2 0 {name=l25 sig_type=std_logic lab=vt3}
+C {lab_pin.sym} 1420 300 2 0 {name=l26 sig_type=std_logic lab=vcc}
+T {1440 um2 each, about 0.16% sigma between master and copy} 580 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 600 0 0 {name=Rvt1
+w=1u
+l=215u
+model=rsil
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 600 570 3 0 {name=l27 sig_type=std_logic lab=vt1}
+C {lab_pin.sym} 600 630 1 0 {name=l28 sig_type=std_logic lab=gnd}
+T {1.5 kohm, same shape as the dac sense resistor} 580 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1000 600 0 0 {name=Rvt2
+w=1u
+l=215u
+model=rsil
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1000 570 3 0 {name=l29 sig_type=std_logic lab=vt2}
+C {lab_pin.sym} 1000 630 1 0 {name=l30 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 1400 600 0 0 {name=Rvt3
+w=1u
+l=215u
+model=rsil
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1400 570 3 0 {name=l31 sig_type=std_logic lab=vt3}
+C {lab_pin.sym} 1400 630 1 0 {name=l32 sig_type=std_logic lab=gnd}

@@ -1,0 +1,38 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=c}
+C {opin.sym} -300 40 0 0 {name=p2 lab=rf_out}
+C {iopin.sym} -300 80 0 0 {name=p3 lab=vcc}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=gnd}
+C {xschem/coil.sym} 0 0 0 0 {name=L1
+spiceprefix=X
+l=407.7p
+}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=c}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vcc}
+T {shunt feed} 30 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RD
+w=2u
+l=1.227u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -200 -30 0 0 {name=l3 sig_type=std_logic lab=c}
+C {lab_pin.sym} -200 30 0 0 {name=l4 sig_type=std_logic lab=vcc}
+T {damping, sets the output level near 50 ohm} -170 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 250 0 0 0 {name=C1
+model=cap_cmim
+w=31.86u
+l=31.86u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 250 -30 0 0 {name=l5 sig_type=std_logic lab=c}
+C {lab_pin.sym} 250 30 0 0 {name=l6 sig_type=std_logic lab=rf_out}
