@@ -7,7 +7,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b.*$|timestep too small|simulation\(s\) aborted|"
                      r"^.*\bfailed!.*$|no such vector|^Undefined parameter.*$|Unable to open.*$")
-FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# "name = value", or a measure's "name = value from= ... to= ..."
+FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+(?:from|to|at)=\s*\S+)*\s*$")
 
 
 class SimulationError(RuntimeError):
