@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 CELLS := hbt_core match_in interstage match_out bias_ref bias_dac strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl venv test check tt clean
+.PHONY: all netlist rtl venv test check tt blocks clean
 
 all: netlist rtl
 
@@ -42,6 +42,43 @@ check: test
 tt: all venv
 	signoff sim signoff/luaten.toml cal --corner tt
 	signoff sim signoff/luaten.toml rf --corner tt
+
+# block testbenches at one corner, outside CI: make blocks CORNER=slow_hot
+# MISMATCH=_mismatch draws the MOS mismatch of the kit, for the comparator offset
+CORNER ?= tt
+MISMATCH ?=
+BLOCKS ?= lna_ac cascode_ac bias_dc bias_settle cosim_smoke
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+
+blocks: all
+	@set -e; run=build/blocks/$(CORNER); mkdir -p $$run; \
+	case $(CORNER) in \
+	  tt) set -- tt typ 1.5 1.2 27 0.3 ;; \
+	  slow_cold) set -- ss wcs 1.425 1.08 -40 0.2 ;; \
+	  slow_hot) set -- ss wcs 1.425 1.08 105 0.54 ;; \
+	  fast_cold) set -- ff bcs 1.575 1.32 -40 0.16 ;; \
+	  *) echo "no corner $(CORNER)"; exit 1 ;; \
+	esac; \
+	{ echo ".lib $(MODELS)/models/cornerMOSlv.lib mos_$$1$(MISMATCH)"; \
+	  echo ".lib $(MODELS)/models/cornerMOShv.lib mos_$$1$(MISMATCH)"; \
+	  echo ".lib $(MODELS)/models/cornerRES.lib res_$$2"; \
+	  echo ".lib $(MODELS)/models/cornerCAP.lib cap_$$2"; \
+	  echo ".lib $(MODELS)/models/cornerHBT.lib hbt_$$2"; \
+	  echo ".temp $$5"; \
+	  echo ".param vdd=$$3 vlogic=$$4 celsius=$$5 vcm=$$6"; \
+	  echo ".options method=gear reltol=1e-4"; } > $$run/header.spice; \
+	{ for cell in $(NETLISTS); do echo ".include $(CURDIR)/$$cell"; done; \
+	  echo ".include $(CURDIR)/spice/coil.spice"; \
+	  echo ".include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; } > $$run/cells.spice; \
+	{ echo "set num_threads=1"; \
+	  for osdi in psp103 r3_cmc mosvar; do echo "osdi $(MODELS)/osdi/$$osdi.osdi"; done; \
+	  echo "setcs sourcepath = ( \$$sourcepath $(CURDIR) )"; } > $$run/.spiceinit; \
+	ln -sf $(CURDIR)/build/cal_sar.vvp $$run/cal_sar.vvp; \
+	for bench in $(BLOCKS); do \
+	  cp benches/$$bench.sp $$run/; \
+	  (cd $$run && SPICE_USERINIT_DIR=$$PWD ngspice -b $$bench.sp > $$bench.log 2>&1) || { echo "$$bench failed, see $$run/$$bench.log"; exit 1; }; \
+	  echo "$$bench at $(CORNER):"; grep -E '^\w+ += ' $$run/$$bench.log | sed 's/^/  /'; \
+	done
 
 clean:
 	rm -rf build

@@ -1,16 +1,13 @@
 bare cascode stage: transfer admittance and ft at 32 GHz
 
-* corner: swap the model file and the supply and temperature line below
-* (tt 1.5 V 27 C, ss 1.425 V 105 C, ff 1.575 V -40 C)
-.include /work/scratch/ngspice/models_tt.spice
-.param vsup=1.5 tc=27
-.options temp=27
+.include header.spice
+.include cells.spice
 
-vcc vcc 0 {vsup}
-vcas cas 0 {vsup}
+vcc vcc 0 {vdd}
+vcas cas 0 {vdd}
 
 * ptat emitter current, 4 mA at 27 C, emitter grounded for ac
-ie e 0 dc {4m*(tc+273.15)/300.15}
+ie e 0 dc {4m*(celsius+273.15)/300.15}
 ce e 0 1
 vbb bdc 0 0.95
 lb bdc b 1

@@ -1,6 +1,6 @@
 cal_sar co-simulation smoke test with behavioural comparators
 
-.include ../spice/cal_sar_cosim.spice
+.include spice/cal_sar_cosim.spice
 
 .param vlogic=1.2 tclk=20n
 .param t_reset=200n t_enable=500n t_abort={t_enable + 80*tclk} t_restart={t_enable + 90*tclk}

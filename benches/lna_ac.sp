@@ -1,26 +1,17 @@
 lna_rf small-signal testbench: s-parameters, stability and noise figure
 
-* corner: swap the model file and the supply and temperature line below
-* (tt 1.5 V 27 C, ss 1.425 V -40 C or 105 C, ff 1.575 V -40 C)
-.include /work/scratch/ngspice/models_tt.spice
-.param vsup=1.5 tc=27
-.options temp=27
-.csparam tc={tc}
+.include header.spice
+.include cells.spice
 
-.include /work/main/spice/coil.spice
-.include /work/main/build/netlist/hbt_core.spice
-.include /work/main/build/netlist/match_in.spice
-.include /work/main/build/netlist/interstage.spice
-.include /work/main/build/netlist/match_out.spice
-.include /work/main/spice/lna_rf.spice
+.include spice/lna_rf.spice
 
-vcc vcc 0 {vsup}
+vcc vcc 0 {vdd}
 xlna in out vcc 0 vb1 vb2 vb3 lna_rf
 
 * ptat replica feeds, 500 uA at 27 C
-ib1 vcc vb1 {500u*(tc+273.15)/300.15}
-ib2 vcc vb2 {500u*(tc+273.15)/300.15}
-ib3 vcc vb3 {500u*(tc+273.15)/300.15}
+ib1 vcc vb1 {500u*(celsius+273.15)/300.15}
+ib2 vcc vb2 {500u*(celsius+273.15)/300.15}
+ib3 vcc vb3 {500u*(celsius+273.15)/300.15}
 
 * 50 ohm ports
 vs1 src1 0 dc 0 ac 1
@@ -82,7 +73,7 @@ meas ac delta_max max dmag
 noise v(out) vs1 lin 17 24g 40g
 * the spectrum is the plot before the integrated one
 setplot previous
-let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*(tc+273.15)*50))
+let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*(celsius+273.15)*50))
 let nf_max = vecmax(nf)
 let nf_32g = nf[8]
 print nf_max nf_32g
