@@ -47,11 +47,12 @@ tt: all venv
 # MISMATCH=_mismatch draws the MOS mismatch of the kit, for the comparator offset
 CORNER ?= tt
 MISMATCH ?=
+RUN ?= build/blocks/$(CORNER)
 BLOCKS ?= lna_ac cascode_ac bias_dc bias_settle cosim_smoke
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
 blocks: all
-	@set -e; run=build/blocks/$(CORNER); mkdir -p $$run; \
+	@set -e; run=$(RUN); mkdir -p $$run; \
 	case $(CORNER) in \
 	  tt) set -- tt typ 1.5 1.2 27 0.3 ;; \
 	  slow_cold) set -- ss wcs 1.425 1.08 -40 0.2 ;; \

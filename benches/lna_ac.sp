@@ -15,9 +15,9 @@ ib3 vcc vb3 {500u*(celsius+273.15)/300.15}
 
 * 50 ohm ports
 vs1 src1 0 dc 0 ac 1
-rs1 src1 in 50
+rs1 src1 in 50 noisy=0
 vs2 src2 0 dc 0 ac 0
-rs2 src2 out 50
+rs2 src2 out 50 noisy=0
 
 .options method=gear reltol=1e-4 sparse
 .control
@@ -69,11 +69,12 @@ meas ac s22_max max s22db from=24g to=40g
 meas ac k_min min kroll
 meas ac delta_max max dmag
 
-* noise figure with the 50 ohm source, sparse solver (klu breaks .noise)
+* noise figure against a 50 ohm source at 290 K, sparse solver (klu breaks .noise)
+* the port resistors are noiseless, so inoise holds the amplifier alone
 noise v(out) vs1 lin 17 24g 40g
 * the spectrum is the plot before the integrated one
 setplot previous
-let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*(celsius+273.15)*50))
+let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 let nf_max = vecmax(nf)
 let nf_32g = nf[8]
 print nf_max nf_32g

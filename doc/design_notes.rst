@@ -1,0 +1,52 @@
+Design notes
+============
+
+These notes keep each failure met while the first cut was built, its cause and its fix, and the block measurements that the review asked for. Every figure names the deck and corner that made it. All figures here are from schematics, since no block is drawn yet.
+
+Bare cascode stage over corners
+-------------------------------
+
+The review expected PTAT bias to hold gm while Cπ moves, so that fT, and with it the gain at 32 GHz, still spreads over corners. One CE and one CB device (Nx=8 each) with a PTAT emitter current of 4 mA at 27 C were run by AC in ``benches/cascode_ac.sp`` (``make blocks BLOCKS=cascode_ac CORNER=...``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - \|Y21\| at 32 GHz
+     - fT
+     - Input capacitance
+   * - tt
+     - 86.7 mS
+     - 186 GHz
+     - 73.5 fF
+   * - slow_hot
+     - 78.5 mS (-0.86 dB)
+     - 133 GHz (-28%)
+     - 91 fF
+   * - fast_cold
+     - 95.6 mS (+0.85 dB)
+     - 243 GHz (+31%)
+     - 62 fF
+
+Over three stages that is about ±2.6 dB, close to the review's 2.7 dB estimate, so the tanks are loaded by rppd rather than left at high Q.
+
+Failures and fixes
+------------------
+
+Interstage tuned away from the dual resonance
+   The first interstage came out of a numerical search at tt that was penalised only for the gain spread. Its uncoupled branches settled near 48 GHz (shunt) and 62 GHz (series), and the input coupling fell to k = 0.05, so the networks were low-Q tanks and not the dual-resonance networks of the design. The search was run again with the series branch held at 23 to 27 GHz and the shunt branch at 35 to 41 GHz, using device capacitances measured at tt (74 fF at the CE base at 25 GHz, 19 fF at the CB collector at 38 GHz). The result is listed under "RF path" below. It gives up about 3 dB of S21 at the band edges and some input match at the corners against the unconstrained design.
+
+Comparator decisions reversed by kickback
+   In the first whole-circuit calibration at tt every stage settled at code 26 with the replicas 3% low. The comparator reported the sense voltage high with vs 1.1 mV below vt. During a strobe, the 60 um input pair kicked both inputs by about 100 mV, and because vs hangs on the large drain of the sense mirror and vt does not, the common-mode kick turned into 8 to 11 mV of differential error before the latch had decided. A 3 pF cap_cmim on each comparator input cut the common-mode kick to about 30 mV and the differential part to about 2 mV, and the same run then found code 32 with a replica error of 0.05%.
+
+Calibration transient stalled during the supply ramp
+   With vcc ramped over 0.3 us and iptat applied later, the transient stopped with "timestep too small" on the replica cascode at the end of the ramp, after 3.7 CPU minutes. The HBTs sit at zero current with full vcc on them, where the kit's self-heating node stalls the solver. Ramping iptat with the supplies did not help. The calibration pass now starts from the operating point with the supplies and iptat present, and runs in about 40 s. A supply start-up check is therefore not part of the calibration pass and is listed as open.
+
+Replica cascode saturated hot at high supply
+   With its base on a line fed from vcc, the replica cascode has a collector-emitter voltage of about 2 VBE - vcc. In the lna_rf operating point (ss models, 105 C, vcc = 1.575 V) it was 0.126 V, its base-collector junction was forward biased by 0.70 V, and 2.8 uA of the 5.2 uA it drew from its base line went to the collector, that is into the replica, where the loop does not see it. Each replica cascode now has its own base line, held one PMOS |VGS| (0.5 to 0.6 V) above vb by a sg13_hv PMOS follower fed from vcc through 7 kohm of rppd. At the same point the cascode then has 0.22 V across it, 0.58 V base-collector bias, and a base current of 2.49 uA, which is its normal value. When cold the follower turns off and the line rises towards vcc, so the replica collector-emitter voltage then matches the CE device again. The cost is up to 1% of RF-to-replica ratio at tt and fast_cold (1.016 and 1.023) and 26 uA of supply current.
+
+Sense ratio correction with the wrong sign
+   The plan raised the sense copy above 1.6 times the DAC current to make up for base currents and for the half LSB of the search. The loop forces the sense copy to the target, so a higher sense ratio makes the DAC settle lower, which adds to both errors instead of cancelling them. The sense mirror was sized for 1.6 x (1 - 0.0106 - 0.0025) = 1.578 instead. ``benches/bias_dc.sp`` at tt gives a sense ratio of 1.5786 and a vb ratio of 4.0008, and the whole-circuit calibration at tt ends with the replicas 0.05% below their target, which is the expected sign for a search that stops at or below the crossing.
+
+DAC kicks on vgn
+   Switching a DAC bit moved vgn by 3 to 8 mV, and the 10 uA diode took about 300 ns to restore it, longer than a bit. Small cap_cmim capacitors from each bit's gate line to vgn, scaled with the bit weight, cancel most of the charge. The per-bit settling is still longer than planned (below).
