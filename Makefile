@@ -44,6 +44,7 @@ tt: all venv
 	signoff sim signoff/luaten.toml rf --corner tt
 
 # block testbenches at one corner, outside CI: make blocks CORNER=slow_hot
+# the crossed corners pair slow HBTs with fast resistors and the reverse, hot or cold
 # MISMATCH=_mismatch draws the MOS mismatch of the kit, for the comparator offset
 CORNER ?= tt
 MISMATCH ?=
@@ -54,19 +55,22 @@ MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 blocks: all
 	@set -e; run=$(RUN); mkdir -p $$run; \
 	case $(CORNER) in \
-	  tt) set -- tt typ 1.5 1.2 27 0.3 ;; \
-	  slow_cold) set -- ss wcs 1.425 1.08 -40 0.2 ;; \
-	  slow_hot) set -- ss wcs 1.425 1.08 105 0.54 ;; \
-	  fast_cold) set -- ff bcs 1.575 1.32 -40 0.16 ;; \
+	  tt) set -- tt typ typ typ 1.5 1.2 27 0.3 ;; \
+	  slow_cold) set -- ss wcs wcs wcs 1.425 1.08 -40 0.2 ;; \
+	  slow_hot) set -- ss wcs wcs wcs 1.425 1.08 105 0.54 ;; \
+	  fast_cold) set -- ff bcs bcs bcs 1.575 1.32 -40 0.16 ;; \
+	  slow_hot_high) set -- ss wcs wcs wcs 1.575 1.08 105 0.54 ;; \
+	  crossed_slow_hot) set -- ss bcs wcs wcs 1.425 1.08 105 0.45 ;; \
+	  crossed_fast_cold) set -- ff wcs bcs bcs 1.575 1.32 -40 0.2 ;; \
 	  *) echo "no corner $(CORNER)"; exit 1 ;; \
 	esac; \
 	{ echo ".lib $(MODELS)/models/cornerMOSlv.lib mos_$$1$(MISMATCH)"; \
 	  echo ".lib $(MODELS)/models/cornerMOShv.lib mos_$$1$(MISMATCH)"; \
 	  echo ".lib $(MODELS)/models/cornerRES.lib res_$$2"; \
-	  echo ".lib $(MODELS)/models/cornerCAP.lib cap_$$2"; \
-	  echo ".lib $(MODELS)/models/cornerHBT.lib hbt_$$2"; \
-	  echo ".temp $$5"; \
-	  echo ".param vdd=$$3 vlogic=$$4 celsius=$$5 vcm=$$6"; \
+	  echo ".lib $(MODELS)/models/cornerCAP.lib cap_$$3"; \
+	  echo ".lib $(MODELS)/models/cornerHBT.lib hbt_$$4"; \
+	  echo ".temp $$7"; \
+	  echo ".param vdd=$$5 vlogic=$$6 celsius=$$7 vcm=$$8"; \
 	  echo ".options method=gear reltol=1e-4"; } > $$run/header.spice; \
 	{ for cell in $(NETLISTS); do echo ".include $(CURDIR)/$$cell"; done; \
 	  echo ".include $(CURDIR)/spice/coil.spice"; \

@@ -60,3 +60,33 @@ Findings on the plan
      - minor
      - At least 6 pF on vb.
      - hbt_core schematic. The replica step response is read from the cal bench waveform at the next review, and is not a CI check.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification found three more cases. Each was checked by the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The gain spread at 32 GHz is held only while the rppd corner moves against the HBT corner. Resistor and HBT process are independent, and with slow HBTs at 105 C and low-resistance rppd the spread grows past 2 dB. Every locked corner pairs wcs with wcs or bcs with bcs, so no row sees it.
+     - serious
+     - None yet. The crossed corners were run on lna_rf by AC (figures in the design notes) and miss the 2 dB spread in both directions. Mending it means reworking the tank loading of all three stages.
+     - Open and listed in signoff/pending (crossed_corner_gain_spread). The crossed corners are run outside CI with ``benches/lna_ac.sp``.
+   * - R2
+     - Both corrections of the sense-copy ratio had the wrong sign. The loop forces the sense copy to the target, so raising the ratio for base currents and for the half LSB makes the DAC settle low, which adds the errors instead of cancelling them (worst case about 7.5% instead of 4.9%).
+     - serious
+     - Sense ratio lowered to 1.6 x (1 - 0.0106 - 0.0025) = 1.578.
+     - ``benches/bias_dc.sp`` (sense ratio 1.5786 at tt) and rows cal_error and cal_error_mismatch. The calibration at tt ends 0.05% below target, the expected sign.
+   * - R3
+     - The replica cascode base sat near vcc, which leaves the cascode about 2 VBE - vcc. At 105 C and 1.575 V it saturated (0.13 V), and current from its base line entered the replica where the loop cannot see it. No locked corner is hot at high supply.
+     - moderate
+     - Each replica cascode has its own base line, held one PMOS |VGS| above vb by a follower.
+     - Own rows cal_error_hot_high_supply and s21_hot_high_supply (slow_hot models at 1.575 V), and the operating point of ``benches/lna_ac.sp`` (figures in the design notes).
