@@ -24,13 +24,8 @@ def main():
     results["replica_error_pct"] = calibration.replica_error_pct(first)
     results["power_mw"] = first["power_mw"]
     results["gain_32g_db"] = tone.gain_db(time, source, output, TONE_HZ, PERIODS)
-    for name, value in results.items():
-        print(f"{name} = {value:.5g}")
+    return results
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError, OSError) as failure:
-        print(f"cal bench: {failure}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main(main, "cal")

@@ -15,23 +15,20 @@ def main():
     first = calibration.calibrate(folder, corner)
     calibration.tie_codes(folder, first["codes"])
 
-    gains = []
+    gains, results = [], {}
     for power in POWERS_DBM:
         lines = [f".param celsius={corner['temp']}", f".param amplitude={tone.incident_volts(power):.6g}"]
         path = sim.deck("tone_pass.sp", folder, f"tone_m{abs(power)}.sp", lines)
         sim.run(path)
         time, source, output = tone.read_columns(folder / "tone.txt", 3)
         gains.append(tone.gain_db(time, source, output, TONE_HZ, PERIODS))
-        print(f"sweep_gain_m{abs(power)} = {gains[-1]:.4f}")
+        results[f"sweep_gain_m{abs(power)}"] = gains[-1]
         if gains[0] - gains[-1] > 1.5:
             break
 
-    print(f"ip1db_dbm = {tone.compression_point(POWERS_DBM[:len(gains)], gains):.3f}")
+    results["ip1db_dbm"] = tone.compression_point(POWERS_DBM[:len(gains)], gains)
+    return results
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError, OSError) as failure:
-        print(f"p1db bench: {failure}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main(main, "p1db")

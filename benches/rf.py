@@ -17,13 +17,8 @@ def main():
 
     results = calibration.frozen_figures(first, figures)
     results.update(rf.figures(network, *rf.noise_figure_db(folder / "noise.txt")))
-    for name, value in results.items():
-        print(f"{name} = {value:.5g}")
+    return results
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError, OSError) as failure:
-        print(f"rf bench: {failure}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main(main, "rf")

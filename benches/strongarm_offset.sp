@@ -14,6 +14,7 @@ strongarm offset by an input ramp under repeated strobes, then decision time and
 .csparam vlogic_level={vlogic}
 .csparam vcm_level={vcm}
 .csparam step={step}
+.csparam strobes_count={strobes}
 
 .options method=gear reltol=1e-4
 
@@ -24,15 +25,19 @@ vclk clk_src 0 pulse(0 {vlogic} {tclk/2} 100p 100p {tclk/2 - 100p} {tclk})
 xbuf clk clk_src vlogic 0 sg13g2_buf_2
 
 * ramp across inn, then a fixed overdrive of each sign for the decision time
-vinn inn 0 {vcm}
-vinp inp 0 pwl(0 {vcm - span} {t_ramp} {vcm + span}
+* both inputs see the 1.5 kohm of their rsil loads, which is what turns kickback into input error
+vinn inn_source 0 {vcm}
+rinn inn_source inn 1.5k
+vinp inp_source 0 pwl(0 {vcm - span} {t_ramp} {vcm + span}
 + {t_ramp + 1n} {vcm - overdrive} {t_ramp + 2*tclk} {vcm - overdrive}
 + {t_ramp + 2*tclk + 1n} {vcm + overdrive} {t_stop} {vcm + overdrive})
+
+rinp inp_source inp 1.5k
 
 xdut vlogic 0 clk inp inn out strongarm
 
 .control
-save clk inp inn out i(vvlogic)
+save clk inp inn inp_source out i(vvlogic)
 let offsets = vector(8)
 let index = 0
 
@@ -45,17 +50,26 @@ foreach seed 101 102 103 104 105 106 107 108
   let half = vlogic_level/2
   let first_edge = tclk/2
 
-  * first strobe that reads inp above inn
-  * the search starts after the first strobe, because the operating point can leave the nand latch half way
-  * a flip that never comes leaves t_flip at 1 s, and the seed shows as 1000 mV
-  let t_search = first_edge + tclk/2
-  let t_flip = 1
-  meas tran t_flip when v(out)=$&half rise=1 td=$&t_search
+  * out is read just before the next strobe, as the logic does, because a strobe near
+  * the trip point can glitch the nand latch while both sides fall together
+  * only the first flip counts, and a flip that never comes shows as 1000 mV
   let offset_mv = 1000
-  if t_flip < t_ramp
-    let t_strobe = first_edge + tclk*floor((t_flip - first_edge)/tclk) + 1n
-    meas tran vin_flip find v(inp) at=$&t_strobe
-    let offset_mv = 1000*(vin_flip - step/2 - vcm_level)
+  let previous = 1
+  let strobe = 1
+  while strobe < strobes_count
+    let t_strobe = first_edge + strobe*tclk
+    let t_sample = t_strobe + tclk - 1n
+    meas tran decision find v(out) at=$&t_sample
+    if decision > half
+      if previous < half
+        if offset_mv > 999
+          meas tran vin_flip find v(inp_source) at=$&t_strobe
+          let offset_mv = 1000*(vin_flip - step/2 - vcm_level)
+        end
+      end
+    end
+    let previous = decision
+    let strobe = strobe + 1
   end
 
   * decision time from the strobe to out, both signs

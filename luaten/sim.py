@@ -2,6 +2,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -52,3 +53,17 @@ def need(figures, *names):
     if missing := [name for name in names if name not in figures]:
         raise SimulationError(f"the simulation printed no {', '.join(missing)}")
     return [figures[name] for name in names]
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+
+
+def bench_main(measure, name):
+    """Run a command bench: its figures on stdout, and a non-zero exit with the reason when it fails."""
+    try:
+        report(measure())
+    except (SimulationError, ValueError, OSError) as failure:
+        print(f"{name} bench: {failure}", file=sys.stderr)
+        sys.exit(1)
