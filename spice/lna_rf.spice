@@ -14,9 +14,9 @@ xcore vcc gnd b1 e1 c1 vb1 b2 e2 c2 vb2 b3 e3 c3 vb3 hbt_core
 * emitter coils
 * the replica emitter rsil in hbt_core is 8 times the metal resistance
 * of these coils (2 ohm/nH), so it must follow any change of l here
-xle1 e1 gnd coil l=100p
-xle2 e2 gnd coil l=198p
-xle3 e3 gnd coil l=166p
+xle1 e1 gnd coil l=99p
+xle2 e2 gnd coil l=202p
+xle3 e3 gnd coil l=177p
 
 * pad and wire loads
 * the shunt branch of match_in is tuned with this pad estimate

@@ -116,7 +116,7 @@ C {lab_pin.sym} 150 650 0 0 {name=l28 sig_type=std_logic lab=repb1}
 T {8 Rb, same drop at 1/8 of the base current} 180 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 300 620 0 0 {name=RE1
 w=10u
-l=1.004u
+l=982.5n
 model=rsil
 body=gnd
 spiceprefix=X
@@ -256,7 +256,7 @@ C {lab_pin.sym} 1050 650 0 0 {name=l64 sig_type=std_logic lab=repb2}
 T {8 Rb, same drop at 1/8 of the base current} 1080 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1200 620 0 0 {name=RE2
 w=10u
-l=3.246u
+l=3.335u
 model=rsil
 body=gnd
 spiceprefix=X
@@ -396,7 +396,7 @@ C {lab_pin.sym} 1950 650 0 0 {name=l100 sig_type=std_logic lab=repb3}
 T {8 Rb, same drop at 1/8 of the base current} 1980 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 2100 620 0 0 {name=RE3
 w=10u
-l=2.522u
+l=2.769u
 model=rsil
 body=gnd
 spiceprefix=X
@@ -405,7 +405,7 @@ m=1
 }
 C {lab_pin.sym} 2100 590 0 0 {name=l101 sig_type=std_logic lab=repe3}
 C {lab_pin.sym} 2100 650 0 0 {name=l102 sig_type=std_logic lab=gnd}
-T {8 x 0.33 ohm of emitter coil metal} 2130 660 0 0 0.2 0.2 {}
+T {8 x 0.35 ohm of emitter coil metal} 2130 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2250 620 0 0 {name=CVB3
 model=cap_cmim
 w=40u

@@ -10,18 +10,18 @@ C {iopin.sym} -300 80 0 0 {name=p3 lab=vcc}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=gnd}
 C {xschem/xfmr.sym} 0 0 0 0 {name=T1
 spiceprefix=X
-l1=433.9p
-l2=463.9p
+l1=428.4p
+l2=458.1p
 k=0.62
 }
 C {lab_pin.sym} -20 -30 0 0 {name=l1 sig_type=std_logic lab=c}
 C {lab_pin.sym} -20 30 0 0 {name=l2 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 -30 2 0 {name=l3 sig_type=std_logic lab=c}
 C {lab_pin.sym} 20 30 2 0 {name=l4 sig_type=std_logic lab=series}
-T {series branch 26.7 GHz, shunt branch 37.3 GHz uncoupled, Lp with the collector, Ls with C1 and the next base} 30 40 0 0 0.2 0.2 {}
+T {series branch 26.8 GHz, shunt branch 37.6 GHz uncoupled, Lp with the collector, Ls with C1 and the next base} 30 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RQ
 w=1u
-l=1.153u
+l=1.185u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -30,11 +30,11 @@ m=1
 }
 C {lab_pin.sym} -200 -30 0 0 {name=l5 sig_type=std_logic lab=c}
 C {lab_pin.sym} -200 30 0 0 {name=l6 sig_type=std_logic lab=vcc}
-T {368 ohm sets the loaded Q, its wcs corner offsets part of the slow fT} -170 40 0 0 0.2 0.2 {}
+T {376 ohm sets the loaded Q, its wcs corner offsets part of the slow fT} -170 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 0 0 0 {name=C1
 model=cap_cmim
-w=41u
-l=41u
+w=44.87u
+l=44.87u
 m=1
 spiceprefix=X
 }

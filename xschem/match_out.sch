@@ -10,14 +10,14 @@ C {iopin.sym} -300 80 0 0 {name=p3 lab=vcc}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=gnd}
 C {xschem/coil.sym} 0 0 0 0 {name=L1
 spiceprefix=X
-l=407.7p
+l=375.7p
 }
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=c}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vcc}
 T {shunt feed} 30 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RD
 w=2u
-l=1.227u
+l=1.237u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -29,8 +29,8 @@ C {lab_pin.sym} -200 30 0 0 {name=l4 sig_type=std_logic lab=vcc}
 T {damping, sets the output level near 50 ohm} -170 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 0 0 0 {name=C1
 model=cap_cmim
-w=31.86u
-l=31.86u
+w=36.72u
+l=36.72u
 m=1
 spiceprefix=X
 }
