@@ -30,11 +30,62 @@ The review expected PTAT bias to hold gm while Cπ moves, so that fT, and with i
 
 Over three stages that is about ±2.6 dB, close to the review's 2.7 dB estimate, so the tanks are loaded by rppd rather than left at high Q.
 
+RF path
+-------
+
+Every network keeps the dual resonance. The branch frequencies below are those of the uncoupled branches, computed with the device capacitances measured at tt (74 fF at the CE base at 25 GHz, 19 fF at the CB collector at 38 GHz, 5 fF of wire, the coil end capacitances of the coil model and an assumed 20 fF pad).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Network
+     - Series branch
+     - Shunt branch
+     - Coupling
+   * - match_in (L1 513.9 pH, L2 453.0 pH, 5.40 pF block)
+     - 26.8 GHz
+     - 35.4 GHz
+     - -0.434 (series winding reversed)
+   * - interstage, both instances (Lp 428.4 pH, Ls 458.1 pH, 376 ohm across Lp)
+     - 26.8 GHz
+     - 37.6 GHz
+     - 0.62
+
+The emitter coils are 99, 202 and 177 pH, and each replica emitter rsil is 8 times the metal resistance of its coil.
+
+The input transformer's series winding is connected in the reverse sense. A sweep of the source impedance at the stage 1 base at slow_hot put the noise optimum near 80 + j45 ohm at 40 GHz, while the network with aiding coupling presented only 30 to 45 ohm. The series branch can't be made smaller, because the 23 to 27 GHz window and the input capacitance of Q1 fix it near 450 pH, so the coupling was turned round instead. That raised the resistance seen by Q1 and broadened the input match. With ``benches/lna_ac.sp`` at slow_hot the noise figure fell from 6.59 to 4.77 dB and S11 from -6.37 to -9.0 dB.
+
+Crossed corners (design review case R1), by ``make blocks BLOCKS=lna_ac`` against 25.30 dB at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 at 32 GHz
+     - Against tt
+     - Peak S21
+     - S11 max
+     - NF max
+   * - slow HBT and MOS, low-resistance rppd, 105 C, 1.425 V (``crossed_slow_hot``)
+     - 21.87 dB
+     - -3.43 dB
+     - 21.87 dB
+     - -9.03 dB
+     - 4.98 dB
+   * - fast HBT and MOS, high-resistance rppd, -40 C, 1.575 V (``crossed_fast_cold``)
+     - 27.66 dB
+     - +2.36 dB
+     - 28.37 dB
+     - -10.88 dB
+     - 2.03 dB
+
+Both miss the 2 dB spread, and the fast one peaks above 27 dB. The case stays open.
+
 Failures and fixes
 ------------------
 
 Interstage tuned away from the dual resonance
-   The first interstage came out of a numerical search at tt that was penalised only for the gain spread. Its uncoupled branches settled near 48 GHz (shunt) and 62 GHz (series), and the input coupling fell to k = 0.05, so the networks were low-Q tanks and not the dual-resonance networks of the design. The search was run again with the series branch held at 23 to 27 GHz and the shunt branch at 35 to 41 GHz, using device capacitances measured at tt (74 fF at the CE base at 25 GHz, 19 fF at the CB collector at 38 GHz). The result is listed under "RF path" below. It gives up about 3 dB of S21 at the band edges and some input match at the corners against the unconstrained design.
+   The first interstage came out of a numerical search at tt that was penalised only for the gain spread. Its uncoupled branches settled near 48 GHz (shunt) and 62 GHz (series), and the input coupling fell to k = 0.05, so the networks were low-Q tanks and not the dual-resonance networks of the design. The search was run again with the series branch held at 23 to 27 GHz and the shunt branch at 35 to 41 GHz, using device capacitances measured at tt (74 fF at the CE base at 25 GHz, 19 fF at the CB collector at 38 GHz). The result is in the section on the RF path above. It gave up about 3 dB of S21 at the band edges and some input match at the corners against the unconstrained design.
 
 Comparator decisions reversed by kickback
    In the first whole-circuit calibration at tt every stage settled at code 26 with the replicas 3% low. The comparator reported the sense voltage high with vs 1.1 mV below vt. During a strobe, the 60 um input pair kicked both inputs by about 100 mV, and because vs hangs on the large drain of the sense mirror and vt does not, the common-mode kick turned into 8 to 11 mV of differential error before the latch had decided. A 3 pF cap_cmim on each comparator input cut the common-mode kick to about 30 mV and the differential part to about 2 mV, and the same run then found code 32 with a replica error of 0.05%.
