@@ -87,6 +87,9 @@ Failures and fixes
 Interstage tuned away from the dual resonance
    The first interstage came out of a numerical search at tt that was penalised only for the gain spread. Its uncoupled branches settled near 48 GHz (shunt) and 62 GHz (series), and the input coupling fell to k = 0.05, so the networks were low-Q tanks and not the dual-resonance networks of the design. The search was run again with the series branch held at 23 to 27 GHz and the shunt branch at 35 to 41 GHz, using device capacitances measured at tt (74 fF at the CE base at 25 GHz, 19 fF at the CB collector at 38 GHz). The result is in the section on the RF path above. It gave up about 3 dB of S21 at the band edges and some input match at the corners against the unconstrained design.
 
+Noise figure and input match lost at the corners
+   With the dual resonance restored, the first sign-off run gave a noise figure of 6.59 dB at slow_hot and an S11 of -6.37 dB (slow_hot) and -6.31 dB (fast_cold), against limits of 6 dB and -7 dB. Stage 1 saw only 30 to 45 ohm of source resistance, well below its noise optimum, and the input match followed the ±17% corner swing of the input capacitance. Reversing the sense of the series winding of the input transformer fixed both, as described in the section on the RF path.
+
 Comparator decisions reversed by kickback
    In the first whole-circuit calibration at tt every stage settled at code 26 with the replicas 3% low. The comparator reported the sense voltage high with vs 1.1 mV below vt. During a strobe, the 60 um input pair kicked both inputs by about 100 mV, and because vs hangs on the large drain of the sense mirror and vt does not, the common-mode kick turned into 8 to 11 mV of differential error before the latch had decided. A 3 pF cap_cmim on each comparator input cut the common-mode kick to about 30 mV and the differential part to about 2 mV, and the same run then found code 32 with a replica error of 0.05%.
 
