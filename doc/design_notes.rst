@@ -93,6 +93,9 @@ Noise figure and input match lost at the corners
 Comparator decisions reversed by kickback
    In the first whole-circuit calibration at tt every stage settled at code 26 with the replicas 3% low. The comparator reported the sense voltage high with vs 1.1 mV below vt. During a strobe, the 60 um input pair kicked both inputs by about 100 mV, and because vs hangs on the large drain of the sense mirror and vt does not, the common-mode kick turned into 8 to 11 mV of differential error before the latch had decided. A 3 pF cap_cmim on each comparator input cut the common-mode kick to about 30 mV and the differential part to about 2 mV, and the same run then found code 32 with a replica error of 0.05%.
 
+Comparator offset at fast_cold
+   In the first sign-off run, mismatch sample 4 at fast_cold ended with stages 2 and 3 ten LSB high and a replica error of 6.8%, against 6%. The inputs had settled to within 0.1 mV at every strobe, and vs2 and vs3 agreed within 0.2 mV, so the mirrors were not the cause. The comparators of those stages needed about +7 mV to switch. At 0.16 V of input common mode the internal nodes of the single-stage StrongARM reached 0.8 V within 1 ns, which put the input pair in triode well before the latch decided, so the latch mismatch reached the input undivided. The cell became a preamplifier with a 120u/1u PMOS pair, whose outputs cross the threshold of an NMOS-input latch while the pair is still saturated, followed by the same SR latch. Over seeds 101 to 108 of ``benches/strongarm_offset.sp`` the offset sigma is 0.45 mV at fast_cold, 0.49 mV at tt and 0.55 mV at slow_hot, and the decision at 10 mV of overdrive takes 2.2 to 5.5 ns. The same sample then ended at codes 28, 27 and 28 with a worst replica error of 2.5%.
+
 Calibration transient stalled during the supply ramp
    With vcc ramped over 0.3 us and iptat applied later, the transient stopped with "timestep too small" on the replica cascode at the end of the ramp, after 3.7 CPU minutes. The HBTs sit at zero current with full vcc on them, where the kit's self-heating node stalls the solver. Ramping iptat with the supplies did not help. The calibration pass now starts from the operating point with the supplies and iptat present, and runs in about 40 s. A supply start-up check is therefore not part of the calibration pass and is listed as open.
 
