@@ -107,3 +107,21 @@ Sense ratio correction with the wrong sign
 
 DAC kicks on vgn
    Switching a DAC bit moved vgn by 3 to 8 mV, and the 10 uA diode took about 300 ns to restore it, longer than a bit. Small cap_cmim capacitors from each bit's gate line to vgn, scaled with the bit weight, cancel most of the charge. The per-bit settling is still longer than planned (below).
+
+Open points
+-----------
+
+Per-bit settling of the DAC
+   ``benches/bias_settle.sp`` settles vs to 0.1% after a code step from 32 to 48 in 60 ns at tt, 43 ns at slow_cold, 126 ns at slow_hot and 44 ns at fast_cold, against the 60 ns that the search leaves between a trial code and its strobe. The 2 um mirrors put 6.6 times the master's gate area on the master node, which gives a time constant of about 13 ns, and the vgn kick that the compensation capacitors leave adds the rest. vgn itself settles within 0.8 us of iptat at every corner.
+
+DAC headroom at slow_hot
+   At code 63 the top device of the bit 0 stack has -17 mV of saturation margin at slow_hot, against the 50 mV the plan asks for. At the code the search finds there (37 or 38) the margin is larger. Every device keeps at least 123 mV at slow_cold.
+
+Systematic kickback error
+   The comparator's common-mode kick of about 32 mV still leaves 0.7 to 1.0 mV of differential error at fast_cold in every stage, about 1 LSB, because vs and vt have different source capacitance (the 720 um target mirror sits on vt). Matching capacitance on vs in bias_dac would remove it.
+
+Supply start-up
+   The calibration pass starts from the operating point, so the ramp of vcc and vlogic is not simulated on the whole circuit (see the failure above).
+
+Pad capacitance
+   The shunt branch of match_in is tuned with an assumed 20 fF pad at rf_in. It must be replaced by the pad's extracted value once the pad is drawn.
