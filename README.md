@@ -1,0 +1,99 @@
+# Luaten
+
+Luaten is a 24 to 40 GHz low-noise amplifier for IHP SG13G2 that sets its own bias at start-up. Three npn13G2 cascode stages of about 4 mA each are joined by dual-resonance interstage networks: a coupled series and shunt LC pair whose series branch resonates near 25 GHz, whose shunt branch resonates near 38 GHz, and whose coupling splits the two poles across the band. The input is matched by the same kind of network. Each stage current is a PTAT current set by a 6-bit sg13_hv current DAC that feeds an area-ratioed replica of the RF device. After reset, a successive-approximation search in SystemVerilog trims the three DACs in parallel through StrongARM comparators that compare a sense copy of each DAC current with a PTAT target, so the transconductance of every stage holds from -40 to 105 C. The codes are frozen once done rises, and no switch sits in the RF path.
+
+```
+            match_in           interstage         interstage         match_out
+ rf_in ──┤ L1‖L2 k, C ├──┬── Q1/Q2 ──┤ Lp‖Ls k ├── Q3/Q4 ──┤ Lp‖Ls k ├── Q5/Q6 ──┤ Lo, Co, Ro ├── rf_out
+                         │  (stage 1)                (stage 2)                (stage 3)
+                         Rb                          Rb                       Rb
+                         │                           │                        │
+                    vb1 ─┴─ QR1/QRC1            vb2 ─┴─ QR2/QRC2         vb3 ─┴─ QR3/QRC3
+                         │                           │                        │
+ iptat ─ bias_ref ─ vgn ─┼─ bias_dac 1 ──────────────┼─ bias_dac 2 ───────────┼─ bias_dac 3
+            │ vt1..3     │  vs1                      │  vs2                   │  vs3
+            └────────── strongarm 1..3 (vlogic) ─ cmp[2:0] ─ cal_sar ─ code1..3, done
+                                       clk, rst_n, enable ──┘
+```
+
+## Results
+
+All figures are from the whole sign-off run (`make check`) on commit d13f593, with every block simulated from its schematic. No block is drawn or extracted yet. The calibration figures come from the whole circuit on transistors after its own calibration, and the RF figures from the S-parameter and noise pass with the codes that calibration found.
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| calibration cycles | at most 120 | 97 | 97 | 97 | 97 | met |
+| replica error (%) | at most 6 | 0.05 | 0.43 | 2.76 | 0.66 | met |
+| replica error, 4 mismatch seeds a corner (%) | at most 6 | | | worst 2.66 (slow_hot) | | met |
+| power (mW) | at most 40 | 23.0 | | | | met |
+| gain of a 32 GHz tone (dB) | at least 15 | 25.28 | 25.42 | 23.57 | 25.92 | met |
+| S21 from 24 to 40 GHz, lowest (dB) | at least 15 | 18.67 | 18.83 | 17.96 | 19.00 | met |
+| noise figure from 24 to 40 GHz, highest (dB) | at most 6 | 3.19 | 2.93 | 4.77 | 2.15 | met |
+| S11 from 24 to 40 GHz, highest (dB) | at most -7 | -10.20 | -9.34 | -9.00 | -10.96 | met |
+| Rollett K, 1 to 60 GHz, lowest | above 1 | 1.4e5 | 9.4e4 | 5.7e4 | 3.3e5 | met |
+| \|delta\|, 1 to 60 GHz, highest | below 1 | 0.949 | 0.948 | 0.948 | 0.951 | met |
+| S21 at 32 GHz (dB) | at least 15 | 25.30 | 25.48 | 23.62 | 25.92 | met |
+| spread of S21 at 32 GHz from tt (dB) | within 2 | | | 1.68 | | met on the schematic |
+| input P1dB at 32 GHz (dBm, stretch) | above -22 | -22.1 | | | | missed, gates nothing |
+| replica error at 105 C and 1.575 V (%) | at most 6 | | | 2.09 | | met |
+| S21 lowest at 105 C and 1.575 V (dB) | at least 15 | | | 17.94 | | met |
+
+The gain of the 32 GHz tone over the 16 mismatch samples lies between 23.0 and 26.7 dB, which includes the 10% area sigma that the kit gives every npn13G2 and that no replica loop can see. The RF-to-replica current ratio of the stages lies between 1.005 and 1.023 at the four corners. The model, logic bench, reset test and flow rows are not built yet and stand in `signoff/pending`, with the other open items.
+
+![S21, S11 and noise figure at the four corners](doc/plots/rf_curves.png)
+
+The plot is written by `doc/plots/rf_curves.py` from the rf bench folders of that run.
+
+## Set-up
+
+Two commands do all the set-up on a fresh machine, from the project's root:
+
+| Command | What it does |
+|---|---|
+| `make tt` | builds the netlists and the logic, installs the Python packages into `.venv`, and runs the calibration and RF benches at the typical corner, printing their figures |
+| `make check` | the same builds, the pytest tests, then `signoff run signoff/luaten.toml` on every corner, and prints `signoff/pending` (this is what `.ci/run` calls) |
+
+The project needs the sign-off command `signoff`, which judges every row of the specification from the benches' figures. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`, each with its reason and best figure.
+
+It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivlng`), Icarus Verilog, xschem, GNU make, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are numpy and scikit-rf (S-parameter and noise-figure reduction), matplotlib (plots) and pytest (tests), listed in `requirements.txt`.
+
+Block testbenches that are not part of sign-off run from make at one corner, for example `make blocks CORNER=slow_hot BLOCKS="lna_ac bias_dc"`. The comparator offset runs with the kit's mismatch models: `make blocks BLOCKS=strongarm_offset CORNER=fast_cold MISMATCH=_mismatch`.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf cells: hbt_core, match_in, interstage, match_out, bias_ref, bias_dac, strongarm |
+| `spice/` | coil and transformer models, the RF level lna_rf, the analog top luaten_analog, the d_cosim wrapper of the logic |
+| `rtl/cal_sar.sv` | the calibration search |
+| `benches/` | sign-off benches (cal, rf, p1db and their decks) and block testbenches |
+| `luaten/` | tone, S-parameter and noise-figure reduction, calibration pass handling |
+| `tests/` | pytest tests, test cases and planted faults |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `doc/` | design review and design notes |
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| rf_in | in | 50 ohm | DC-grounded by the shunt coil of match_in |
+| rf_out | out | 50 ohm | AC-coupled |
+| vcc | supply | 1.5 V (1.425 to 1.575 V) | RF path, replicas, DACs, references |
+| vlogic | supply | 1.2 V (1.08 to 1.32 V) | comparators, buffers, logic |
+| gnd | ground | | |
+| iptat | in | 10 uA at 27 C, PTAT | must be present 2 us before enable |
+| clk | in | 50 MHz | |
+| rst_n | in | active low | codes to mid-scale (100000), done low |
+| enable | in | active high | a rising edge after reset starts one calibration |
+| done | out | vlogic | high from the end of the search until reset |
+| code1, code2, code3 | out | 6 bits each | frozen while done is high |
+
+## Calibration sequence
+
+Reset sets every code to mid-scale. The rising edge of enable passes a two-flop synchroniser, the loop waits 64 cycles for vgn, the DACs and vb to settle, and then searches the three codes in parallel, MSB first, five cycles a bit (trial code, three cycles of settling, one comparator strobe, latch). A sense voltage above its target clears the bit. Done rises 97 cycles after the enable edge and cmp_clk stays low from then on. Enable falling before done returns the codes to mid-scale, and after done enable is ignored until reset.
+
+The calibration bench runs in two passes. The first is the whole circuit on transistors with cal_sar co-simulated in Icarus, which stops 121 cycles after enable and prints the 18 code bits. The second ties the DAC buffer inputs to those codes and runs either a 2 ns transient with a 32 GHz tone (cal, p1db) or the S-parameter and noise analyses (rf). It checks that its replica currents agree with the end of the first pass within 0.5%.
+
+## Run time
+
+One calibration pass (the whole circuit on transistors with the logic co-simulated, 121 cycles after enable) takes 45 s of CPU time at tt, and the frozen 2 ns tone pass 16 s. The whole sign-off run, with 21 calibration passes for cal, 5 for rf and 1 for p1db plus the planted fault, took 7 min 47 s on 8 cores and 33 CPU minutes. The whole of `.ci/run` in a fresh clone took CI_TIME.
