@@ -96,4 +96,4 @@ The calibration bench runs in two passes. The first is the whole circuit on tran
 
 ## Run time
 
-One calibration pass (the whole circuit on transistors with the logic co-simulated, 121 cycles after enable) takes 45 s of CPU time at tt, and the frozen 2 ns tone pass 16 s. The whole sign-off run, with 21 calibration passes for cal, 5 for rf and 1 for p1db plus the planted fault, took 7 min 47 s on 8 cores and 33 CPU minutes. The whole of `.ci/run` in a fresh clone took CI_TIME.
+One calibration pass (the whole circuit on transistors with the logic co-simulated, 121 cycles after enable) takes 45 s of CPU time at tt, and the frozen 2 ns tone pass 16 s. The whole sign-off run, with 21 calibration passes for cal, 5 for rf and 1 for p1db plus the planted fault, took 7 min 47 s on 8 cores and 33 CPU minutes. The whole of `.ci/run` in a fresh clone with an empty HOME, from the Python package install to the printed open items, took 7 min 33 s on 8 cores and 32 CPU minutes.
