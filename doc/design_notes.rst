@@ -103,7 +103,7 @@ Replica cascode saturated hot at high supply
    With its base on a line fed from vcc, the replica cascode has a collector-emitter voltage of about 2 VBE - vcc. In the lna_rf operating point (ss models, 105 C, vcc = 1.575 V) it was 0.126 V, its base-collector junction was forward biased by 0.70 V, and 2.8 uA of the 5.2 uA it drew from its base line went to the collector, that is into the replica, where the loop does not see it. Each replica cascode now has its own base line, held one PMOS |VGS| (0.5 to 0.6 V) above vb by a sg13_hv PMOS follower fed from vcc through 7 kohm of rppd. At the same point the cascode then has 0.22 V across it, 0.58 V base-collector bias, and a base current of 2.49 uA, which is its normal value. When cold the follower turns off and the line rises towards vcc, so the replica collector-emitter voltage then matches the CE device again. The cost is up to 1% of RF-to-replica ratio at tt and fast_cold (1.016 and 1.023) and 26 uA of supply current.
 
 Sense ratio correction with the wrong sign
-   The plan raised the sense copy above 1.6 times the DAC current to make up for base currents and for the half LSB of the search. The loop forces the sense copy to the target, so a higher sense ratio makes the DAC settle lower, which adds to both errors instead of cancelling them. The sense mirror was sized for 1.6 x (1 - 0.0106 - 0.0025) = 1.578 instead. ``benches/bias_dc.sp`` at tt gives a sense ratio of 1.5786 and a vb ratio of 4.0008, and the whole-circuit calibration at tt ends with the replicas 0.05% below their target, which is the expected sign for a search that stops at or below the crossing.
+   The architecture (section Blocks) raised the sense copy above 1.6 times the DAC current to make up for base currents and for the half LSB of the search. The loop forces the sense copy to the target, so a higher sense ratio makes the DAC settle lower, which adds to both errors instead of cancelling them. The sense mirror was sized for 1.6 x (1 - 0.0106 - 0.0025) = 1.578 instead. ``benches/bias_dc.sp`` at tt gives a sense ratio of 1.5786 and a vb ratio of 4.0008, and the whole-circuit calibration at tt ends with the replicas 0.05% below their target, which is the expected sign for a search that stops at or below the crossing.
 
 DAC kicks on vgn
    Switching a DAC bit moved vgn by 3 to 8 mV, and the 10 uA diode took about 300 ns to restore it, longer than a bit. Small cap_cmim capacitors from each bit's gate line to vgn, scaled with the bit weight, cancel most of the charge. The per-bit settling is still longer than planned (below).
@@ -115,7 +115,7 @@ Per-bit settling of the DAC
    ``benches/bias_settle.sp`` settles vs to 0.1% after a code step from 32 to 48 in 60 ns at tt, 43 ns at slow_cold, 126 ns at slow_hot and 44 ns at fast_cold, against the 60 ns that the search leaves between a trial code and its strobe. The 2 um mirrors put 6.6 times the master's gate area on the master node, which gives a time constant of about 13 ns, and the vgn kick that the compensation capacitors leave adds the rest. vgn itself settles within 0.8 us of iptat at every corner.
 
 DAC headroom at slow_hot
-   At code 63 the top device of the bit 0 stack has -17 mV of saturation margin at slow_hot, against the 50 mV the plan asks for. At the code the search finds there (37 or 38) the margin is larger. Every device keeps at least 123 mV at slow_cold.
+   At code 63 the top device of the bit 0 stack has -17 mV of saturation margin at slow_hot, against the 50 mV of the headroom budget. At the code the search finds there (37 or 38) the margin is larger. Every device keeps at least 123 mV at slow_cold.
 
 Systematic kickback error
    The comparator's common-mode kick of about 32 mV still leaves 0.7 to 1.0 mV of differential error at fast_cold in every stage, about 1 LSB, because vs and vt have different source capacitance (the 720 um target mirror sits on vt). Matching capacitance on vs in bias_dac would remove it.
