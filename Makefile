@@ -44,7 +44,7 @@ tt: all venv
 	signoff sim signoff/luaten.toml rf --corner tt
 
 # block testbenches at one corner, outside CI: make blocks CORNER=slow_hot
-# the crossed corners pair slow HBTs with fast resistors and the reverse, hot or cold
+# the crossed corners pair slow HBTs with low-resistance passives and the reverse, hot or cold
 # MISMATCH=_mismatch draws the MOS mismatch of the kit, for the comparator offset
 CORNER ?= tt
 MISMATCH ?=
@@ -59,9 +59,10 @@ blocks: all
 	  slow_cold) set -- ss wcs wcs wcs 1.425 1.08 -40 0.2 ;; \
 	  slow_hot) set -- ss wcs wcs wcs 1.425 1.08 105 0.54 ;; \
 	  fast_cold) set -- ff bcs bcs bcs 1.575 1.32 -40 0.16 ;; \
+	  fast_hot_low) set -- ff bcs bcs bcs 1.425 1.08 105 0.45 ;; \
 	  slow_hot_high) set -- ss wcs wcs wcs 1.575 1.08 105 0.54 ;; \
-	  crossed_slow_hot) set -- ss bcs wcs wcs 1.425 1.08 105 0.45 ;; \
-	  crossed_fast_cold) set -- ff wcs bcs bcs 1.575 1.32 -40 0.2 ;; \
+	  crossed_slow_hot) set -- ss bcs bcs wcs 1.425 1.08 105 0.45 ;; \
+	  crossed_fast_cold) set -- ff wcs wcs bcs 1.575 1.32 -40 0.2 ;; \
 	  *) echo "no corner $(CORNER)"; exit 1 ;; \
 	esac; \
 	{ echo ".lib $(MODELS)/models/cornerMOSlv.lib mos_$$1$(MISMATCH)"; \

@@ -22,11 +22,13 @@ iptat_src 0 ptat_src {10u*(celsius + 273.15)/300.15}
 rptat_leak ptat_src 0 10meg
 vipt ptat_src iptat 0
 
-* clock through 50 ohm, control from the bench
+* clock, reset and enable through 50 ohm
 vclk clk_src 0 pulse(0 {vlogic} {tclk/2} 100p 100p {tclk/2 - 100p} {tclk})
 rclk clk_src clk 50
-vrst rst_n 0 pwl(0 0 {t_reset} 0 {t_reset + 1n} {vlogic})
-ven enable 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vlogic})
+vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset + 1n} {vlogic})
+rrst rst_src rst_n 50
+ven enable_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vlogic})
+renable enable_src enable 50
 
 * rf ports terminated
 rin rf_in 0 50
