@@ -36,3 +36,13 @@ spiceprefix=X
 }
 C {lab_pin.sym} 250 -30 0 0 {name=l5 sig_type=std_logic lab=c}
 C {lab_pin.sym} 250 30 0 0 {name=l6 sig_type=std_logic lab=rf_out}
+C {sg13g2_pr/cap_cmim.sym} 450 0 0 0 {name=CF
+model=cap_cmim
+w=36.5u
+l=36.5u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 450 -30 0 0 {name=l20 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 450 30 0 0 {name=l21 sig_type=std_logic lab=gnd}
+T {2 pF at the cold end of the feed coil} 480 40 0 0 0.2 0.2 {}
