@@ -11,12 +11,23 @@ xout c3 rf_out vcc gnd match_out
 * rf devices, replicas and bias feeds
 xcore vcc gnd b1 e1 c1 vb1 b2 e2 c2 vb2 b3 e3 c3 vb3 hbt_core
 
+* emitter path of the drawn core, which capacitance-only extraction leaves out:
+* a metal1 strap on the emitter fingers, via1 to via4 fields of 20 x 20 cuts
+* (9 ohm a cut in the kit's typical interconnect data), a topvia1 field of
+* 8 x 8 cuts (2.2 ohm a cut) and a topmetal1 line of 10 um by 8 um to the port
+rpath1 e1 path1 0.147
+lpath1 path1 coil1 15p
+rpath2 e2 path2 0.147
+lpath2 path2 coil2 15p
+rpath3 e3 path3 0.147
+lpath3 path3 coil3 15p
+
 * emitter coils
 * the replica emitter rsil in hbt_core is 8 times the metal resistance
-* of these coils (2 ohm/nH), so it must follow any change of l here
-xle1 e1 gnd coil l=99p
-xle2 e2 gnd coil l=202p
-xle3 e3 gnd coil l=177p
+* of these coils (2 ohm/nH) plus the path above, so it must follow any change of l here
+xle1 coil1 gnd coil l=84p
+xle2 coil2 gnd coil l=187p
+xle3 coil3 gnd coil l=162p
 
 * pad and wire loads
 * the shunt branch of match_in is tuned with this pad estimate
