@@ -1,8 +1,14 @@
 * whole circuit, codes frozen
 
 * supplies and reference
-vvcc vcc 0 {vdd}
-vvlogic vlogic 0 {vlogic}
+vvcc vcc_src 0 {vdd}
+vvlogic vlogic_src 0 {vlogic}
+
+* supply wires to the pads, 0.5 nH and 0.2 ohm each
+rwire_vcc vcc_src vcc_wire 0.2
+lwire_vcc vcc_wire vcc 0.5n
+rwire_vlogic vlogic_src vlogic_wire 0.2
+lwire_vlogic vlogic_wire vlogic 0.5n
 iptat_src 0 ptat_src {10u*(celsius + 273.15)/300.15}
 rptat_leak ptat_src 0 10meg
 vipt ptat_src iptat 0

@@ -5,7 +5,10 @@ lna_rf small-signal testbench: s-parameters, stability and noise figure
 
 .include spice/lna_rf.spice
 
-vcc vcc 0 {vdd}
+* supply through its wire to the pad, 0.5 nH and 0.2 ohm
+vcc vcc_src 0 {vdd}
+rwire vcc_src vcc_wire 0.2
+lwire vcc_wire vcc 0.5n
 xlna in out vcc 0 vb1 vb2 vb3 lna_rf
 
 * ptat replica feeds, 500 uA at 27 C
@@ -35,12 +38,16 @@ let vce3 = v(xlna.xcore.mid3) - v(xlna.e3)
 let icc = -i(vcc)
 print iq1 iq3 iq5 ratio1 ratio2 ratio3 vce1 vce2 vce3 icc
 
-* replica cascode of stage 1
+* replicas and their cascodes
 let vce_qrc1 = v(vb1) - v(xlna.xcore.rep1)
-let vbc_qrc1 = v(xlna.xcore.rcb1) - v(vb1)
-let ib_qrc1 = @q.xlna.xcore.xqrc1.qnpn13g2[ib]
+let vce_qrc2 = v(vb2) - v(xlna.xcore.rep2)
+let vce_qrc3 = v(vb3) - v(xlna.xcore.rep3)
 let vce_qr1 = v(xlna.xcore.rep1) - v(xlna.xcore.repe1)
-print vce_qrc1 vbc_qrc1 ib_qrc1 vce_qr1
+let vce_qr2 = v(xlna.xcore.rep2) - v(xlna.xcore.repe2)
+let vce_qr3 = v(xlna.xcore.rep3) - v(xlna.xcore.repe3)
+let vbc_qrc1 = v(xlna.xcore.rcb1) - v(vb1)
+
+print vce_qrc1 vce_qrc2 vce_qrc3 vce_qr1 vce_qr2 vce_qr3 vbc_qrc1
 
 * port 1 driven
 ac lin 60 1g 60g
