@@ -38,11 +38,22 @@ def agreement_pct(first, second):
     return max(abs(later / earlier - 1) * 100 for earlier, later in zip(first, second))
 
 
+def ratio_error_pct(ratios):
+    return max(abs(ratio - 1) * 100 for ratio in ratios)
+
+
 def frozen_figures(first, figures):
-    """Codes, RF-to-replica ratios and the agreement of a frozen pass with the calibration pass."""
+    """Codes, RF-to-replica ratios, replica operating points and the agreement of a frozen pass with the calibration pass."""
     replicas = sim.need(figures, *(f"replica{stage}_op" for stage in STAGES))
     radio = sim.need(figures, *(f"rf{stage}_op" for stage in STAGES))
+    cascodes = sim.need(figures, *(f"replica_cascode{stage}_vce" for stage in STAGES))
+    replica_vce = sim.need(figures, *(f"replica{stage}_vce" for stage in STAGES))
+    ratios = [rf / (8 * replica) for rf, replica in zip(radio, replicas)]
     lines = {f"code{stage}": code for stage, code in zip(STAGES, first["codes"])}
-    lines.update({f"rf_to_replica{stage}": rf / (8 * replica) for stage, rf, replica in zip(STAGES, radio, replicas)})
+    lines.update({f"rf_to_replica{stage}": ratio for stage, ratio in zip(STAGES, ratios)})
+    lines["rf_to_replica_error_pct"] = ratio_error_pct(ratios)
+    lines.update({f"replica_cascode{stage}_vce": vce for stage, vce in zip(STAGES, cascodes)})
+    lines.update({f"replica{stage}_vce": vce for stage, vce in zip(STAGES, replica_vce)})
+    lines["replica_cascode_vce_min"] = min(cascodes)
     lines["pass_agreement_pct"] = agreement_pct(first["replicas"], replicas)
     return lines

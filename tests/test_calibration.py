@@ -1,6 +1,6 @@
 import pytest
 
-from luaten import calibration
+from luaten import calibration, sim
 
 
 def result(replicas, iptat=10e-6):
@@ -28,3 +28,38 @@ def test_tied_codes_are_written_bit_by_bit(tmp_path):
     lines = (tmp_path / "codes.spice").read_text().split("\n")
     assert ".param c1_0=1" in lines and ".param c1_1=0" in lines and ".param c1_5=1" in lines
     assert ".param c2_3=0" in lines and ".param c3_4=1" in lines
+
+
+def frozen(ratios, cascodes=(0.5, 0.5, 0.5), drop=None):
+    figures = {}
+    for stage, ratio, cascode in zip((1, 2, 3), ratios, cascodes):
+        figures[f"replica{stage}_op"] = 500e-6
+        figures[f"rf{stage}_op"] = 8 * 500e-6 * ratio
+        figures[f"replica_cascode{stage}_vce"] = cascode
+        figures[f"replica{stage}_vce"] = 0.55
+    figures.pop(drop, None)
+    first = {"codes": [32, 32, 32], "replicas": [500e-6] * 3}
+    return calibration.frozen_figures(first, figures)
+
+
+def test_rf_to_replica_error_known_answer():
+    lines = frozen([1.02, 1.02, 1.02])
+    assert lines["rf_to_replica1"] == pytest.approx(1.02)
+    assert lines["rf_to_replica_error_pct"] == pytest.approx(2)
+
+
+def test_rf_to_replica_error_takes_the_worst_stage_in_either_order():
+    assert frozen([1.01, 0.96, 1.03])["rf_to_replica_error_pct"] == pytest.approx(4)
+    assert frozen([0.96, 1.03, 1.01])["rf_to_replica_error_pct"] == pytest.approx(4)
+    assert frozen([1.03, 1.01, 1.045])["rf_to_replica_error_pct"] == pytest.approx(4.5)
+
+
+def test_replica_cascode_takes_the_lowest_in_either_order():
+    assert frozen([1, 1, 1], cascodes=(0.62, 0.41, 0.55))["replica_cascode_vce_min"] == pytest.approx(0.41)
+    assert frozen([1, 1, 1], cascodes=(0.41, 0.55, 0.62))["replica_cascode_vce_min"] == pytest.approx(0.41)
+
+
+@pytest.mark.parametrize("missing", ["rf2_op", "replica3_op", "replica_cascode1_vce", "replica2_vce"])
+def test_missing_operating_point_fails(missing):
+    with pytest.raises(sim.SimulationError, match=missing):
+        frozen([1, 1, 1], drop=missing)
