@@ -25,9 +25,18 @@ lpath3 path3 coil3 15p
 * emitter coils
 * the replica emitter rsil in hbt_core is 8 times the metal resistance
 * of these coils (2 ohm/nH) plus the path above, so it must follow any change of l here
-xle1 coil1 gnd coil l=84p
-xle2 coil2 gnd coil l=187p
-xle3 coil3 gnd coil l=162p
+xle1 coil1 gnd coil l=82.3p
+xle2 coil2 gnd coil l=172.1p
+xle3 coil3 gnd coil l=140.6p
+
+* shunt feedback of stages 2 and 3, collector to base
+* the rsil part rises with temperature, which lowers the feedback where fT is low
+xfbs2 c2 fbm2 gnd rsil w=1u l=100.61u m=1 b=0
+xfbp2 fbm2 fbc2 gnd rppd w=1u l=0.825u m=1 b=0
+xfbc2 fbc2 b2 cap_cmim w=20u l=20u m=1
+xfbs3 c3 fbm3 gnd rsil w=1u l=116.73u m=1 b=0
+xfbp3 fbm3 fbc3 gnd rppd w=1u l=0.825u m=1 b=0
+xfbc3 fbc3 b3 cap_cmim w=20u l=20u m=1
 
 * pad and wire loads
 * the shunt branch of match_in is tuned with this pad estimate

@@ -10,23 +10,34 @@ C {iopin.sym} -300 80 0 0 {name=p3 lab=vcc}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=gnd}
 C {xschem/coil.sym} 0 0 0 0 {name=L1
 spiceprefix=X
-l=375.7p
+l=428.5p
 }
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=c}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vcc}
 T {shunt feed} 30 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RD
-w=2u
-l=1.237u
+w=4u
+l=1.119u
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} -200 -30 0 0 {name=l3 sig_type=std_logic lab=c}
-C {lab_pin.sym} -200 30 0 0 {name=l4 sig_type=std_logic lab=vcc}
-T {damping, sets the output level near 50 ohm} -170 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} -200 -30 0 0 {name=l30 sig_type=std_logic lab=c}
+C {lab_pin.sym} -200 30 0 0 {name=l31 sig_type=std_logic lab=q}
+C {sg13g2_pr/rsil.sym} -200 150 0 0 {name=RDS
+w=2u
+l=30.65u
+model=rsil
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -200 120 0 0 {name=l32 sig_type=std_logic lab=q}
+C {lab_pin.sym} -200 180 0 0 {name=l33 sig_type=std_logic lab=vcc}
+T {damping, 89 ohm of rppd and 112 ohm of rsil, sets the output level near 50 ohm} -170 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 0 0 0 {name=C1
 model=cap_cmim
 w=36.72u
