@@ -27,7 +27,6 @@ let replica3_op = @q.xana.xlna.xcore.xqr3.qnpn13g2[ic]
 let rf1_op = @q.xana.xlna.xcore.xq1.qnpn13g2[ic]
 let rf2_op = @q.xana.xlna.xcore.xq3.qnpn13g2[ic]
 let rf3_op = @q.xana.xlna.xcore.xq5.qnpn13g2[ic]
-print replica1_op replica2_op replica3_op rf1_op rf2_op rf3_op
 let replica_cascode1_vce = v(xana.vb1) - v(xana.xlna.xcore.rep1)
 let replica_cascode2_vce = v(xana.vb2) - v(xana.xlna.xcore.rep2)
 let replica_cascode3_vce = v(xana.vb3) - v(xana.xlna.xcore.rep3)
@@ -37,8 +36,6 @@ let replica3_vce = v(xana.xlna.xcore.rep3) - v(xana.xlna.xcore.repe3)
 let rf1_vce = v(xana.xlna.xcore.mid1) - v(xana.xlna.e1)
 let rf2_vce = v(xana.xlna.xcore.mid2) - v(xana.xlna.e2)
 let rf3_vce = v(xana.xlna.xcore.mid3) - v(xana.xlna.e3)
-print replica_cascode1_vce replica_cascode2_vce replica_cascode3_vce
-print replica1_vce replica2_vce replica3_vce rf1_vce rf2_vce rf3_vce
 
 * port 1 driven, then port 2
 ac lin 119 1g 60g
@@ -62,6 +59,13 @@ alter vp2 acmag=0
 noise v(rf_out) vp1 lin 33 24g 40g
 setplot previous
 wrdata noise.txt inoise_spectrum
+
+* operating points printed last, so that no solver note from a later analysis
+* lands inside a buffered line of the log
+setplot op1
+print replica1_op replica2_op replica3_op rf1_op rf2_op rf3_op
+print replica_cascode1_vce replica_cascode2_vce replica_cascode3_vce
+print replica1_vce replica2_vce replica3_vce rf1_vce rf2_vce rf3_vce
 .endc
 
 .end
