@@ -1,5 +1,5 @@
 PDK_ROOT ?= /opt/pdk
-CELLS := hbt_core match_in interstage match_out bias_ref bias_dac strongarm
+CELLS := hbt_core match_in interstage interstage2 match_out bias_ref bias_dac strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist rtl venv test check tt blocks clean

@@ -5,7 +5,7 @@
 * matching networks
 xin rf_in b1 gnd match_in
 xis1 c1 b2 vcc gnd interstage
-xis2 c2 b3 vcc gnd interstage
+xis2 c2 b3 vcc gnd interstage2
 xout c3 rf_out vcc gnd match_out
 
 * rf devices, replicas and bias feeds
@@ -25,17 +25,22 @@ lpath3 path3 coil3 15p
 * emitter coils
 * the replica emitter rsil in hbt_core is 8 times the metal resistance
 * of these coils (2 ohm/nH) plus the path above, so it must follow any change of l here
-xle1 coil1 gnd coil l=82.3p
-xle2 coil2 gnd coil l=172.1p
-xle3 coil3 gnd coil l=140.6p
+xle1 coil1 gnd coil l=76p
+xle2 coil2 gnd coil l=181.4p
+xle3 coil3 gnd coil l=133.8p
+
+* rppd across the coils of stages 2 and 3
+* a low-resistance corner lowers their degeneration, against the loss it gives in the tanks
+xrle2 coil2 gnd gnd rppd w=6.243u l=1u m=1 b=0
+xrle3 coil3 gnd gnd rppd w=5.412u l=1u m=1 b=0
 
 * shunt feedback of stages 2 and 3, collector to base
 * the rsil part rises with temperature, which lowers the feedback where fT is low
-xfbs2 c2 fbm2 gnd rsil w=1u l=100.61u m=1 b=0
-xfbp2 fbm2 fbc2 gnd rppd w=1u l=0.825u m=1 b=0
+xfbs2 c2 fbm2 gnd rsil w=1u l=87.16u m=1 b=0
+xfbp2 fbm2 fbc2 gnd rppd w=1u l=0.7205u m=1 b=0
 xfbc2 fbc2 b2 cap_cmim w=20u l=20u m=1
-xfbs3 c3 fbm3 gnd rsil w=1u l=116.73u m=1 b=0
-xfbp3 fbm3 fbc3 gnd rppd w=1u l=0.825u m=1 b=0
+xfbs3 c3 fbm3 gnd rsil w=1u l=134.57u m=1 b=0
+xfbp3 fbm3 fbc3 gnd rppd w=1u l=1u m=1 b=0
 xfbc3 fbc3 b3 cap_cmim w=20u l=20u m=1
 
 * pad and wire loads
