@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each failure met while the first cut was built, its cause and its fix, and the block measurements that the review asked for. Every figure names the deck and corner that made it. All figures here are from schematics, since no block is drawn yet.
+These notes keep each failure met while the circuit was built, its cause and its fix, and the block measurements that the review asked for. Every figure names the deck and corner that made it. All figures here are from schematics, since no block is drawn yet.
 
 Bare cascode stage over corners
 -------------------------------
@@ -46,40 +46,175 @@ Every network keeps the dual resonance. The branch frequencies below are those o
      - 26.8 GHz
      - 35.4 GHz
      - -0.434 (series winding reversed)
-   * - interstage, both instances (Lp 428.4 pH, Ls 458.1 pH, 376 ohm across Lp)
-     - 26.8 GHz
-     - 37.6 GHz
-     - 0.62
+   * - interstage, stage 1 to 2 (Lp 378.3 pH, Ls 470.7 pH, 2.67 pF block)
+     - 26.5 GHz
+     - 40.4 GHz
+     - 0.658
+   * - interstage2, stage 2 to 3 (Lp 469.3 pH, Ls 476.5 pH, 1.81 pF block)
+     - 26.5 GHz
+     - 35.5 GHz
+     - 0.548
 
-The emitter coils are 99, 202 and 177 pH, and each replica emitter rsil is 8 times the metal resistance of its coil.
+The two interstages differ, so each is its own cell. Their tanks and the output coil are loaded by rppd and rsil in series across the coil, and stages 2 and 3 have shunt feedback from the cascode collector to the CE base through rsil, rppd and a 0.6 pF block. The emitter coils of stages 2 and 3 each have rppd across them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Stage 1
+     - Stage 2
+     - Stage 3
+   * - emitter coil
+     - 76.0 pH
+     - 181.4 pH
+     - 133.8 pH
+   * - emitter path estimate
+     - 0.147 ohm, 15 pH
+     - 0.147 ohm, 15 pH
+     - 0.147 ohm, 15 pH
+   * - rppd across the emitter coil
+     -
+     - 52 ohm
+     - 60 ohm
+   * - shunt feedback, rsil and rppd
+     -
+     - 618 and 255 ohm
+     - 949 and 327 ohm
+   * - load of the following tank, rppd and rsil
+     - 129 and 353 ohm
+     - 163 and 417 ohm
+     - 82 and 91 ohm (output coil, 471.4 pH)
+   * - replica emitter rsil
+     - 2.39 ohm
+     - 4.08 ohm
+     - 3.32 ohm
 
 The input transformer's series winding is connected in the reverse sense. A sweep of the source impedance at the stage 1 base at slow_hot put the noise optimum near 80 + j45 ohm at 40 GHz, while the network with aiding coupling presented only 30 to 45 ohm. The series branch can't be made smaller, because the 23 to 27 GHz window and the input capacitance of Q1 fix it near 450 pH, so the coupling was turned round instead. That raised the resistance seen by Q1 and broadened the input match. With ``benches/lna_ac.sp`` at slow_hot the noise figure fell from 6.59 to 4.77 dB and S11 from -6.37 to -9.0 dB.
 
-Crossed corners (design review case R1), by ``make blocks BLOCKS=lna_ac`` against 25.30 dB at tt:
+Gain spread and tank loading
+----------------------------
+
+With PTAT bias the transconductance holds, but fT does not, and with the first cut, whose tanks were loaded by rppd alone, the gain at 32 GHz fell 3.6 dB at ``crossed_slow_hot`` and rose 2.6 dB at ``crossed_fast_cold``. The rppd corner (±10%) has almost no temperature coefficient, so it helped only where the resistor and HBT corners are paired.
+
+The spread was split by running lna_ac with one corner term moved at a time (resistors, capacitors, HBTs, MOS, temperature, supply), which showed the corners to be close to additive. Capacitor, MOS and supply terms are below 0.05 dB. If the resistor term is ±a, the HBT term ±h, and temperature moves the gain by t at 105 C and by -c at -40 C, the five corners are a - h - c (slow_cold), a - h + t (slow_hot), -a + h - c (fast_cold), -a - h + t (crossed_slow_hot) and a + h - c (crossed_fast_cold). The spread is smallest, at about h, with no resistor term, with t equal to h and with no change of gain at -40 C. The circuit is tuned towards that point in three ways:
+
+- rsil rises by about 24% at 105 C and falls by about 21% at -40 C (3100 ppm/K), so the rsil share of the tank loading and of the feedback sets t and c.
+- Shunt feedback on stages 2 and 3 lowers h.
+- rppd across the emitter coils of stages 2 and 3 gives a term of the opposite sign to the tank loading, because a low-resistance corner lowers their degeneration. That cancels part of a.
+
+The element values were chosen by a numerical search over lna_ac at the six sign-off corners with the series and shunt branches held in their windows. With the final circuit the terms are about a = ±1.4 dB before the emitter rppd, h = -1.3 to +1.0 dB, t = +1.0 dB and c = 1.3 dB.
+
+Results of ``make blocks BLOCKS=lna_ac`` with the supply wire model, from the schematic (RF to replica is the worst stage):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - S21 min, 24 to 40 GHz
      - S21 at 32 GHz
      - Against tt
-     - Peak S21
-     - S11 max
      - NF max
-   * - slow HBT and MOS, low-resistance rppd, 105 C, 1.425 V (``crossed_slow_hot``)
-     - 21.87 dB
-     - -3.43 dB
-     - 21.87 dB
-     - -9.03 dB
-     - 4.98 dB
-   * - fast HBT and MOS, high-resistance rppd, -40 C, 1.575 V (``crossed_fast_cold``)
-     - 27.66 dB
-     - +2.36 dB
-     - 28.37 dB
-     - -10.88 dB
-     - 2.03 dB
+     - S11 max
+     - K min
+     - \|delta\| max
+     - RF to replica
+     - Replica cascode VCE
+   * - tt
+     - 18.72 dB
+     - 22.56 dB
+     -
+     - 3.41 dB
+     - -9.69 dB
+     - 309
+     - 0.915
+     - 1.019
+     - 0.581 V
+   * - slow_cold
+     - 17.69 dB
+     - 21.25 dB
+     - -1.31 dB
+     - 3.24 dB
+     - -8.86 dB
+     - 361
+     - 0.909
+     - 1.006
+     - 0.656 V
+   * - slow_hot
+     - 19.04 dB
+     - 22.91 dB
+     - +0.36 dB
+     - 4.92 dB
+     - -8.45 dB
+     - 201
+     - 0.908
+     - 1.019
+     - 0.567 V
+   * - fast_cold
+     - 17.40 dB
+     - 20.61 dB
+     - -1.94 dB
+     - 2.50 dB
+     - -10.60 dB
+     - 538
+     - 0.922
+     - 1.024
+     - 0.667 V
+   * - crossed_slow_hot
+     - 17.21 dB
+     - 20.71 dB
+     - -1.84 dB
+     - 5.22 dB
+     - -8.51 dB
+     - 258
+     - 0.919
+     - 1.012
+     - 0.532 V
+   * - crossed_fast_cold
+     - 19.40 dB
+     - 23.42 dB
+     - +0.86 dB
+     - 2.26 dB
+     - -10.48 dB
+     - 401
+     - 0.912
+     - 1.029
+     - 0.684 V
+   * - fast_hot_low
+     - 19.58 dB
+     - 23.62 dB
+     - +1.07 dB
+     - 3.66 dB
+     - -10.31 dB
+     - 263
+     - 0.922
+     - 1.038
+     - 0.663 V
+   * - slow_hot_high (1.575 V)
+     - 19.34 dB
+     - 23.13 dB
+     - +0.57 dB
+     - 4.81 dB
+     - -8.83 dB
+     - 204
+     - 0.908
+     - 1.024
+     - 0.488 V
 
-Both miss the 2 dB spread, and the fast one peaks above 27 dB. The case stays open.
+The spread is 1.94 dB (``fast_cold``), within the 2 dB of the specification but short of the 1.6 dB that would leave room for the extracted core. The gain at 32 GHz at tt is 2.6 dB lower than with the first cut (22.6 against 25.2 dB with the supply wire model). What remains is mostly the cold term c, because rsil's temperature coefficient is the same material as its ±14% process corner and can't be made larger at 105 C than at -40 C.
+
+Replica bias loop
+-----------------
+
+Each bias DAC drives the collector of the replica cascode (QRC, port vb). That node carries the 7.2 pF capacitor, which sets the dominant pole of the loop. An npn13G2 follower (QF, 8 kohm of rppd at its emitter) and a sg13_lv_pmos follower (MP, pulled up by 10 kohm of rppd) shift it down by one VBE and up by one VSG onto the base line, which feeds the RF device through Rb and the replica through 8 Rb and carries 0.3 pF. The replica cascode base is held one VSG above the base line by a sg13_hv_pmos follower (MF, 14 kohm of rppd from vcc). The trim node thus sits 0.2 to 0.4 V above the base line, so the replica and its cascode share a VBE plus that shift instead of a single VBE.
+
+The low-threshold PMOS is used because an sg13_hv device, with a VSG close to the follower's VBE, left almost no shift. Its terminals stay within 1 V of each other. The loop gain, broken at the follower's base with the real DAC at code 32, has about 40 dB at low frequency and a phase margin of 58 to 80 degrees over the six corners, from an AC run outside the repository. The DAC output device keeps at least 67 mV of saturation margin at code 63 at every corner, the lowest at slow_hot.
+
+Supply and emitter path
+-----------------------
+
+The supply reaches vcc and vlogic through 0.5 nH and 0.2 ohm in the rf, cal and lna_ac benches. Each stage of hbt_core carries 9.6 pF of cap_cmim from vcc to ground behind 11 ohm of rppd, which damps the wire resonance, and each interstage and the output match carries 2 pF at the cold end of its feed coil. The supply impedance seen from the chip peaks at 3.3 ohm near 1.2 GHz at tt, which is close to the characteristic impedance of the wire and the decoupling, so the resonance is damped.
+
+Capacitance-only extraction leaves out the path from each RF emitter to its coil. The layout draws a Metal1 strap on the emitter fingers, Via1 to Via4 fields of 20 x 20 cuts (0.0225 ohm a level), a TopVia1 field of 8 x 8 cuts (0.034 ohm) and a TopMetal1 line of 10 um by 8 um (0.023 ohm), which lna_rf carries as 0.147 ohm and 15 pH per stage. Each replica emitter rsil is 8 times the coil's metal resistance (2 ohm/nH) plus that path.
 
 Failures and fixes
 ------------------
@@ -101,6 +236,15 @@ Calibration transient stalled during the supply ramp
 
 Replica cascode saturated hot at high supply
    With its base on a line fed from vcc, the replica cascode has a collector-emitter voltage of about 2 VBE - vcc. In the lna_rf operating point (ss models, 105 C, vcc = 1.575 V) it was 0.126 V, its base-collector junction was forward biased by 0.70 V, and 2.8 uA of the 5.2 uA it drew from its base line went to the collector, that is into the replica, where the loop does not see it. Each replica cascode now has its own base line, held one PMOS |VGS| (0.5 to 0.6 V) above vb by a sg13_hv PMOS follower fed from vcc through 7 kohm of rppd. At the same point the cascode then has 0.22 V across it, 0.58 V base-collector bias, and a base current of 2.49 uA, which is its normal value. When cold the follower turns off and the line rises towards vcc, so the replica collector-emitter voltage then matches the CE device again. The cost is up to 1% of RF-to-replica ratio at tt and fast_cold (1.016 and 1.023) and 26 uA of supply current.
+
+Replica cascode below the range of the HBT card
+   With the follower above, the replica cascode still ran at 0.22 to 0.39 V collector-emitter with its base-collector junction forward by 0.5 to 0.6 V, below the 0.4 V where the npn13G2 card is valid. Its collector was the trim node vb, which sits one VBE above ground, so the replica and its cascode had to share a single VBE (0.84 to 0.91 V). A replica at 0.4 V would have raised the RF-to-replica ratio to 1.045 at fast_cold in a sweep of the shift, because the RF device runs at 0.6 to 0.75 V and heats more per emitter. The trim node was moved above the base line by a follower pair (see the section on the replica bias loop). With ``benches/lna_ac.sp`` the replica cascode now has 0.488 V at slow_hot with 1.575 V and at least 0.53 V at the six sign-off corners, and the replica keeps 0.51 to 0.57 V.
+
+Frozen pass figure split by a solver note
+   The first rf bench at ``crossed_slow_hot`` with the replica operating points stopped with "the simulation printed no rf2_op". The AC analysis after the operating-point prints started dynamic gmin stepping, and its note on stderr landed inside a buffered stdout line of the log (``rf2_oNote: Starting dynamic gmin stepping``). The frozen passes now print their operating points after the last analysis, from the operating-point plot.
+
+Tanks loaded by rsil alone
+   Loading every tank with rsil, for its temperature coefficient, took ``crossed_slow_hot`` from -3.6 to -2.8 dB but moved ``fast_cold`` from +0.8 to about -1 dB, and with shunt feedback in rsil to -2.4 dB. At fast_cold rsil is at its low process corner and cold at once, 32% under its typical value. The loading and the feedback were split between rsil and rppd, and rppd across the emitter coils of stages 2 and 3 was added, as described in the section on the gain spread.
 
 Sense ratio correction with the wrong sign
    The architecture (section Blocks) raised the sense copy above 1.6 times the DAC current to make up for base currents and for the half LSB of the search. The loop forces the sense copy to the target, so a higher sense ratio makes the DAC settle lower, which adds to both errors instead of cancelling them. The sense mirror was sized for 1.6 x (1 - 0.0106 - 0.0025) = 1.578 instead. ``benches/bias_dc.sp`` at tt gives a sense ratio of 1.5786 and a vb ratio of 4.0008, and the whole-circuit calibration at tt ends with the replicas 0.05% below their target, which is the expected sign for a search that stops at or below the crossing.

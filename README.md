@@ -63,7 +63,7 @@ Block testbenches that are not part of sign-off run from make at one corner, for
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: hbt_core, match_in, interstage, match_out, bias_ref, bias_dac, strongarm |
+| `xschem/` | leaf cells: hbt_core, match_in, interstage, interstage2, match_out, bias_ref, bias_dac, strongarm |
 | `spice/` | coil and transformer models, the RF level lna_rf, the analog top luaten_analog, the d_cosim wrapper of the logic |
 | `rtl/cal_sar.sv` | the calibration search |
 | `benches/` | sign-off benches (cal, rf, p1db and their decks) and block testbenches |
