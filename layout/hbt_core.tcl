@@ -1,0 +1,314 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/hbt_core.tcl
+
+# device sizes, as in xschem/hbt_core.sch (lengths in um)
+array set size {
+    rf_nx        8
+    replica_nx   1
+    rppd_w       1
+    rb_l         7.45
+    rbr_l        61.5
+    rcas_l       3.6
+    rfeed_l      26.8
+    re_w         10
+    re_l,1       0.9825
+    re_l,2       3.335
+    re_l,3       2.769
+    cvb_side     40
+    cvb_count    3
+    ccas_side    36.5
+    crc_side     20
+    follower_w   10
+    follower_l   0.45
+    follower_nf  10
+}
+
+set stage_pitch 130
+set out build/layout
+
+# kit PCells
+set devices [list \
+    "hc_rf npn13G2 Nx=$size(rf_nx)" \
+    "hc_replica npn13G2 Nx=$size(replica_nx)" \
+    "hc_rb rppd w=$size(rppd_w)u l=$size(rb_l)u b=0" \
+    "hc_rbr rppd w=$size(rppd_w)u l=$size(rbr_l)u b=0" \
+    "hc_rcas rppd w=$size(rppd_w)u l=$size(rcas_l)u b=0" \
+    "hc_rfeed rppd w=$size(rppd_w)u l=$size(rfeed_l)u b=0" \
+    "hc_cvb cmim w=$size(cvb_side)u l=$size(cvb_side)u" \
+    "hc_ccas cmim w=$size(ccas_side)u l=$size(ccas_side)u" \
+    "hc_crc cmim w=$size(crc_side)u l=$size(crc_side)u" \
+    "hc_ptap ptap1 w=1u l=1u" \
+    "hc_ntap ntap1 w=1u l=1u"]
+# the kit's deck wants every edge on the 5 nm grid, so rsil lengths are snapped to it
+proc grid {value} { return [format %.3f [expr {round($value / 0.005) * 0.005}]] }
+foreach stage {1 2 3} {
+    lappend devices "hc_re$stage rsil w=$size(re_w)u l=[grid $size(re_l,$stage)]u"
+}
+file mkdir $out
+set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+exec klayout -zz -n sg13g2 -rd devices=[join $devices ";"] -rd out=$out/hbt_core_devices.gds \
+    -r [file dirname [info script]]/devices.py
+
+gds readonly true
+gds flatten false
+gds read $out/hbt_core_devices.gds
+
+load hbt_core
+snap internal
+
+# drawing helpers, in um from the stage origin
+set ox 0
+set oy 0
+
+proc um {value} { return [format %.3fum $value] }
+
+proc at {x1 y1 x2 y2} {
+    global ox oy
+    box values [um [expr {$ox + min($x1, $x2)}]] [um [expr {$oy + min($y1, $y2)}]] \
+        [um [expr {$ox + max($x1, $x2)}]] [um [expr {$oy + max($y1, $y2)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc place {cell x y {orient 0}} {
+    at $x $y $x $y
+    if {$orient eq 0} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    at $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# metals from bottom to top on one rectangle, with the vias between
+proc stack {x1 y1 x2 y2 bottom top} {
+    for {set level $bottom} {$level <= $top} {incr level} {
+        rect metal$level $x1 $y1 $x2 $y2
+    }
+    for {set level $bottom} {$level < $top} {incr level} {
+        # TopVia1 needs 0.42 um of TopMetal1 around its cuts, the others far less
+        set inset [expr {$level == 5 ? 0.35 : 0.06}]
+        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+proc split_metal2 {x1 y1 x2 y2} {
+    set middle [expr {($x1 + $x2) / 2}]
+    rect metal2 $x1 $y1 [expr {$middle - 0.3}] $y2
+    rect metal2 [expr {$middle + 0.3}] $y1 $x2 $y2
+}
+
+# npn13G2 terminals: emitter strap on Metal2, base and collector strips on Metal1
+proc npn_right {nx} { return [expr {-0.925 + 1.85 * $nx}] }
+
+
+proc stage {n} {
+    global size ox oy
+    set rf_right [npn_right $size(rf_nx)]
+    set rep_right [expr {24 + [npn_right $size(replica_nx)]}]
+    set rf_mid [expr {$rf_right / 2 - 0.46}]
+
+    # devices: CE below CB, replica pair to the right on the same island
+    place hc_rf 0 0
+    place hc_rf 0 9
+    place hc_replica 24 0
+    place hc_replica 24 9
+    place hc_ptap 17.7 -2.5
+    place hc_ptap 17.7 7.5
+
+    # CE collector to CB emitter (mid), Metal2 in two halves so that no wide line runs
+    # more than 10 um beside the emitter straps (M2.f)
+    rect via1 -0.6 1.04 [expr {$rf_right - 0.3}] 1.24
+    split_metal2 -0.925 1.02 $rf_right 8.5
+
+    # replica collector to replica cascode emitter
+    rect via1 23.4 1.04 24.6 1.24
+    rect metal2 23.075 1.02 24.925 8.5
+
+    # b: base strip out to the left, stack to TopMetal2
+    rect metal1 -6 -1.26 -0.975 -1.02
+    stack -9.5 -3.5 -4.5 1.5 1 7
+    pin b$n metal7 -9.5 -3.5 -4.5 1.5
+    set rb_y [expr {-3.5 - $size(rb_l) - 0.25}]
+    place hc_rb -7 $rb_y
+
+    # cas: CB base out to the left, bypass to the left of it, feed from vcc above
+    rect metal1 -6 7.74 -0.975 7.98
+    stack -9.5 5.5 -4.5 10.5 1 6
+    set ccas_x [expr {-11.5 - $size(ccas_side) - 0.6}]
+    place hc_ccas $ccas_x 5.5
+    rect metal6 [expr {$ccas_x + 1}] 6 -9.5 10
+    rect metal4 -45 -21 -41 5.2
+    stack -45 2 -41 5.2 4 5
+    set rcas_y 11.2
+    place hc_rcas -7 $rcas_y
+    rect metal1 -6.98 10.5 -6.02 [expr {$rcas_y - 0.13}]
+    set rcas_top [expr {$rcas_y + $size(rcas_l) + 0.13}]
+    stack -8 $rcas_top -5 [expr {$rcas_top + 3}] 1 4
+    rect metal4 -8 $rcas_top -5 24
+
+    # c: collector strip to a TopMetal2 pad above the CB device
+    rect via1 -0.6 10.04 [expr {$rf_right - 0.3}] 10.24
+    split_metal2 -0.925 10.02 $rf_right 16
+    stack -0.925 10.3 $rf_right 16 3 7
+    rect via2 -0.865 10.36 [expr {$rf_right / 2 - 0.8}] 15.94
+    rect via2 [expr {$rf_right / 2 + 0.2}] 10.36 [expr {$rf_right - 0.06}] 15.94
+    pin c$n metal7 -0.925 10.3 $rf_right 16
+
+    # e: emitter strap down to a Via2 to Via4 field of 20 x 20 cuts a level,
+    # TopVia1 field of 8 x 8 cuts, then 10 um of TopMetal1 8 um wide
+    rect metal2 -0.925 -13.2 $rf_right 0.77
+    set fx1 [expr {$rf_mid - 4.665}]
+    set fx2 [expr {$rf_mid + 4.665}]
+    for {set level 3} {$level <= 5} {incr level} {
+        rect metal$level [expr {$fx1 - 0.1}] -13.1 [expr {$fx2 + 0.1}] -3.57
+    }
+    foreach level {2 3 4} {
+        rect via$level $fx1 -13.0 $fx2 -3.67
+    }
+    rect metal6 [expr {$rf_mid - 4}] -12.585 [expr {$rf_mid + 4}] -4.085
+    rect via5 [expr {$rf_mid - 3.25}] -11.585 [expr {$rf_mid + 3.25}] -5.085
+    rect metal6 [expr {$rf_mid - 4}] -22.585 [expr {$rf_mid + 4}] -12.585
+    pin e$n metal6 [expr {$rf_mid - 4}] -22.585 [expr {$rf_mid + 4}] -20.585
+
+    # replica base resistor hangs below the replica base
+    rect metal1 24.975 -1.26 31.98 -1.02
+    set rbr_y [expr {-1.0 - $size(rbr_l) - 0.43}]
+    place hc_rbr 31 $rbr_y
+    set rbr_bottom [expr {$rbr_y - 0.43}]
+
+    # replica emitter rsil below the replica, other end to gnd
+    set re_l [grid $size(re_l,$n)]
+    set re_y [expr {-6.33 - $re_l}]
+    place hc_re$n 20 $re_y
+    rect metal2 23.075 -6.33 24.925 0.77
+    rect via1 23.2 -6.24 24.8 -6.02
+    set re_bottom [expr {$re_y - 0.33}]
+    rect metal1 20.02 [expr {$re_bottom + 0.2}] 21.5 -20
+    stack 19.7 -21 22.5 -18 1 4
+
+    # gnd: taps between the RF and replica devices, down to the Metal4 bus
+    rect metal1 17.6 -20 18.9 8.6
+    stack 17.3 -21 19.2 -18 1 4
+    rect metal4 -50 -21 [expr {$::stage_pitch - 49.5}] -18
+
+    # vb: replica cascode collector, both base resistors, follower gate, bypass caps
+    rect via1 23.4 10.04 24.6 10.24
+    rect metal2 23.075 10.02 24.925 13
+    stack 23.075 11.5 29.5 13 2 3
+    rect metal3 28.2 -65 29.5 13
+    stack 28.2 [expr {$rbr_bottom - 0.2}] 31.98 [expr {$rbr_bottom + 0.3}] 1 3
+    stack -7.5 -16 -5.5 -14 1 3
+    rect metal1 -6.98 [expr {$rb_y - 0.43}] -6.02 -15
+    rect metal3 -7.5 -16 29.5 -14.5
+    pin vb$n metal3 28.2 -30 29.5 -20
+
+    # vb bypass: Metal5 bottom plates are gnd, TopMetal1 top plates vb
+    set cvb_y [expr {-30 - $size(cvb_side) - 0.6}]
+    for {set index 0} {$index < $size(cvb_count)} {incr index} {
+        set x [expr {-48 + $index * ($size(cvb_side) + 2)}]
+        place hc_cvb $x $cvb_y
+        if {$index > 0} {
+            rect metal6 [expr {$x - 2.5}] [expr {$cvb_y + 10}] [expr {$x + 1}] [expr {$cvb_y + 20}]
+            rect metal5 [expr {$x - 2.6}] [expr {$cvb_y - 0.6}] [expr {$x + 0.6}] [expr {$cvb_y + $size(cvb_side) + 0.6}]
+        }
+    }
+    stack 26.5 -28 31.5 -24 3 6
+    rect metal6 26.5 -28 31.5 [expr {$cvb_y + 10}]
+
+    # gnd bus down to the capacitor plates
+    foreach x {-40 0} {
+        rect metal4 $x -30.3 [expr {$x + 4}] -18
+        stack $x -30.3 [expr {$x + 4}] -26.6 4 5
+    }
+
+    # follower: source and body on rcb, drain to gnd, gate on vb
+    set fx 40
+    set fy 6
+    place $::follower_cell $fx $fy
+    set pitch [expr {$size(follower_l) + 0.38}]
+    set nf $size(follower_nf)
+    set act_top [expr {$fy + $size(follower_w) / 2.0 - 0.095}]
+    set act_bottom [expr {$fy - $size(follower_w) / 2.0 - 0.095}]
+    set first [expr {$fx - $nf * $pitch / 2.0}]
+    set last [expr {$fx + $nf * $pitch / 2.0}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$first + $k * $pitch}]
+        if {$k % 2 == 0} {
+            rect via1 [expr {$x - 0.13}] [expr {$act_top - 1.0}] [expr {$x + 0.13}] [expr {$act_top - 0.3}]
+        } else {
+            rect via1 [expr {$x - 0.13}] [expr {$act_bottom + 0.3}] [expr {$x + 0.13}] [expr {$act_bottom + 1.0}]
+        }
+    }
+    rect metal2 [expr {$first - 0.13}] [expr {$act_top - 1.05}] [expr {$last + 0.13}] [expr {$act_top - 0.25}]
+    rect metal2 [expr {$first - 0.13}] [expr {$act_bottom + 0.25}] [expr {$last + 0.13}] [expr {$act_bottom + 1.05}]
+
+    # follower drain to gnd
+    stack [expr {$fx - 1.5}] [expr {$act_bottom - 3}] [expr {$fx + 1.5}] [expr {$act_bottom + 0.5}] 2 4
+    rect metal4 [expr {$fx - 1.5}] -21 [expr {$fx + 1.5}] [expr {$act_bottom - 3}]
+
+    # follower gate to vb
+    rect metal1 [expr {$fx - 0.65}] [expr {$act_top + 0.14}] [expr {$fx + 0.65}] [expr {$act_top + 1.2}]
+    stack [expr {$fx - 0.65}] [expr {$act_top + 0.6}] [expr {$fx + 0.65}] [expr {$act_top + 1.4}] 1 2
+    rect metal2 28.2 [expr {$act_top + 0.6}] [expr {$fx + 0.65}] [expr {$act_top + 1.4}]
+    stack 28.2 [expr {$act_top + 0.6}] 29.5 [expr {$act_top + 1.4}] 2 3
+
+    # rcb: body tap, source strap, replica cascode base, feed resistor and its cap
+    set tap_x [expr {$last + 1.2}]
+    place hc_ntap $tap_x [expr {$fy - 0.5}]
+    rect nwell [expr {$last}] [expr {$act_bottom - 0.6}] [expr {$tap_x + 1.24}] [expr {$act_top + 0.6}]
+    rect metal1 [expr {$tap_x + 0.08}] [expr {$fy - 0.45}] [expr {$tap_x + 0.92}] [expr {$act_top - 0.25}]
+    stack [expr {$tap_x - 0.2}] [expr {$act_top - 1.05}] [expr {$tap_x + 1.2}] [expr {$act_top - 0.25}] 1 2
+    rect metal2 [expr {$last}] [expr {$act_top - 1.05}] [expr {$tap_x + 1.2}] [expr {$act_top - 0.25}]
+    rect metal1 24.975 7.74 29.5 7.98
+    stack 28.5 6.5 30.0 8.2 1 2
+    rect metal2 28.5 6.5 [expr {$first - 0.13}] 7.3
+    rect metal2 [expr {$first - 0.8}] 6.5 [expr {$first - 0.13}] [expr {$act_top - 0.25}]
+    set feed_x [expr {$tap_x + 4}]
+    set feed_y [expr {24 - 2.4 - $size(rfeed_l)}]
+    place hc_rfeed $feed_x $feed_y
+    set feed_top [expr {$feed_y + $size(rfeed_l) + 0.13}]
+    stack [expr {$feed_x - 0.5}] $feed_top [expr {$feed_x + 1.5}] [expr {$feed_top + 2}] 1 4
+    stack [expr {$feed_x - 0.5}] [expr {$feed_y - 2.5}] [expr {$feed_x + 1.5}] [expr {$feed_y - 0.13}] 1 2
+    rect metal2 [expr {$tap_x - 0.2}] [expr {$feed_y - 2.5}] [expr {$feed_x + 1.5}] [expr {$feed_y - 1.5}]
+    rect metal2 [expr {$tap_x - 0.2}] [expr {$feed_y - 2.5}] [expr {$tap_x + 1.0}] [expr {$act_top - 0.25}]
+    set crc_x [expr {$feed_x + 4}]
+    set crc_y [expr {-2 - $size(crc_side)}]
+    place hc_crc $crc_x $crc_y
+    stack [expr {$feed_x - 0.5}] [expr {$feed_y - 2.5}] [expr {$feed_x + 2.5}] [expr {$feed_y + 0.5}] 2 6
+    rect metal6 [expr {$feed_x - 0.5}] [expr {$crc_y + 5}] [expr {$crc_x + 1}] [expr {$crc_y + 10}]
+    rect metal6 [expr {$feed_x - 0.5}] [expr {$crc_y + 5}] [expr {$feed_x + 2.5}] [expr {$feed_y + 0.5}]
+    rect metal4 [expr {$crc_x + 2}] [expr {$crc_y - 3.5}] [expr {$crc_x + 6}] -18
+    stack [expr {$crc_x + 2}] [expr {$crc_y - 3.5}] [expr {$crc_x + 6}] [expr {$crc_y - 0.3}] 4 5
+
+    # vcc bus
+    rect metal4 -50 22 [expr {$::stage_pitch - 49.5}] 24
+}
+
+# pmos follower from Magic's generator, placed by its centre
+box values 0 0 0 0
+magic::gencell sg13g2::sg13_hv_pmos follower_tmp w $size(follower_w) l $size(follower_l) \
+    nf $size(follower_nf) m 1 guard 0 conn_gates 1 full_metal 1 viasrc 0 viadrn 0 viagate 0 \
+    gtc 1 gbc 0 topc 1 botc 0
+select cell follower_tmp
+set follower_cell [instance list celldef]
+delete
+select clear
+
+foreach n {1 2 3} {
+    set ox [expr {($n - 1) * $stage_pitch}]
+    stage $n
+}
+set ox 0
+pin vcc metal4 -50 22 -45 24
+pin gnd metal4 -50 -21 -45 -18
+
+gds write $out/hbt_core.gds
+quit -noprompt
