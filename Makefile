@@ -1,10 +1,11 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CELLS := hbt_core match_in interstage match_out bias_ref bias_dac strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl venv test check tt blocks clean
+.PHONY: all netlist rtl layout layout-plot venv test check tt blocks clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -20,6 +21,20 @@ build/cal_sar.vvp: rtl/cal_sar.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s cal_sar -o $@ $<
 
+# the drawn core; magic exits 0 after a script error, so the GDS is removed first and looked for after
+layout: build/layout/hbt_core.gds
+
+build/layout/hbt_core.gds: layout/hbt_core.tcl layout/devices.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/hbt_core.tcl > $(@D)/magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see $(@D)/magic.log"; exit 1; }
+
+layout-plot: doc/plots/hbt_core_layout.png
+
+doc/plots/hbt_core_layout.png: build/layout/hbt_core.gds doc/plots/hbt_core_layout.py
+	klayout -zz -r doc/plots/hbt_core_layout.py -rd gds=$< -rd png=$@
+
 PYTHON := .venv/bin/python
 
 venv: .venv/installed
@@ -32,11 +47,14 @@ venv: .venv/installed
 test: all venv
 	$(PYTHON) -m pytest -q tests
 
-# the whole sign-off; OPEN exits 0 with its failures all on signoff/pending
+# the whole sign-off of both configurations; OPEN exits 0 with its failures all on signoff/pending
 check: test
 	@mkdir -p build
 	signoff run signoff/luaten.toml > build/signoff.log 2>&1; status=$$?; \
-	cat build/signoff.log; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	signoff run signoff/hbt_core.toml > build/signoff_hbt_core.log 2>&1; core_status=$$?; \
+	cat build/signoff.log; echo; cat build/signoff_hbt_core.log; echo; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	if [ $$status -ne 0 ]; then exit $$status; fi; exit $$core_status
 
 # the main job at the typical corner
 tt: all venv

@@ -174,7 +174,7 @@ proc stage {n} {
         rect via$level $fx1 -13.0 $fx2 -3.67
     }
     rect metal6 [expr {$rf_mid - 4}] -12.585 [expr {$rf_mid + 4}] -4.085
-    rect via5 [expr {$rf_mid - 3.25}] -11.585 [expr {$rf_mid + 3.25}] -5.085
+    rect via5 [expr {$rf_mid - 3.3}] -11.635 [expr {$rf_mid + 3.3}] -5.035
     rect metal6 [expr {$rf_mid - 4}] -22.585 [expr {$rf_mid + 4}] -12.585
     pin e$n metal6 [expr {$rf_mid - 4}] -22.585 [expr {$rf_mid + 4}] -20.585
 
