@@ -1,28 +1,32 @@
 rf path around the drawn hbt_core: S21 at 32 GHz with ptat replica feeds
 
-vcc vcc 0 {vdd}
+* supply through its wire to the pad, 0.5 nH and 0.2 ohm
+vcc vcc_src 0 {vdd}
+rwire vcc_src vcc_wire 0.2
+lwire vcc_wire vcc 0.5n
+
 xcore vcc 0 b1 e1 c1 vb1 b2 e2 c2 vb2 b3 e3 c3 vb3 hbt_core
 
-* the rest of the rf path as in spice/lna_rf.spice, whose core wire loads the
+* the rest of the rf path as in spice/lna_rf.spice, less the core wire loads that
 * extraction replaces; sign-off must see hbt_core instanced in this deck
 xin in b1 0 match_in
 xis1 c1 b2 vcc 0 interstage
 xis2 c2 b3 vcc 0 interstage
 xout c3 out vcc 0 match_out
-xle1 path1 0 coil l=99p
-xle2 path2 0 coil l=202p
-xle3 path3 0 coil l=177p
+xle1 coil1 0 coil l=84p
+xle2 coil2 0 coil l=187p
+xle3 coil3 0 coil l=162p
 cw_pad in 0 20f
 
 * emitter path as drawn, which extraction leaves out: 64 Via1 cuts of the npn13G2 cell,
 * the Metal2 spread, 20 x 20 cuts of each of Via2 to Via4, 8 x 8 TopVia1 cuts and
 * 10 um of TopMetal1 8 um wide (0.141 + 0.03 + 0.068 + 0.034 + 0.023 ohm)
-rpath1 e1 lpath1 0.295
-lpath1 lpath1 path1 15p
-rpath2 e2 lpath2 0.295
-lpath2 lpath2 path2 15p
-rpath3 e3 lpath3 0.295
-lpath3 lpath3 path3 15p
+rpath1 e1 path1 0.295
+lpath1 path1 coil1 15p
+rpath2 e2 path2 0.295
+lpath2 path2 coil2 15p
+rpath3 e3 path3 0.295
+lpath3 path3 coil3 15p
 
 * ptat replica feeds, 500 uA at 27 C
 bfeed1 vcc vb1 i=500u*(temper+273.15)/300.15

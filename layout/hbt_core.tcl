@@ -1,6 +1,6 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/hbt_core.tcl
 
-# device sizes, as in xschem/hbt_core.sch (lengths in um)
+# device sizes, as in xschem/hbt_core.sch (lengths in um, MOS widths per finger)
 array set size {
     rf_nx        8
     replica_nx   1
@@ -8,21 +8,31 @@ array set size {
     rb_l         7.45
     rbr_l        61.5
     rcas_l       3.6
-    rfeed_l      26.8
+    rfeed_l      54.2
+    rp_l         38.65
+    rsh_l        30.87
+    rd_w         30
+    rd_l         1
     re_w         10
-    re_l,1       0.9825
-    re_l,2       3.335
-    re_l,3       2.769
+    re_l,1       2.319
+    re_l,2       4.678
+    re_l,3       4.105
     cvb_side     40
     cvb_count    3
+    cd_side      40
+    cd_count     4
     ccas_side    36.5
     crc_side     20
+    cb_side      14
     follower_w   10
     follower_l   0.45
-    follower_nf  10
+    follower_nf  20
+    shift_w      6
+    shift_l      0.13
+    shift_nf     2
 }
 
-set stage_pitch 130
+set stage_pitch 172
 set out build/layout
 
 # kit PCells
@@ -32,17 +42,24 @@ set devices [list \
     "hc_rb rppd w=$size(rppd_w)u l=$size(rb_l)u b=0" \
     "hc_rbr rppd w=$size(rppd_w)u l=$size(rbr_l)u b=0" \
     "hc_rcas rppd w=$size(rppd_w)u l=$size(rcas_l)u b=0" \
-    "hc_rfeed rppd w=$size(rppd_w)u l=$size(rfeed_l)u b=0" \
+    "hc_rsh rppd w=$size(rppd_w)u l=$size(rsh_l)u b=0" \
+    "hc_rfeed rppd w=$size(rppd_w)u l=$size(rfeed_l)u b=0 R90" \
+    "hc_rp rppd w=$size(rppd_w)u l=$size(rp_l)u b=0 R90" \
+    "hc_rd rppd w=$size(rd_w)u l=$size(rd_l)u b=0" \
     "hc_cvb cmim w=$size(cvb_side)u l=$size(cvb_side)u" \
+    "hc_cd cmim w=$size(cd_side)u l=$size(cd_side)u" \
     "hc_ccas cmim w=$size(ccas_side)u l=$size(ccas_side)u" \
     "hc_crc cmim w=$size(crc_side)u l=$size(crc_side)u" \
+    "hc_cb cmim w=$size(cb_side)u l=$size(cb_side)u" \
     "hc_ptap ptap1 w=1u l=1u" \
     "hc_ntap ntap1 w=1u l=1u"]
+
 # the kit's deck wants every edge on the 5 nm grid, so rsil lengths are snapped to it
 proc grid {value} { return [format %.3f [expr {round($value / 0.005) * 0.005}]] }
 foreach stage {1 2 3} {
     lappend devices "hc_re$stage rsil w=$size(re_w)u l=[grid $size(re_l,$stage)]u"
 }
+
 file mkdir $out
 set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 exec klayout -zz -n sg13g2 -rd devices=[join $devices ";"] -rd out=$out/hbt_core_devices.gds \
@@ -72,13 +89,9 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc place {cell x y {orient 0}} {
+proc place {cell x y} {
     at $x $y $x $y
-    if {$orient eq 0} {
-        getcell $cell child 0 0
-    } else {
-        getcell $cell $orient child 0 0
-    }
+    getcell $cell child 0 0
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -105,21 +118,79 @@ proc split_metal2 {x1 y1 x2 y2} {
     rect metal2 [expr {$middle + 0.3}] $y1 $x2 $y2
 }
 
+# a row of capacitors whose Metal5 bottom plates and TopMetal1 top plates are joined
+proc capacitor_row {cell side count x y} {
+    for {set index 0} {$index < $count} {incr index} {
+        set left [expr {$x + $index * ($side + 2)}]
+        place $cell $left $y
+        if {$index > 0} {
+            rect metal6 [expr {$left - 2.5}] [expr {$y + 10}] [expr {$left + 1}] [expr {$y + 20}]
+            rect metal5 [expr {$left - 2.6}] [expr {$y - 0.6}] [expr {$left + 0.6}] [expr {$y + $side + 0.6}]
+        }
+    }
+}
+
 # npn13G2 terminals: emitter strap on Metal2, base and collector strips on Metal1
 proc npn_right {nx} { return [expr {-0.925 + 1.85 * $nx}] }
 
+# pmos from Magic's generator, placed by its centre, with even diffusion stripes strapped
+# on Metal2 above (source), odd ones below (drain), a gate stub and an ntap body tie
+# joined to the source; returns first and last stripe, diffusion top and bottom
+proc pmos {cell x y width length fingers} {
+    place $cell $x $y
+    set pitch [expr {$length + 0.38}]
+    set top [expr {$y + $width / 2.0 - 0.095}]
+    set bottom [expr {$y - $width / 2.0 - 0.095}]
+    set first [expr {$x - $fingers * $pitch / 2.0}]
+    set last [expr {$x + $fingers * $pitch / 2.0}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set stripe [expr {$first + $k * $pitch}]
+        if {$k % 2 == 0} {
+            rect via1 [expr {$stripe - 0.13}] [expr {$top - 1.0}] [expr {$stripe + 0.13}] [expr {$top - 0.3}]
+        } else {
+            rect via1 [expr {$stripe - 0.13}] [expr {$bottom + 0.3}] [expr {$stripe + 0.13}] [expr {$bottom + 1.0}]
+        }
+    }
+    rect metal2 [expr {$first - 0.13}] [expr {$top - 1.05}] [expr {$last + 0.13}] [expr {$top - 0.25}]
+    rect metal2 [expr {$first - 0.13}] [expr {$bottom + 0.25}] [expr {$last + 0.13}] [expr {$bottom + 1.05}]
+
+    # gate stub
+    rect metal1 [expr {$x - 0.65}] [expr {$top + 0.14}] [expr {$x + 0.65}] [expr {$top + 1.2}]
+    stack [expr {$x - 0.65}] [expr {$top + 0.6}] [expr {$x + 0.65}] [expr {$top + 1.4}] 1 2
+
+    # body tie
+    set tap [expr {$last + 1.2}]
+    place hc_ntap $tap [expr {$y - 0.5}]
+    rect nwell $last [expr {$bottom - 0.6}] [expr {$tap + 1.24}] [expr {$top + 0.6}]
+    rect metal1 [expr {$tap + 0.08}] [expr {$y - 0.45}] [expr {$tap + 0.92}] [expr {$top - 0.25}]
+    stack [expr {$tap - 0.2}] [expr {$top - 1.05}] [expr {$tap + 1.2}] [expr {$top - 0.25}] 1 2
+    rect metal2 $last [expr {$top - 1.05}] [expr {$tap + 1.2}] [expr {$top - 0.25}]
+    return [list $first $last $top $bottom]
+}
+
+proc generated_pmos {type width length fingers} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type generated_tmp w $width l $length nf $fingers m 1 guard 0 \
+        conn_gates 1 full_metal 1 viasrc 0 viadrn 0 viagate 0 gtc 1 gbc 0 topc 1 botc 0
+    select cell generated_tmp
+    set cell [instance list celldef]
+    delete
+    select clear
+    return $cell
+}
 
 proc stage {n} {
-    global size ox oy
+    global size ox oy stage_pitch follower_cell shift_cell
     set rf_right [npn_right $size(rf_nx)]
-    set rep_right [expr {24 + [npn_right $size(replica_nx)]}]
     set rf_mid [expr {$rf_right / 2 - 0.46}]
+    set bus_right [expr {$stage_pitch - 49.5}]
 
-    # devices: CE below CB, replica pair to the right on the same island
+    # devices: CE below CB, replica pair and the vb follower to the right on the same island
     place hc_rf 0 0
     place hc_rf 0 9
     place hc_replica 24 0
     place hc_replica 24 9
+    place hc_replica 24 18
     place hc_ptap 17.7 -2.5
     place hc_ptap 17.7 7.5
 
@@ -189,7 +260,8 @@ proc stage {n} {
     set re_y [expr {-6.33 - $re_l}]
     place hc_re$n 20 $re_y
     rect metal2 23.075 -6.33 24.925 0.77
-    rect via1 23.2 -6.24 24.8 -6.02
+    rect metal2 20.5 -6.33 29.5 -5.9
+    rect via1 20.6 -6.24 29.4 -6.02
     set re_bottom [expr {$re_y - 0.33}]
     rect metal1 20.02 [expr {$re_bottom + 0.2}] 21.5 -20
     stack 19.7 -21 22.5 -18 1 4
@@ -197,31 +269,113 @@ proc stage {n} {
     # gnd: taps between the RF and replica devices, down to the Metal4 bus
     rect metal1 17.6 -20 18.9 8.6
     stack 17.3 -21 19.2 -18 1 4
-    rect metal4 -50 -21 [expr {$::stage_pitch - 49.5}] -18
+    rect metal4 -50 -21 $bus_right -18
 
-    # vb: replica cascode collector, both base resistors, follower gate, bypass caps
+    # vb: replica cascode collector to the follower base, down to the bypass caps
     rect via1 23.4 10.04 24.6 10.24
-    rect metal2 23.075 10.02 24.925 13
-    stack 23.075 11.5 29.5 13 2 3
-    rect metal3 28.2 -65 29.5 13
+    rect metal2 23.075 10.02 24.925 16.98
+    rect via1 23.4 16.75 24.6 16.97
+    stack 23.075 12 27 13 2 3
+    rect metal3 26 -28 27 13
+    pin vb$n metal3 26 -24 27 -20
+
+    # follower collector to vcc
+    rect via1 23.4 19.03 24.6 19.24
+    rect metal2 23.075 19.02 24.925 23.9
+    stack 23.075 22.1 24.925 23.9 2 4
+
+    # base line: both base resistors, level shift source, follower gate, feed and cap
+    rect metal3 28.2 [expr {$rbr_bottom - 0.2}] 29.5 36.5
     stack 28.2 [expr {$rbr_bottom - 0.2}] 31.98 [expr {$rbr_bottom + 0.3}] 1 3
-    stack -7.5 -16 -5.5 -14 1 3
+    stack -7.5 -16 -5.5 -14 1 2
     rect metal1 -6.98 [expr {$rb_y - 0.43}] -6.02 -15
-    rect metal3 -7.5 -16 29.5 -14.5
-    pin vb$n metal3 28.2 -30 29.5 -20
+    rect metal2 -7.5 -16 29.5 -14.5
+    stack 28.2 -16 29.5 -14.5 2 3
+
+    # sh: follower emitter, its load resistor and the level shift gate
+    rect metal2 24.9 17.3 33.9 18.7
+    set rsh_y [expr {17.17 - $size(rsh_l)}]
+    place hc_rsh 33 $rsh_y
+    rect via1 33.1 17.33 33.9 17.57
+    rect metal2 32.9 17.3 33.9 21.805
+    set rsh_bottom [expr {$rsh_y - 0.43}]
+    rect metal1 33.02 [expr {$rsh_bottom + 0.2}] 33.98 -20
+    stack 32.5 -21 34.5 -18 1 4
+
+    # level shift pmos: gate on sh, source and body on the base line, drain to gnd
+    lassign [pmos $shift_cell 38 17.5 $size(shift_w) $size(shift_l) $size(shift_nf)] first last top bottom
+    rect metal2 32.9 [expr {$top + 0.6}] 38.65 [expr {$top + 1.4}]
+    rect metal3 28.2 [expr {$top - 1.05}] 38.6 [expr {$top - 0.25}]
+    rect via2 37.5 [expr {$top - 0.95}] 38.5 [expr {$top - 0.35}]
+    rect via2 37.7 [expr {$bottom + 0.3}] 38.5 [expr {$bottom + 1.0}]
+    rect metal3 37.6 -2.1 38.6 [expr {$bottom + 1.05}]
+    rect metal3 37.6 -2.1 46.5 -1.1
+
+    # follower pmos: gate on the base line, source and body on rcb, drain to gnd
+    set fx 45
+    set fy 6
+    lassign [pmos $follower_cell $fx $fy $size(follower_w) $size(follower_l) $size(follower_nf)] first last top bottom
+    stack [expr {$fx - 1.5}] [expr {$bottom - 3}] [expr {$fx + 1.5}] [expr {$bottom + 0.5}] 2 4
+    rect metal4 [expr {$fx - 1.5}] -21 [expr {$fx + 1.5}] [expr {$bottom - 3}]
+    rect metal2 28.2 [expr {$top + 0.6}] [expr {$fx + 0.65}] [expr {$top + 1.4}]
+    stack 28.2 [expr {$top + 0.6}] 29.5 [expr {$top + 1.4}] 2 3
+
+    # rcb: replica cascode base, follower source, feed resistor and its cap
+    rect metal1 24.975 7.74 29.5 7.98
+    stack 28.5 6.5 30.0 8.2 1 2
+    rect metal2 28.5 6.5 [expr {$first - 0.13}] 7.3
+    rect metal2 [expr {$first - 0.8}] 6.5 [expr {$first - 0.13}] [expr {$top - 0.25}]
+    set tap [expr {$last + 1.2}]
+    stack [expr {$tap - 0.2}] [expr {$top - 1.05}] [expr {$tap + 1.2}] [expr {$top - 0.25}] 2 3
+    set rcb_x1 [expr {$tap - 0.2}]
+    set rcb_x2 [expr {$tap + 1.2}]
+    rect metal3 $rcb_x1 0 $rcb_x2 31.8
+    set crc_x [expr {$rcb_x2 + 6}]
+    set crc_y -12
+    place hc_crc $crc_x $crc_y
+    stack [expr {$rcb_x2 + 0.5}] 0 [expr {$rcb_x2 + 4}] 3.5 3 6
+    rect metal3 $rcb_x1 0 [expr {$rcb_x2 + 4}] 3.5
+    rect metal6 [expr {$rcb_x2 + 0.5}] 0.5 [expr {$crc_x + 1}] 3
+    stack [expr {$crc_x + 2}] [expr {$crc_y - 3}] [expr {$crc_x + 6}] [expr {$crc_y - 0.3}] 4 5
+    rect metal4 [expr {$crc_x + 2}] -21 [expr {$crc_x + 6}] [expr {$crc_y - 0.3}]
+
+    # feed resistors above the vcc bus, drawn along x
+    set feed_x [expr {$rcb_x1 + 0.5}]
+    set feed_left [expr {$feed_x - $size(rfeed_l) - 0.43}]
+    place hc_rfeed $feed_x 30.5
+    stack [expr {$feed_x + 0.13}] 30.2 [expr {$feed_x + 2}] 31.8 1 3
+    stack [expr {$feed_left - 1.6}] 30.2 [expr {$feed_left + 0.3}] 31.8 1 4
+    rect metal4 [expr {$feed_left - 1.6}] 22 [expr {$feed_left + 0.3}] 31.8
+    set rp_x [expr {29.0 + $size(rp_l) + 0.43}]
+    place hc_rp $rp_x 26.5
+    stack 27.5 26.2 29.3 27.8 1 3
+    stack [expr {$rp_x + 0.13}] 26.2 [expr {$rp_x + 2}] 27.8 1 4
+    rect metal4 [expr {$rp_x + 0.13}] 22 [expr {$rp_x + 2}] 27.8
+
+    # base line bypass, its Metal5 plate tied to the one of the cas bypass
+    place hc_cb 33 34
+    stack 27 33 30.5 36.5 3 6
+    rect metal6 27 33.5 34 36
+    rect metal5 -12 41 33 43
+
+    # supply decoupling: feed resistor from vcc, caps in a row below the vb bypass
+    set rd_x 85
+    set rd_y 12
+    place hc_rd $rd_x $rd_y
+    set rd_right [expr {$rd_x + $size(rd_w)}]
+    stack $rd_x [expr {$rd_y + $size(rd_l) + 0.13}] $rd_right [expr {$rd_y + $size(rd_l) + 1.5}] 1 4
+    rect metal4 $rd_x [expr {$rd_y + $size(rd_l) + 0.13}] $rd_right 24
+    stack [expr {$rd_x + 10}] [expr {$rd_y - 4.5}] [expr {$rd_x + 20}] [expr {$rd_y - 0.13}] 1 6
 
     # vb bypass: Metal5 bottom plates are gnd, TopMetal1 top plates vb
     set cvb_y [expr {-30 - $size(cvb_side) - 0.6}]
-    for {set index 0} {$index < $size(cvb_count)} {incr index} {
-        set x [expr {-48 + $index * ($size(cvb_side) + 2)}]
-        place hc_cvb $x $cvb_y
-        if {$index > 0} {
-            rect metal6 [expr {$x - 2.5}] [expr {$cvb_y + 10}] [expr {$x + 1}] [expr {$cvb_y + 20}]
-            rect metal5 [expr {$x - 2.6}] [expr {$cvb_y - 0.6}] [expr {$x + 0.6}] [expr {$cvb_y + $size(cvb_side) + 0.6}]
-        }
-    }
-    stack 26.5 -28 31.5 -24 3 6
-    rect metal6 26.5 -28 31.5 [expr {$cvb_y + 10}]
+    capacitor_row hc_cvb $size(cvb_side) $size(cvb_count) -48 $cvb_y
+    stack 24 -28 27.5 -24 3 6
+    rect metal6 24 -28 27.5 [expr {$cvb_y + 10}]
+    set cd_y [expr {$cvb_y - 0.6 - 3 - $size(cd_side) - 0.6}]
+    capacitor_row hc_cd $size(cd_side) $size(cd_count) -48 $cd_y
+    rect metal5 -48.6 [expr {$cvb_y - 0.5}] [expr {-48 + $size(cd_count) * ($size(cd_side) + 2) - 1.4}] [expr {$cd_y + $size(cd_side) + 0.5}]
+    rect metal6 [expr {$rd_x + 10}] [expr {$cd_y + 10}] [expr {$rd_x + 20}] [expr {$rd_y - 4.5}]
 
     # gnd bus down to the capacitor plates
     foreach x {-40 0} {
@@ -229,78 +383,12 @@ proc stage {n} {
         stack $x -30.3 [expr {$x + 4}] -26.6 4 5
     }
 
-    # follower: source and body on rcb, drain to gnd, gate on vb
-    set fx 40
-    set fy 6
-    place $::follower_cell $fx $fy
-    set pitch [expr {$size(follower_l) + 0.38}]
-    set nf $size(follower_nf)
-    set act_top [expr {$fy + $size(follower_w) / 2.0 - 0.095}]
-    set act_bottom [expr {$fy - $size(follower_w) / 2.0 - 0.095}]
-    set first [expr {$fx - $nf * $pitch / 2.0}]
-    set last [expr {$fx + $nf * $pitch / 2.0}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$first + $k * $pitch}]
-        if {$k % 2 == 0} {
-            rect via1 [expr {$x - 0.13}] [expr {$act_top - 1.0}] [expr {$x + 0.13}] [expr {$act_top - 0.3}]
-        } else {
-            rect via1 [expr {$x - 0.13}] [expr {$act_bottom + 0.3}] [expr {$x + 0.13}] [expr {$act_bottom + 1.0}]
-        }
-    }
-    rect metal2 [expr {$first - 0.13}] [expr {$act_top - 1.05}] [expr {$last + 0.13}] [expr {$act_top - 0.25}]
-    rect metal2 [expr {$first - 0.13}] [expr {$act_bottom + 0.25}] [expr {$last + 0.13}] [expr {$act_bottom + 1.05}]
-
-    # follower drain to gnd
-    stack [expr {$fx - 1.5}] [expr {$act_bottom - 3}] [expr {$fx + 1.5}] [expr {$act_bottom + 0.5}] 2 4
-    rect metal4 [expr {$fx - 1.5}] -21 [expr {$fx + 1.5}] [expr {$act_bottom - 3}]
-
-    # follower gate to vb
-    rect metal1 [expr {$fx - 0.65}] [expr {$act_top + 0.14}] [expr {$fx + 0.65}] [expr {$act_top + 1.2}]
-    stack [expr {$fx - 0.65}] [expr {$act_top + 0.6}] [expr {$fx + 0.65}] [expr {$act_top + 1.4}] 1 2
-    rect metal2 28.2 [expr {$act_top + 0.6}] [expr {$fx + 0.65}] [expr {$act_top + 1.4}]
-    stack 28.2 [expr {$act_top + 0.6}] 29.5 [expr {$act_top + 1.4}] 2 3
-
-    # rcb: body tap, source strap, replica cascode base, feed resistor and its cap
-    set tap_x [expr {$last + 1.2}]
-    place hc_ntap $tap_x [expr {$fy - 0.5}]
-    rect nwell [expr {$last}] [expr {$act_bottom - 0.6}] [expr {$tap_x + 1.24}] [expr {$act_top + 0.6}]
-    rect metal1 [expr {$tap_x + 0.08}] [expr {$fy - 0.45}] [expr {$tap_x + 0.92}] [expr {$act_top - 0.25}]
-    stack [expr {$tap_x - 0.2}] [expr {$act_top - 1.05}] [expr {$tap_x + 1.2}] [expr {$act_top - 0.25}] 1 2
-    rect metal2 [expr {$last}] [expr {$act_top - 1.05}] [expr {$tap_x + 1.2}] [expr {$act_top - 0.25}]
-    rect metal1 24.975 7.74 29.5 7.98
-    stack 28.5 6.5 30.0 8.2 1 2
-    rect metal2 28.5 6.5 [expr {$first - 0.13}] 7.3
-    rect metal2 [expr {$first - 0.8}] 6.5 [expr {$first - 0.13}] [expr {$act_top - 0.25}]
-    set feed_x [expr {$tap_x + 4}]
-    set feed_y [expr {24 - 2.4 - $size(rfeed_l)}]
-    place hc_rfeed $feed_x $feed_y
-    set feed_top [expr {$feed_y + $size(rfeed_l) + 0.13}]
-    stack [expr {$feed_x - 0.5}] $feed_top [expr {$feed_x + 1.5}] [expr {$feed_top + 2}] 1 4
-    stack [expr {$feed_x - 0.5}] [expr {$feed_y - 2.5}] [expr {$feed_x + 1.5}] [expr {$feed_y - 0.13}] 1 2
-    rect metal2 [expr {$tap_x - 0.2}] [expr {$feed_y - 2.5}] [expr {$feed_x + 1.5}] [expr {$feed_y - 1.5}]
-    rect metal2 [expr {$tap_x - 0.2}] [expr {$feed_y - 2.5}] [expr {$tap_x + 1.0}] [expr {$act_top - 0.25}]
-    set crc_x [expr {$feed_x + 4}]
-    set crc_y [expr {-2 - $size(crc_side)}]
-    place hc_crc $crc_x $crc_y
-    stack [expr {$feed_x - 0.5}] [expr {$feed_y - 2.5}] [expr {$feed_x + 2.5}] [expr {$feed_y + 0.5}] 2 6
-    rect metal6 [expr {$feed_x - 0.5}] [expr {$crc_y + 5}] [expr {$crc_x + 1}] [expr {$crc_y + 10}]
-    rect metal6 [expr {$feed_x - 0.5}] [expr {$crc_y + 5}] [expr {$feed_x + 2.5}] [expr {$feed_y + 0.5}]
-    rect metal4 [expr {$crc_x + 2}] [expr {$crc_y - 3.5}] [expr {$crc_x + 6}] -18
-    stack [expr {$crc_x + 2}] [expr {$crc_y - 3.5}] [expr {$crc_x + 6}] [expr {$crc_y - 0.3}] 4 5
-
     # vcc bus
-    rect metal4 -50 22 [expr {$::stage_pitch - 49.5}] 24
+    rect metal4 -50 22 $bus_right 24
 }
 
-# pmos follower from Magic's generator, placed by its centre
-box values 0 0 0 0
-magic::gencell sg13g2::sg13_hv_pmos follower_tmp w $size(follower_w) l $size(follower_l) \
-    nf $size(follower_nf) m 1 guard 0 conn_gates 1 full_metal 1 viasrc 0 viadrn 0 viagate 0 \
-    gtc 1 gbc 0 topc 1 botc 0
-select cell follower_tmp
-set follower_cell [instance list celldef]
-delete
-select clear
+set follower_cell [generated_pmos sg13_hv_pmos $size(follower_w) $size(follower_l) $size(follower_nf)]
+set shift_cell [generated_pmos sg13_lv_pmos $size(shift_w) $size(shift_l) $size(shift_nf)]
 
 foreach n {1 2 3} {
     set ox [expr {($n - 1) * $stage_pitch}]
