@@ -125,3 +125,109 @@ Supply start-up
 
 Pad capacitance
    The shunt branch of match_in is tuned with an assumed 20 fF pad at rf_in. It must be replaced by the pad's extracted value once the pad is drawn.
+
+Drawn core
+----------
+
+hbt_core is drawn by ``layout/hbt_core.tcl``, which ``make layout`` runs in Magic in batch mode to write ``build/layout/hbt_core.gds``. Every device size sits in one table at the top of the script. The npn13G2, rppd, rsil, cap_cmim, ntap1 and ptap1 devices are the kit's KLayout PCells, written by ``layout/devices.py`` and read into Magic after ``gds readonly true``, because the deck refuses the npn13G2 GDS of Magic's own generator. The two PMOS devices come from Magic's generator. The Nx=8 devices are single PCells, and netgen matches each against its Nx=8 schematic device.
+
+The cell is 516.5 um by 164 um. The three stages are drawn alike on a pitch of 172 um, from left to right. Each stage is laid out as follows (positions from the CE device of its stage, in um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Place
+   * - CE (Nx=8) and CB (Nx=8)
+     - CE at (0, 0), CB above it at (0, 9), both unrotated, joined by Metal2 between the CE collector strip and the CB emitter strap
+   * - replica, replica cascode, vb follower (Nx=1 each)
+     - a column at x = 24 beside the RF pair, at y = 0, 9 and 18 in the same orientation, with two ptap1 ties between the columns
+   * - replica emitter rsil and base rppd
+     - the rsil just below the replica, the 61.5 um base rppd hanging below the replica base at x = 31
+   * - b, c and e ports
+     - b on a TopMetal2 pad left of the CE base, c on a TopMetal2 pad above the CB collector, e at the end of the TopMetal1 line below the CE device
+   * - cascode base bypass and feed
+     - the cap_cmim left of the CB device, tied to its base through a stack beside it, the rppd feed above
+   * - level shift, follower PMOS and their resistors
+     - right of the replica column, with the two long feed rppd drawn along x above the vcc bus
+   * - vb bypass and supply decoupling
+     - two rows of 40 um cap_cmim below the devices on one Metal5 ground plate, vb above and dec below
+
+The vcc and gnd buses run on Metal4 across all three stages, and one gnd, which also ties the substrate, is labelled once. Every port is labelled on metal in the top cell.
+
+Emitter path
+~~~~~~~~~~~~
+
+Capacitance-only extraction leaves out the resistance and inductance of the emitter path, so ``benches/core.sp`` adds them between each port e and its coil. The counts below are taken from the GDS, and the cut and sheet values from the kit's typical interconnect data.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - As drawn
+     - Resistance
+   * - Via1 on the eight emitters (inside the npn13G2 cell)
+     - 64 cuts at 9 ohm
+     - 0.141 ohm
+   * - Metal2 strap and spread to the via field
+     - about 0.3 squares at 0.088 ohm
+     - 0.03 ohm
+   * - Via2, Via3, Via4
+     - 20 x 20 cuts a level at 9 ohm
+     - 0.068 ohm
+   * - TopVia1
+     - 8 x 8 cuts at 2.2 ohm
+     - 0.034 ohm
+   * - TopMetal1 line
+     - 10 um long, 8 um wide, at 0.018 ohm a square
+     - 0.023 ohm
+
+The path adds 0.295 ohm and about 15 pH per stage. The emitters are joined on the cell's own Metal2 strap, and the Via1 field is the cell's, which is why the Via1 term is far above that of a 20 x 20 field. The replica emitter reaches its rsil through 22 Via1 cuts and about 2.7 squares of Metal2, about 0.65 ohm beyond the cell.
+
+Results
+~~~~~~~
+
+``signoff run signoff/hbt_core.toml`` gives zero DRC errors in the kit's deck and an LVS match (60 devices, 14 ports), and takes 19 s. The core bench feeds each replica its PTAT target current, so its figures are those of the uncalibrated RF path around the extracted core, with the matching networks as they stood when the run was made (the interstage and output networks without their feed decoupling).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 at 32 GHz
+     - Lowest S21, 24 to 40 GHz
+     - Supply current
+   * - tt
+     - 27.75 dB
+     - 17.53 dB
+     - 13.96 mA
+   * - slow_hot
+     - 24.26 dB
+     - 14.59 dB
+     - 17.53 mA
+   * - fast_cold
+     - 28.94 dB
+     - 19.54 dB
+     - 10.97 mA
+
+The planted layout fault (``tests/faults/replica_two_emitters.patch``) enters the replica with two emitters instead of one, and LVS refuses it on the emitter count of every replica, replica cascode and vb follower.
+
+Failures and fixes in the layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Wide Metal2 beside the emitter straps
+   The first drawing had one Metal2 sheet, 14.8 um wide, joining the CE collector to the CB emitter, 0.25 um from the CE emitter strap, and the deck reported M2.f (0.6 um from a line wider than 5 um over more than 10 um). The sheet and the collector pad of the CB device are now two halves 0.6 um apart, so no run is longer than 10 um.
+
+rsil lengths off the 5 nm grid
+   The schematic's replica emitter lengths (for example 0.9825 um) made the PCell draw off-grid edges. The script snaps each rsil length to 5 nm, which changes it by at most 0.25%, within the 1% that LVS allows.
+
+Opens at abutting edges
+   A Metal1 strip that only touched the end contact of an rsil, a Metal5 strip 0.1 um short of a capacitor row, and a cascode bypass whose Metal5 plate reached no ground all left a net open in LVS. Each now overlaps what it joins.
+
+TopVia1 field one row short
+   Magic's cut generator fitted 8 x 7 TopVia1 cuts in a 6.5 um square. The field was widened to 6.6 um, which gives 8 x 8.
+
+Sign-off needs the core instanced in the deck
+   A deck that instanced lna_rf, which instances hbt_core, was refused, because sign-off must see the drawn cell in the deck. ``benches/core.sp`` instances hbt_core and repeats the networks and coils of ``spice/lna_rf.spice``.
+
+Temperature in the bench
+   A plain deck gets no temperature parameter, so the PTAT feeds are behavioural current sources on ``temper``.

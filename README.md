@@ -51,11 +51,11 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make tt` | builds the netlists and the logic, installs the Python packages into `.venv`, and runs the calibration and RF benches at the typical corner, printing their figures |
-| `make check` | the same builds, the pytest tests, then `signoff run signoff/luaten.toml` on every corner, and prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make check` | the same builds, the pytest tests, then `signoff run` on `signoff/luaten.toml` and on `signoff/hbt_core.toml` (the drawn core) at every corner, and prints `signoff/pending` (this is what `.ci/run` calls) |
 
 The project needs the sign-off command `signoff`, which judges every row of the specification from the benches' figures. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`, each with its reason and best figure.
 
-It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivlng`), Icarus Verilog, xschem, GNU make, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are numpy and scikit-rf (S-parameter and noise-figure reduction), matplotlib (plots) and pytest (tests), listed in `requirements.txt`.
+It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivlng`), Icarus Verilog, xschem, Magic, netgen and KLayout (layout, DRC and LVS), GNU make, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are numpy and scikit-rf (S-parameter and noise-figure reduction), matplotlib (plots) and pytest (tests), listed in `requirements.txt`.
 
 Block testbenches that are not part of sign-off run from make at one corner, for example `make blocks CORNER=slow_hot BLOCKS="lna_ac bias_dc"`. The comparator offset runs with the kit's mismatch models: `make blocks BLOCKS=strongarm_offset CORNER=fast_cold MISMATCH=_mismatch`.
 
@@ -64,6 +64,7 @@ Block testbenches that are not part of sign-off run from make at one corner, for
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: hbt_core, match_in, interstage, match_out, bias_ref, bias_dac, strongarm |
+| `layout/` | the drawn hbt_core: a Magic script and the KLayout script that writes the kit's PCells it places |
 | `spice/` | coil and transformer models, the RF level lna_rf, the analog top luaten_analog, the d_cosim wrapper of the logic |
 | `rtl/cal_sar.sv` | the calibration search |
 | `benches/` | sign-off benches (cal, rf, p1db and their decks) and block testbenches |
