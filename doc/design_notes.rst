@@ -182,12 +182,12 @@ Capacitance-only extraction leaves out the resistance and inductance of the emit
      - 10 um long, 8 um wide, at 0.018 ohm a square
      - 0.023 ohm
 
-The path adds 0.295 ohm and about 15 pH per stage. The emitters are joined on the cell's own Metal2 strap, and the Via1 field is the cell's, which is why the Via1 term is far above that of a 20 x 20 field. The replica emitter reaches its rsil through 22 Via1 cuts and about 2.7 squares of Metal2, about 0.65 ohm beyond the cell.
+The path adds 0.295 ohm per stage. Its inductance is kept at the 15 pH that the RF level assumed, which is an upper figure, since the partial inductance of the TopMetal1 line alone is about 2.4 pH. The emitters are joined on the cell's own Metal2 strap, and the Via1 field is the cell's, which is why the Via1 term is far above that of a 20 x 20 field. The replica emitter reaches its rsil through 22 Via1 cuts and about 2.7 squares of Metal2, about 0.65 ohm beyond the cell.
 
 Results
 ~~~~~~~
 
-``signoff run signoff/hbt_core.toml`` gives zero DRC errors in the kit's deck and an LVS match (60 devices, 14 ports), and takes 19 s. The core bench feeds each replica its PTAT target current, so its figures are those of the uncalibrated RF path around the extracted core, with the matching networks as they stood when the run was made (the interstage and output networks without their feed decoupling).
+``signoff run signoff/hbt_core.toml`` gives zero DRC errors in the kit's deck and an LVS match (60 devices, 14 ports), and takes 19 s. The core bench feeds each replica its PTAT target current, so its figures are those of the uncalibrated RF path around the extracted core, with the interstage and output networks of this commit, which have no feed decoupling yet. With the networks that add it, the same bench gave 25.47 dB at tt, 23.56 dB at slow_hot and 26.36 dB at fast_cold.
 
 .. list-table::
    :header-rows: 1
