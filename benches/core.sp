@@ -19,13 +19,14 @@ xle3 coil3 0 coil l=162p
 cw_pad in 0 20f
 
 * emitter path as drawn, which extraction leaves out: 64 Via1 cuts of the npn13G2 cell,
-* the Metal2 spread, 20 x 20 cuts of each of Via2 to Via4, 8 x 8 TopVia1 cuts and
-* 10 um of TopMetal1 8 um wide (0.141 + 0.03 + 0.068 + 0.034 + 0.023 ohm)
-rpath1 e1 path1 0.295
+* 20 x 20 cuts of each of Via2 to Via4 on the emitter strap and the spread through them,
+* 8 x 8 TopVia1 cuts and 10 um of TopMetal1 8 um wide
+* (0.141 + 0.068 + 0.02 + 0.034 + 0.023 ohm)
+rpath1 e1 path1 0.285
 lpath1 path1 coil1 15p
-rpath2 e2 path2 0.295
+rpath2 e2 path2 0.285
 lpath2 path2 coil2 15p
-rpath3 e3 path3 0.295
+rpath3 e3 path3 0.285
 lpath3 path3 coil3 15p
 
 * ptat replica feeds, 500 uA at 27 C

@@ -169,12 +169,12 @@ Capacitance-only extraction leaves out the resistance and inductance of the emit
    * - Via1 on the eight emitters (inside the npn13G2 cell)
      - 64 cuts at 9 ohm
      - 0.141 ohm
-   * - Metal2 strap and spread to the via field
-     - about 0.3 squares at 0.088 ohm
-     - 0.03 ohm
-   * - Via2, Via3, Via4
+   * - Via2, Via3, Via4, on the emitter strap
      - 20 x 20 cuts a level at 9 ohm
      - 0.068 ohm
+   * - spread from the strap through Metal2 to Metal5
+     - about 0.2 squares at 0.088 ohm
+     - 0.02 ohm
    * - TopVia1
      - 8 x 8 cuts at 2.2 ohm
      - 0.034 ohm
@@ -182,12 +182,12 @@ Capacitance-only extraction leaves out the resistance and inductance of the emit
      - 10 um long, 8 um wide, at 0.018 ohm a square
      - 0.023 ohm
 
-The path adds 0.295 ohm per stage. Its inductance is kept at the 15 pH that the RF level assumed, which is an upper figure, since the partial inductance of the TopMetal1 line alone is about 2.4 pH. The emitters are joined on the cell's own Metal2 strap, and the Via1 field is the cell's, which is why the Via1 term is far above that of a 20 x 20 field. The replica emitter reaches its rsil through 22 Via1 cuts and about 2.7 squares of Metal2, about 0.65 ohm beyond the cell.
+The path adds 0.285 ohm per stage. Its inductance is kept at the 15 pH that the RF level assumed, which is an upper figure, since the partial inductance of the TopMetal1 line alone is about 2.4 pH. The emitters are joined on the cell's own Metal2 strap, and the Via1 field is the cell's, which is why the Via1 term is far above that of a 20 x 20 field. The replica emitter reaches its rsil through 22 Via1 cuts and about 2.7 squares of Metal2, about 0.65 ohm beyond the cell.
 
 Results
 ~~~~~~~
 
-``signoff run signoff/hbt_core.toml`` gives zero DRC errors in the kit's deck and an LVS match (60 devices, 14 ports), and takes 19 s. The core bench feeds each replica its PTAT target current, so its figures are those of the uncalibrated RF path around the extracted core, with the interstage and output networks of this commit, which have no feed decoupling yet. With the networks that add it, the same bench gave 25.47 dB at tt, 23.56 dB at slow_hot and 26.36 dB at fast_cold.
+``signoff run signoff/hbt_core.toml`` gives zero DRC errors in the kit's deck and an LVS match (60 devices, 14 ports), and takes 17 s. The core bench feeds each replica its PTAT target current, so its figures are those of the uncalibrated RF path around the extracted core, with the interstage and output networks of this commit, which have no feed decoupling yet. With the networks that add it, the same bench gave 25.24 dB at tt, 23.56 dB at slow_hot and 25.89 dB at fast_cold.
 
 .. list-table::
    :header-rows: 1
@@ -197,17 +197,17 @@ Results
      - Lowest S21, 24 to 40 GHz
      - Supply current
    * - tt
-     - 27.75 dB
-     - 17.53 dB
-     - 13.96 mA
+     - 27.95 dB
+     - 18.66 dB
+     - 13.97 mA
    * - slow_hot
-     - 24.26 dB
-     - 14.59 dB
-     - 17.53 mA
+     - 25.11 dB
+     - 15.55 dB
+     - 17.54 mA
    * - fast_cold
-     - 28.94 dB
-     - 19.54 dB
-     - 10.97 mA
+     - 28.27 dB
+     - 18.77 dB
+     - 10.98 mA
 
 The planted layout fault (``tests/faults/replica_two_emitters.patch``) enters the replica with two emitters instead of one, and LVS refuses it on the emitter count of every replica, replica cascode and vb follower.
 
@@ -231,3 +231,6 @@ Sign-off needs the core instanced in the deck
 
 Temperature in the bench
    A plain deck gets no temperature parameter, so the PTAT feeds are behavioural current sources on ``temper``.
+
+Pad capacitance of the first drawing
+   The first drawing ran the collector stack and the emitter Metal2 pad over the whole 14.8 um width of the device and put the emitter via field below it, with 5 um stacks at the base. The extracted core then had 9.3 fF from e1, 8.3 fF from c1 and 5.8 fF from b1 to ground, and the rf bench at slow_hot, run on a copy of this branch with the interstage and output networks that add the feed decoupling, gave a lowest S21 of 14.96 dB against 17.85 dB on the schematic. The via field now sits on the emitter strap, the collector stack is 7 um wide and the base stacks 3 um, which gives 6.4, 6.0 and 3.5 fF, and the same run gave 15.91 dB.

@@ -205,9 +205,9 @@ proc stage {n} {
 
     # b: base strip out to the left, stack to TopMetal2
     rect metal1 -6 -1.26 -0.975 -1.02
-    stack -9.5 -3.5 -4.5 1.5 1 7
-    pin b$n metal7 -9.5 -3.5 -4.5 1.5
-    set rb_y [expr {-3.5 - $size(rb_l) - 0.25}]
+    stack -7.5 -2.5 -4.5 0.5 1 7
+    pin b$n metal7 -7.5 -2.5 -4.5 0.5
+    set rb_y [expr {-2.5 - $size(rb_l) - 0.25}]
     place hc_rb -7 $rb_y
 
     # cas: CB base out to the left, bypass to the left of it, feed from vcc above
@@ -228,26 +228,26 @@ proc stage {n} {
     # c: collector strip to a TopMetal2 pad above the CB device
     rect via1 -0.6 10.04 [expr {$rf_right - 0.3}] 10.24
     split_metal2 -0.925 10.02 $rf_right 16
-    stack -0.925 10.3 $rf_right 16 3 7
-    rect via2 -0.865 10.36 [expr {$rf_right / 2 - 0.8}] 15.94
-    rect via2 [expr {$rf_right / 2 + 0.2}] 10.36 [expr {$rf_right - 0.06}] 15.94
-    pin c$n metal7 -0.925 10.3 $rf_right 16
+    stack [expr {$rf_mid - 3.5}] 10.3 [expr {$rf_mid + 3.5}] 16 3 7
+    rect via2 [expr {$rf_mid - 3.44}] 10.36 [expr {$rf_right / 2 - 0.8}] 15.94
+    rect via2 [expr {$rf_right / 2 + 0.2}] 10.36 [expr {$rf_mid + 3.44}] 15.94
+    pin c$n metal7 [expr {$rf_mid - 3.5}] 10.3 [expr {$rf_mid + 3.5}] 16
 
-    # e: emitter strap down to a Via2 to Via4 field of 20 x 20 cuts a level,
+    # e: Via2 to Via4 field of 20 x 20 cuts a level on the emitter strap,
     # TopVia1 field of 8 x 8 cuts, then 10 um of TopMetal1 8 um wide
-    rect metal2 -0.925 -13.2 $rf_right 0.77
+    rect metal2 -0.925 -8.93 $rf_right 0.77
     set fx1 [expr {$rf_mid - 4.665}]
     set fx2 [expr {$rf_mid + 4.665}]
     for {set level 3} {$level <= 5} {incr level} {
-        rect metal$level [expr {$fx1 - 0.1}] -13.1 [expr {$fx2 + 0.1}] -3.57
+        rect metal$level [expr {$fx1 - 0.1}] -8.83 [expr {$fx2 + 0.1}] 0.7
     }
     foreach level {2 3 4} {
-        rect via$level $fx1 -13.0 $fx2 -3.67
+        rect via$level $fx1 -8.73 $fx2 0.6
     }
-    rect metal6 [expr {$rf_mid - 4}] -12.585 [expr {$rf_mid + 4}] -4.085
-    rect via5 [expr {$rf_mid - 3.3}] -11.635 [expr {$rf_mid + 3.3}] -5.035
-    rect metal6 [expr {$rf_mid - 4}] -22.585 [expr {$rf_mid + 4}] -12.585
-    pin e$n metal6 [expr {$rf_mid - 4}] -22.585 [expr {$rf_mid + 4}] -20.585
+    rect metal6 [expr {$rf_mid - 4}] -8.065 [expr {$rf_mid + 4}] -0.065
+    rect via5 [expr {$rf_mid - 3.3}] -7.365 [expr {$rf_mid + 3.3}] -0.765
+    rect metal6 [expr {$rf_mid - 4}] -18.065 [expr {$rf_mid + 4}] -8.065
+    pin e$n metal6 [expr {$rf_mid - 4}] -18.065 [expr {$rf_mid + 4}] -16.065
 
     # replica base resistor hangs below the replica base
     rect metal1 24.975 -1.26 31.98 -1.02
