@@ -18,7 +18,7 @@ Luaten is a 24 to 40 GHz low-noise amplifier for IHP SG13G2 that sets its own bi
 
 ## Results
 
-All figures are from the whole sign-off run (`make check`) on commit d13f593, with every block simulated from its schematic. No block is drawn or extracted yet. The calibration figures come from the whole circuit on transistors after its own calibration, and the RF figures from the S-parameter and noise pass with the codes that calibration found.
+All figures are from the whole sign-off run (`make check`) on commit d13f593, with every block simulated from its schematic. No block was drawn or extracted at that run. The calibration figures come from the whole circuit on transistors after its own calibration, and the RF figures from the S-parameter and noise pass with the codes that calibration found.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
