@@ -182,7 +182,7 @@ Capacitance-only extraction leaves out the resistance and inductance of the emit
      - 10 um long, 8 um wide, at 0.018 ohm a square
      - 0.023 ohm
 
-The path adds 0.285 ohm per stage. Its inductance is kept at the 15 pH that the RF level assumed, which is an upper figure, since the partial inductance of the TopMetal1 line alone is about 2.4 pH. The emitters are joined on the cell's own Metal2 strap, and the Via1 field is the cell's, which is why the Via1 term is far above that of a 20 x 20 field. The replica emitter reaches its rsil through 22 Via1 cuts and about 2.7 squares of Metal2, about 0.65 ohm beyond the cell.
+The path adds 0.285 ohm per stage. Its inductance is kept at the 15 pH that the RF level assumed, which is an upper figure, since the partial inductance of the TopMetal1 line alone is about 2.4 pH. The emitters are joined on the cell's own Metal2 strap, and the Via1 field is the cell's, which is why the Via1 term is far above that of a 20 x 20 field. The replica emitter reaches its rsil through 21 Via1 cuts (0.43 ohm) and about 3 squares of Metal2 (0.28 ohm), about 0.7 ohm beyond the cell, whose own eight Via1 cuts (1.125 ohm) match eight times the 0.141 ohm of the RF device.
 
 Results
 ~~~~~~~
