@@ -187,7 +187,7 @@ The path adds 0.285 ohm per stage. Its inductance is kept at the 15 pH that the 
 Results
 ~~~~~~~
 
-``signoff run signoff/hbt_core.toml`` gives zero DRC errors in the kit's deck and an LVS match (60 devices, 14 ports), and takes 17 s. The core bench feeds each replica its PTAT target current, so its figures are those of the uncalibrated RF path around the extracted core, with the interstage and output networks of this commit, which have no feed decoupling yet. With the networks that add it, the same bench gave 25.24 dB at tt, 23.56 dB at slow_hot and 25.89 dB at fast_cold.
+``signoff run signoff/hbt_core.toml`` gives zero DRC errors in the kit's deck and an LVS match (60 devices, 14 ports), and took 17 to 24 s on this machine. The core bench feeds each replica its PTAT target current, so its figures are those of the uncalibrated RF path around the extracted core. They come from a copy of this branch that takes the matching networks, coils and shunt feedback of the RF path work, which retuned them for a smaller gain spread.
 
 .. list-table::
    :header-rows: 1
@@ -197,17 +197,19 @@ Results
      - Lowest S21, 24 to 40 GHz
      - Supply current
    * - tt
-     - 27.95 dB
-     - 18.66 dB
+     - 23.35 dB
+     - 18.18 dB
      - 13.97 mA
    * - slow_hot
-     - 25.11 dB
-     - 15.55 dB
-     - 17.54 mA
+     - 24.08 dB
+     - 18.86 dB
+     - 17.53 mA
    * - fast_cold
-     - 28.27 dB
-     - 18.77 dB
+     - 20.77 dB
+     - 16.75 dB
      - 10.98 mA
+
+On this branch alone, whose interstage and output networks predate that retuning, the same bench gives 23.98, 22.83 and 22.40 dB at 32 GHz.
 
 The planted layout fault (``tests/faults/replica_two_emitters.patch``) enters the replica with two emitters instead of one, and LVS refuses it on the emitter count of every replica, replica cascode and vb follower.
 
