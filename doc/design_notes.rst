@@ -211,6 +211,49 @@ Results
 
 On this branch alone, whose interstage and output networks predate that retuning, the same bench gives 23.98, 22.83 and 22.40 dB at 32 GHz.
 
+The rf bench of the main configuration was run on the extracted core at tt, slow_hot and fast_cold, on the same copy, once with the core wire loads of ``spice/lna_rf.spice`` (5 fF on every b and c, 2 fF on every e) and once without them, since the extraction now holds that wiring. Every row of the bench was met in both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest S21
+     - S21 at 32 GHz
+     - Highest S11
+     - Highest NF
+   * - tt, with the loads
+     - 19.21 dB
+     - 24.98 dB
+     - -8.73 dB
+     - 3.50 dB
+   * - tt, without
+     - 18.21 dB
+     - 23.51 dB
+     - -10.22 dB
+     - 3.29 dB
+   * - slow_hot, with the loads
+     - 17.42 dB
+     - 25.02 dB
+     - -7.91 dB
+     - 5.05 dB
+   * - slow_hot, without
+     - 18.84 dB
+     - 24.27 dB
+     - -8.92 dB
+     - 4.77 dB
+   * - fast_cold, with the loads
+     - 18.18 dB
+     - 22.64 dB
+     - -9.19 dB
+     - 2.50 dB
+   * - fast_cold, without
+     - 16.80 dB
+     - 20.90 dB
+     - -11.09 dB
+     - 2.36 dB
+
+Without the loads S21 at 32 GHz spreads by 2.61 dB from tt at fast_cold, against 2.33 dB on the schematic of the same copy (23.16 dB at tt, 20.83 dB at fast_cold), so the spread of the specification is missed there on the schematic already.
+
 The planted layout fault (``tests/faults/replica_two_emitters.patch``) enters the replica with two emitters instead of one, and LVS refuses it on the emitter count of every replica, replica cascode and vb follower.
 
 Failures and fixes in the layout
