@@ -269,3 +269,157 @@ Supply start-up
 
 Pad capacitance
    The shunt branch of match_in is tuned with an assumed 20 fF pad at rf_in. It must be replaced by the pad's extracted value once the pad is drawn.
+
+Drawn core
+----------
+
+hbt_core is drawn by ``layout/hbt_core.tcl``, which ``make layout`` runs in Magic in batch mode to write ``build/layout/hbt_core.gds``. Every device size sits in one table at the top of the script. The npn13G2, rppd, rsil, cap_cmim, ntap1 and ptap1 devices are the kit's KLayout PCells, written by ``layout/devices.py`` and read into Magic after ``gds readonly true``, because the deck refuses the npn13G2 GDS of Magic's own generator. The two PMOS devices come from Magic's generator. The Nx=8 devices are single PCells, and netgen matches each against its Nx=8 schematic device.
+
+The cell is 516.5 um by 164 um. The three stages are drawn alike on a pitch of 172 um, from left to right. Each stage is laid out as follows (positions from the CE device of its stage, in um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Place
+   * - CE (Nx=8) and CB (Nx=8)
+     - CE at (0, 0), CB above it at (0, 9), both unrotated, joined by Metal2 between the CE collector strip and the CB emitter strap
+   * - replica, replica cascode, vb follower (Nx=1 each)
+     - a column at x = 24 beside the RF pair, at y = 0, 9 and 18 in the same orientation, with two ptap1 ties between the columns
+   * - replica emitter rsil and base rppd
+     - the rsil just below the replica, the 61.5 um base rppd hanging below the replica base at x = 31
+   * - b, c and e ports
+     - b on a TopMetal2 pad left of the CE base, c on a TopMetal2 pad above the CB collector, e at the end of the TopMetal1 line below the CE device
+   * - cascode base bypass and feed
+     - the cap_cmim left of the CB device, tied to its base through a stack beside it, the rppd feed above
+   * - level shift, follower PMOS and their resistors
+     - right of the replica column, with the two long feed rppd drawn along x above the vcc bus
+   * - vb bypass and supply decoupling
+     - two rows of 40 um cap_cmim below the devices on one Metal5 ground plate, vb above and dec below
+
+The vcc and gnd buses run on Metal4 across all three stages, and one gnd, which also ties the substrate, is labelled once. Every port is labelled on metal in the top cell.
+
+Emitter path
+~~~~~~~~~~~~
+
+Capacitance-only extraction leaves out the resistance and inductance of the emitter path, so ``benches/core.sp`` adds them between each port e and its coil. The counts below are taken from the GDS, and the cut and sheet values from the kit's typical interconnect data.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - As drawn
+     - Resistance
+   * - Via1 on the eight emitters (inside the npn13G2 cell)
+     - 64 cuts at 9 ohm
+     - 0.141 ohm
+   * - Via2, Via3, Via4, on the emitter strap
+     - 20 x 20 cuts a level at 9 ohm
+     - 0.068 ohm
+   * - spread from the strap through Metal2 to Metal5
+     - about 0.2 squares at 0.088 ohm
+     - 0.02 ohm
+   * - TopVia1
+     - 8 x 8 cuts at 2.2 ohm
+     - 0.034 ohm
+   * - TopMetal1 line
+     - 10 um long, 8 um wide, at 0.018 ohm a square
+     - 0.023 ohm
+
+The path adds 0.285 ohm per stage. Its inductance is kept at the 15 pH that the RF level assumed, which is an upper figure, since the partial inductance of the TopMetal1 line alone is about 2.4 pH. The emitters are joined on the cell's own Metal2 strap, and the Via1 field is the cell's, which is why the Via1 term is far above that of a 20 x 20 field. The replica emitter reaches its rsil through 21 Via1 cuts (0.43 ohm) and about 3 squares of Metal2 (0.28 ohm), about 0.7 ohm beyond the cell, whose own eight Via1 cuts (1.125 ohm) match eight times the 0.141 ohm of the RF device.
+
+Results
+~~~~~~~
+
+``signoff run signoff/hbt_core.toml`` gives zero DRC errors in the kit's deck and an LVS match (60 devices, 14 ports), and took 17 to 24 s on this machine. The core bench feeds each replica its PTAT target current, so its figures are those of the uncalibrated RF path around the extracted core. They come from a copy of this branch that takes the matching networks, coils and shunt feedback of the RF path work, which retuned them for a smaller gain spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 at 32 GHz
+     - Lowest S21, 24 to 40 GHz
+     - Supply current
+   * - tt
+     - 23.35 dB
+     - 18.18 dB
+     - 13.97 mA
+   * - slow_hot
+     - 24.08 dB
+     - 18.86 dB
+     - 17.53 mA
+   * - fast_cold
+     - 20.77 dB
+     - 16.75 dB
+     - 10.98 mA
+
+On this branch alone, whose interstage and output networks predate that retuning, the same bench gives 23.98, 22.83 and 22.40 dB at 32 GHz.
+
+The rf bench of the main configuration was run on the extracted core at tt, slow_hot and fast_cold, on the same copy, once with the core wire loads of ``spice/lna_rf.spice`` (5 fF on every b and c, 2 fF on every e) and once without them, since the extraction now holds that wiring. Every row of the bench was met in both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest S21
+     - S21 at 32 GHz
+     - Highest S11
+     - Highest NF
+   * - tt, with the loads
+     - 19.21 dB
+     - 24.98 dB
+     - -8.73 dB
+     - 3.50 dB
+   * - tt, without
+     - 18.21 dB
+     - 23.51 dB
+     - -10.22 dB
+     - 3.29 dB
+   * - slow_hot, with the loads
+     - 17.42 dB
+     - 25.02 dB
+     - -7.91 dB
+     - 5.05 dB
+   * - slow_hot, without
+     - 18.84 dB
+     - 24.27 dB
+     - -8.92 dB
+     - 4.77 dB
+   * - fast_cold, with the loads
+     - 18.18 dB
+     - 22.64 dB
+     - -9.19 dB
+     - 2.50 dB
+   * - fast_cold, without
+     - 16.80 dB
+     - 20.90 dB
+     - -11.09 dB
+     - 2.36 dB
+
+Without the loads S21 at 32 GHz spreads by 2.61 dB from tt at fast_cold, against 2.33 dB on the schematic of the same copy (23.16 dB at tt, 20.83 dB at fast_cold), so the spread of the specification is missed there on the schematic already.
+
+The planted layout fault (``tests/faults/replica_two_emitters.patch``) enters the replica with two emitters instead of one, and LVS refuses it on the emitter count of every replica, replica cascode and vb follower.
+
+Failures and fixes in the layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Wide Metal2 beside the emitter straps
+   The first drawing had one Metal2 sheet, 14.8 um wide, joining the CE collector to the CB emitter, 0.25 um from the CE emitter strap, and the deck reported M2.f (0.6 um from a line wider than 5 um over more than 10 um). The sheet and the collector pad of the CB device are now two halves 0.6 um apart, so no run is longer than 10 um.
+
+rsil lengths off the 5 nm grid
+   The schematic's replica emitter lengths (for example 0.9825 um) made the PCell draw off-grid edges. The script snaps each rsil length to 5 nm, which changes it by at most 0.25%, within the 1% that LVS allows.
+
+Opens at abutting edges
+   A Metal1 strip that only touched the end contact of an rsil, a Metal5 strip 0.1 um short of a capacitor row, and a cascode bypass whose Metal5 plate reached no ground all left a net open in LVS. Each now overlaps what it joins.
+
+TopVia1 field one row short
+   Magic's cut generator fitted 8 x 7 TopVia1 cuts in a 6.5 um square. The field was widened to 6.6 um, which gives 8 x 8.
+
+Sign-off needs the core instanced in the deck
+   A deck that instanced lna_rf, which instances hbt_core, was refused, because sign-off must see the drawn cell in the deck. ``benches/core.sp`` instances hbt_core and repeats the networks and coils of ``spice/lna_rf.spice``.
+
+Temperature in the bench
+   A plain deck gets no temperature parameter, so the PTAT feeds are behavioural current sources on ``temper``.
+
+Pad capacitance of the first drawing
+   The first drawing ran the collector stack and the emitter Metal2 pad over the whole 14.8 um width of the device and put the emitter via field below it, with 5 um stacks at the base. The extracted core then had 9.3 fF from e1, 8.3 fF from c1 and 5.8 fF from b1 to ground, and the rf bench at slow_hot, run on a copy of this branch with the interstage and output networks that add the feed decoupling, gave a lowest S21 of 14.96 dB against 17.85 dB on the schematic. The via field now sits on the emitter strap, the collector stack is 7 um wide and the base stacks 3 um, which gives 6.4, 6.0 and 3.5 fF, and the same run gave 15.91 dB.
