@@ -1,23 +1,23 @@
-bias chain dc, code sweep of one trim dac into a replica load
+bias chain dc, code sweep of the trim dacs into the rf path and its replicas
 
 .include header.spice
 .include cells.spice
+.include spice/lna_rf.spice
+.include spice/luaten_analog.spice
 .options method=gear reltol=1e-4
 
 .csparam vlogic_level={vlogic}
 
 * supplies and ptat reference
 vvcc vcc 0 {vdd}
+vvlogic vlogic 0 {vlogic}
 iptat_src 0 ptat_src {10u*(celsius + 273.15)/300.15}
 vipt ptat_src iptat 0
 
 * an ideal current into the diode can throw newton off at fast_cold
-.nodeset v(iptat)=1 v(vgn)=1
+.nodeset v(iptat)=1 v(xana.vgn)=1
 
-xref vcc 0 iptat vgn vt1 vt2 vt3 bias_ref
-xdac vcc 0 vgn d0 d1 d2 d3 d4 d5 vb vs bias_dac
-
-* code as a swept voltage, split into ideal bit levels
+* the same code on every stage, as a swept voltage split into bit levels
 vcode code 0 0
 bd0 d0 0 v = {vlogic}*(floor(v(code)/1 + 0.01) - 2*floor(v(code)/2 + 0.005))
 bd1 d1 0 v = {vlogic}*(floor(v(code)/2 + 0.005) - 2*floor(v(code)/4 + 0.0025))
@@ -25,100 +25,146 @@ bd2 d2 0 v = {vlogic}*(floor(v(code)/4 + 0.0025) - 2*floor(v(code)/8 + 0.00125))
 bd3 d3 0 v = {vlogic}*(floor(v(code)/8 + 0.00125) - 2*floor(v(code)/16 + 0.000625))
 bd4 d4 0 v = {vlogic}*(floor(v(code)/16 + 0.000625) - 2*floor(v(code)/32 + 0.0003125))
 bd5 d5 0 v = {vlogic}*floor(v(code)/32 + 0.0003125)
+vstrobe cmp_clk 0 0
 
-* replica under its cascode
-xqcas vb cas_base rep_top 0 npn13G2 Nx=1
-vrep rep_top rep_col 0
-xqrep rep_col rep_base rep_emit 0 npn13G2 Nx=1
-xremit rep_emit 0 0 rsil w=10u l=1u m=1 b=0
-vcas cas_src 0 {vdd - 0.05}
-xrcas cas_src cas_base 0 rppd w=1u l=7.47u m=1 b=0
-ccas cas_base 0 1p
+rin rf_in 0 50
+rout rf_out 0 50
 
-* replica base feed, 8 x 2 kohm
-xrb1 vb rb1 0 rppd w=1u l=7.47u m=1 b=0
-xrb2 rb1 rb2 0 rppd w=1u l=7.47u m=1 b=0
-xrb3 rb2 rb3 0 rppd w=1u l=7.47u m=1 b=0
-xrb4 rb3 rb4 0 rppd w=1u l=7.47u m=1 b=0
-xrb5 rb4 rb5 0 rppd w=1u l=7.47u m=1 b=0
-xrb6 rb5 rb6 0 rppd w=1u l=7.47u m=1 b=0
-xrb7 rb6 rb7 0 rppd w=1u l=7.47u m=1 b=0
-xrb8 rb7 rep_base 0 rppd w=1u l=7.47u m=1 b=0
+xana rf_in rf_out vcc vlogic 0 iptat
++ d0 d1 d2 d3 d4 d5 d0 d1 d2 d3 d4 d5 d0 d1 d2 d3 d4 d5
++ cmp_clk cmp1 cmp2 cmp3 luaten_analog
 
-* rf device copying the replica vbe
-xrrf vb rf_base 0 rppd w=1u l=7.47u m=1 b=0
-xqrf vcc rf_base 0 0 npn13G2 Nx=8
-cvb vb 0 6p
-
-.save v(vs) v(vt1) v(vb) v(vgn) i(vrep) i(vipt) i(vvcc)
-.save @n.xdac.xmmaster.nsg13_hv_pmos[ids] @n.xdac.xmsense.nsg13_hv_pmos[ids] @n.xdac.xmvb.nsg13_hv_pmos[ids]
-.save @n.xref.xmtarget.nsg13_hv_nmos[ids] @n.xref.xmvt1.nsg13_hv_pmos[ids]
-.save @n.xdac.xmvb.nsg13_hv_pmos[vds] @n.xdac.xmvb.nsg13_hv_pmos[vdss]
-.save @n.xdac.xmsense.nsg13_hv_pmos[vds] @n.xdac.xmsense.nsg13_hv_pmos[vdss]
-.save @n.xdac.xmoffset.nsg13_hv_nmos[vds] @n.xdac.xmoffset.nsg13_hv_nmos[vdss]
-.save @n.xdac.xmbit5.nsg13_hv_nmos[vds] @n.xdac.xmbit5.nsg13_hv_nmos[vdss]
-.save @n.xdac.xmbit0_a.nsg13_hv_nmos[vds] @n.xdac.xmbit0_a.nsg13_hv_nmos[vdss]
-.save @n.xref.xmtarget.nsg13_hv_nmos[vds] @n.xref.xmtarget.nsg13_hv_nmos[vdss]
+.save v(code) v(xana.vs1) v(xana.vt1) v(xana.vb1) v(xana.vgn) v(xana.xdac1.sum) v(xana.xref.tgate) i(vipt)
+.save @q.xana.xlna.xcore.xqr1.qnpn13g2[ic] @q.xana.xlna.xcore.xqr2.qnpn13g2[ic] @q.xana.xlna.xcore.xqr3.qnpn13g2[ic]
+.save @n.xana.xdac1.xmmaster.nsg13_hv_pmos[ids] @n.xana.xdac1.xmsense.nsg13_hv_pmos[ids] @n.xana.xdac1.xmvb.nsg13_hv_pmos[ids]
+.save @n.xana.xref.xmtarget.nsg13_hv_nmos[ids] @n.xana.xref.xmvt1.nsg13_hv_pmos[ids]
+.save @n.xana.xdac1.xmvb.nsg13_hv_pmos[vds] @n.xana.xdac1.xmvb.nsg13_hv_pmos[vdss]
+.save @n.xana.xdac1.xmsense.nsg13_hv_pmos[vds] @n.xana.xdac1.xmsense.nsg13_hv_pmos[vdss]
+.save @n.xana.xdac1.xmoffset.nsg13_hv_nmos[vds] @n.xana.xdac1.xmoffset.nsg13_hv_nmos[vdss]
+.save @n.xana.xdac1.xmoffset_a.nsg13_hv_nmos[vds] @n.xana.xdac1.xmoffset_a.nsg13_hv_nmos[vdss]
+.save @n.xana.xdac1.xmbit0_a.nsg13_hv_nmos[vds] @n.xana.xdac1.xmbit0_a.nsg13_hv_nmos[vdss]
+.save @n.xana.xdac1.xmbit1_a.nsg13_hv_nmos[vds] @n.xana.xdac1.xmbit1_a.nsg13_hv_nmos[vdss]
+.save @n.xana.xdac1.xmbit2.nsg13_hv_nmos[vds] @n.xana.xdac1.xmbit2.nsg13_hv_nmos[vdss]
+.save @n.xana.xdac1.xmbit3.nsg13_hv_nmos[vds] @n.xana.xdac1.xmbit3.nsg13_hv_nmos[vdss]
+.save @n.xana.xdac1.xmbit4.nsg13_hv_nmos[vds] @n.xana.xdac1.xmbit4.nsg13_hv_nmos[vdss]
+.save @n.xana.xdac1.xmbit5.nsg13_hv_nmos[vds] @n.xana.xdac1.xmbit5.nsg13_hv_nmos[vdss]
+.save @n.xana.xref.xmtarget.nsg13_hv_nmos[vds] @n.xana.xref.xmtarget.nsg13_hv_nmos[vdss]
+.save @n.xana.xref.xmvt1.nsg13_hv_pmos[vds] @n.xana.xref.xmvt1.nsg13_hv_pmos[vdss]
 
 .control
 dc vcode 0 63 1
 
+let code = v(code)
 let iptat = i(vipt)
-let irep = i(vrep)
-let diff = v(vs) - v(vt1)
-let margin_vb = abs(@n.xdac.xmvb.nsg13_hv_pmos[vds]) - abs(@n.xdac.xmvb.nsg13_hv_pmos[vdss])
-let margin_sense = abs(@n.xdac.xmsense.nsg13_hv_pmos[vds]) - abs(@n.xdac.xmsense.nsg13_hv_pmos[vdss])
-let margin_offset = @n.xdac.xmoffset.nsg13_hv_nmos[vds] - @n.xdac.xmoffset.nsg13_hv_nmos[vdss]
-let margin_bit5 = @n.xdac.xmbit5.nsg13_hv_nmos[vds] - @n.xdac.xmbit5.nsg13_hv_nmos[vdss]
-let margin_bit0 = @n.xdac.xmbit0_a.nsg13_hv_nmos[vds] - @n.xdac.xmbit0_a.nsg13_hv_nmos[vdss]
-let margin_target = @n.xref.xmtarget.nsg13_hv_nmos[vds] - @n.xref.xmtarget.nsg13_hv_nmos[vdss]
-let idac = @n.xdac.xmmaster.nsg13_hv_pmos[ids]
-let isense = @n.xdac.xmsense.nsg13_hv_pmos[ids]
-let ivb = @n.xdac.xmvb.nsg13_hv_pmos[ids]
+let irep = @q.xana.xlna.xcore.xqr1.qnpn13g2[ic]
+let diff = v(xana.vs1) - v(xana.vt1)
+let idac = @n.xana.xdac1.xmmaster.nsg13_hv_pmos[ids]
+let isense = @n.xana.xdac1.xmsense.nsg13_hv_pmos[ids]
+let ivb = @n.xana.xdac1.xmvb.nsg13_hv_pmos[ids]
+let ivt = @n.xana.xref.xmvt1.nsg13_hv_pmos[ids]
+
+* saturation margin of every current source, counted only while its bit is on
+let bit0 = floor(code/1 + 0.01) - 2*floor(code/2 + 0.005)
+let bit1 = floor(code/2 + 0.005) - 2*floor(code/4 + 0.0025)
+let bit2 = floor(code/4 + 0.0025) - 2*floor(code/8 + 0.00125)
+let bit3 = floor(code/8 + 0.00125) - 2*floor(code/16 + 0.000625)
+let bit4 = floor(code/16 + 0.000625) - 2*floor(code/32 + 0.0003125)
+let bit5 = floor(code/32 + 0.0003125)
+let margin_bit0 = @n.xana.xdac1.xmbit0_a.nsg13_hv_nmos[vds] - @n.xana.xdac1.xmbit0_a.nsg13_hv_nmos[vdss] + 10*(1 - bit0)
+let margin_bit1 = @n.xana.xdac1.xmbit1_a.nsg13_hv_nmos[vds] - @n.xana.xdac1.xmbit1_a.nsg13_hv_nmos[vdss] + 10*(1 - bit1)
+let margin_bit2 = @n.xana.xdac1.xmbit2.nsg13_hv_nmos[vds] - @n.xana.xdac1.xmbit2.nsg13_hv_nmos[vdss] + 10*(1 - bit2)
+let margin_bit3 = @n.xana.xdac1.xmbit3.nsg13_hv_nmos[vds] - @n.xana.xdac1.xmbit3.nsg13_hv_nmos[vdss] + 10*(1 - bit3)
+let margin_bit4 = @n.xana.xdac1.xmbit4.nsg13_hv_nmos[vds] - @n.xana.xdac1.xmbit4.nsg13_hv_nmos[vdss] + 10*(1 - bit4)
+let margin_bit5 = @n.xana.xdac1.xmbit5.nsg13_hv_nmos[vds] - @n.xana.xdac1.xmbit5.nsg13_hv_nmos[vdss] + 10*(1 - bit5)
+let margin_offset = @n.xana.xdac1.xmoffset.nsg13_hv_nmos[vds] - @n.xana.xdac1.xmoffset.nsg13_hv_nmos[vdss]
+let margin_offset_stack = @n.xana.xdac1.xmoffset_a.nsg13_hv_nmos[vds] - @n.xana.xdac1.xmoffset_a.nsg13_hv_nmos[vdss]
+let margin_vb = abs(@n.xana.xdac1.xmvb.nsg13_hv_pmos[vds]) - abs(@n.xana.xdac1.xmvb.nsg13_hv_pmos[vdss])
+let margin_sense = abs(@n.xana.xdac1.xmsense.nsg13_hv_pmos[vds]) - abs(@n.xana.xdac1.xmsense.nsg13_hv_pmos[vdss])
+let margin_target = @n.xana.xref.xmtarget.nsg13_hv_nmos[vds] - @n.xana.xref.xmtarget.nsg13_hv_nmos[vdss]
+let margin_vt = abs(@n.xana.xref.xmvt1.nsg13_hv_pmos[vds]) - abs(@n.xana.xref.xmvt1.nsg13_hv_pmos[vdss])
+
+let sinks = vector(8)
+let sinks[0] = vecmin(margin_bit0)
+let sinks[1] = vecmin(margin_bit1)
+let sinks[2] = vecmin(margin_bit2)
+let sinks[3] = vecmin(margin_bit3)
+let sinks[4] = vecmin(margin_bit4)
+let sinks[5] = vecmin(margin_bit5)
+let sinks[6] = vecmin(margin_offset)
+let sinks[7] = vecmin(margin_offset_stack)
+let margin_bit0_min = sinks[0]
+let margin_bit1_min = sinks[1]
+let margin_bit5_min = sinks[5]
+let margin_offset_stack_min = sinks[7]
+let margin_sinks_min = vecmin(sinks)
+let mirrors = vector(2)
+let mirrors[0] = vecmin(margin_vb)
+let mirrors[1] = vecmin(margin_sense)
+let margin_mirrors_min = vecmin(mirrors)
+let chain = vector(2)
+let chain[0] = vecmin(margin_target)
+let chain[1] = vecmin(margin_vt)
+let margin_target_min = vecmin(chain)
+let both = vector(2)
+let both[0] = margin_sinks_min
+let both[1] = margin_mirrors_min
+let margin_dac_min = vecmin(both)
+print margin_bit0_min margin_bit1_min margin_bit5_min margin_offset_stack_min
+print margin_sinks_min margin_mirrors_min margin_dac_min margin_target_min
 
 * codes 0, 32 and 63
 meas dc irep_code0 find irep at=0
 meas dc irep_code32 find irep at=32
 meas dc irep_code63 find irep at=63
-meas dc iptat_ua find iptat at=32
-meas dc vs_code32 find v(vs) at=32
-meas dc vt_code32 find v(vt1) at=32
-meas dc vb_code32 find v(vb) at=32
-meas dc vgn_v find v(vgn) at=32
+meas dc iptat_code32 find iptat at=32
+meas dc vs_code32 find v(xana.vs1) at=32
+meas dc vt_code32 find v(xana.vt1) at=32
+meas dc vb_code32 find v(xana.vb1) at=32
+meas dc vgn_v find v(xana.vgn) at=32
+meas dc vsum_code32 find v(xana.xdac1.sum) at=32
+meas dc vtgate find v(xana.xref.tgate) at=32
 meas dc idac_code32 find idac at=32
-meas dc isense_code32 find isense at=32
-meas dc ivb_code32 find ivb at=32
-meas dc itarget find @n.xref.xmtarget.nsg13_hv_nmos[ids] at=32
-meas dc ivt find @n.xref.xmvt1.nsg13_hv_pmos[ids] at=32
-let target_ua = itarget*1e6
-let vt_ua = ivt*1e6
+meas dc itarget find @n.xana.xref.xmtarget.nsg13_hv_nmos[ids] at=32
 
-* crossing, the search keeps the last code with vs below vt
+* the search keeps the last code whose sense voltage is below its target
 meas dc code_cross when diff=0 cross=1
 let code_found = floor(code_cross)
 meas dc irep_found find irep at=$&code_found
+meas dc irep2_found find @q.xana.xlna.xcore.xqr2.qnpn13g2[ic] at=$&code_found
+meas dc irep3_found find @q.xana.xlna.xcore.xqr3.qnpn13g2[ic] at=$&code_found
 meas dc iptat_found find iptat at=$&code_found
+meas dc idac_found find idac at=$&code_found
+meas dc isense_found find isense at=$&code_found
+meas dc ivb_found find ivb at=$&code_found
+meas dc ivt_found find ivt at=$&code_found
+meas dc diff_found find diff at=$&code_found
 let replica_error_pct = 100*(irep_found/(50*iptat_found) - 1)
 
-* headroom at codes 32 and 63
-meas dc margin_vb_code32 find margin_vb at=32
-meas dc margin_vb_code63 find margin_vb at=63
-meas dc margin_sense_code63 find margin_sense at=63
-meas dc margin_offset_code63 find margin_offset at=63
-meas dc margin_bit5_code63 find margin_bit5 at=63
-meas dc margin_bit0_code63 find margin_bit0 at=63
-meas dc margin_target find margin_target at=32
-meas dc vb_code63 find v(vb) at=63
+* the replica error at the found code as a product of the chain's ratios
+let target_pct = 100*(ivt_found/(20*iptat_found) - 1)
+let sense_pct = 100*(1.6*idac_found/isense_found - 1)
+let vb_pct = 100*(ivb_found/(4*idac_found) - 1)
+let base_pct = 100*(irep_found/ivb_found - 1)
+let search_pct = 100*(isense_found/ivt_found - 1)
+let sense_to_replica = isense_found/irep_found
+print code_cross code_found replica_error_pct target_pct sense_pct vb_pct base_pct search_pct sense_to_replica
 
 let irep_code0_ua = irep_code0*1e6
 let irep_code32_ua = irep_code32*1e6
 let irep_code63_ua = irep_code63*1e6
 let idac_code32_ua = idac_code32*1e6
-let sense_ratio = isense_code32/idac_code32
-let vb_ratio = ivb_code32/idac_code32
-print irep_code0_ua irep_code32_ua irep_code63_ua vs_code32 vt_code32 code_cross code_found replica_error_pct
-print sense_ratio vb_ratio idac_code32_ua target_ua vt_ua vgn_v vb_code32 vb_code63
-print margin_vb_code32 margin_vb_code63 margin_sense_code63 margin_offset_code63 margin_bit5_code63 margin_bit0_code63 margin_target
+let target_ua = itarget*1e6
+let dac_per_iptat = idac_code32/iptat_code32
+let target_per_iptat = itarget/iptat_code32
+let replica_found_ua = irep_found*1e6
+let replica2_found_ua = irep2_found*1e6
+let replica3_found_ua = irep3_found*1e6
+print irep_code0_ua irep_code32_ua irep_code63_ua replica_found_ua replica2_found_ua replica3_found_ua
+print idac_code32_ua target_ua dac_per_iptat target_per_iptat vs_code32 vt_code32 vgn_v vsum_code32 vtgate vb_code32
+
+* replica at every code, for the frozen codes over temperature
+let replica_per_target = irep/(50*iptat)
+wrdata replica_codes.txt replica_per_target
 .endc
 
 .end

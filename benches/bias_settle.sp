@@ -1,73 +1,101 @@
-bias chain settling, iptat start-up and one code step
+bias chain settling, iptat start-up, code steps and comparator kickback
 
 .include header.spice
 .include cells.spice
+.include spice/lna_rf.spice
+.include spice/luaten_analog.spice
 .options method=gear reltol=1e-4
 
-.param t_iptat=0.2u t_step=4u t_stop=4.5u
+.param tclk=20n t_iptat=0.2u t_first=3u t_gap=0.4u t_early=60n t_strobe=80n
+.param t_stop={t_first + 3*t_gap}
+.csparam t_iptat={t_iptat}
+.csparam t_first={t_first}
+.csparam t_gap={t_gap}
+.csparam t_early={t_early}
+.csparam t_strobe={t_strobe}
+.csparam t_stop={t_stop}
 
 * supplies, ptat reference switched on with a 50 ns edge
 vvcc vcc 0 {vdd}
+vvlogic vlogic 0 {vlogic}
 iptat_src 0 ptat_src pwl(0 0 {t_iptat} 0 {t_iptat + 50n} {10u*(celsius + 273.15)/300.15})
 vipt ptat_src iptat 0
 
-xref vcc 0 iptat vgn vt1 vt2 vt3 bias_ref
-xdac vcc 0 vgn d0 d1 d2 d3 d4 d5 vb vs bias_dac
-
-* code 32, then 48 at t_step
+* codes on every stage: 32, then 48, 32 and 16, each a search step of 16 lsb
+vd4 d4 0 pwl(0 0 {t_first} 0 {t_first + 100p} {vlogic} {t_first + t_gap} {vlogic} {t_first + t_gap + 100p} 0
++ {t_first + 2*t_gap} 0 {t_first + 2*t_gap + 100p} {vlogic})
+vd5 d5 0 pwl(0 {vlogic} {t_first + 2*t_gap} {vlogic} {t_first + 2*t_gap + 100p} 0)
 vd0 d0 0 0
-vd1 d1 0 0
-vd2 d2 0 0
-vd3 d3 0 0
-vd4 d4 0 pwl(0 0 {t_step} 0 {t_step + 100p} {vlogic})
-vd5 d5 0 {vlogic}
 
-* replica under its cascode
-xqcas vb cas_base rep_top 0 npn13G2 Nx=1
-vrep rep_top rep_col 0
-xqrep rep_col rep_base rep_emit 0 npn13G2 Nx=1
-xremit rep_emit 0 0 rsil w=10u l=1u m=1 b=0
-vcas cas_src 0 {vdd - 0.05}
-xrcas cas_src cas_base 0 rppd w=1u l=7.47u m=1 b=0
-ccas cas_base 0 1p
+* strobe one clock cycle long, four cycles after every code step as cal_sar does,
+* and once before the first step with the codes settled, for the kickback alone
+vstrobe cmp_clk 0 pulse(0 {vlogic} {t_first - t_gap + t_strobe} 100p 100p {tclk - 100p} {t_gap})
 
-* replica base feed, 8 x 2 kohm
-xrb1 vb rb1 0 rppd w=1u l=7.47u m=1 b=0
-xrb2 rb1 rb2 0 rppd w=1u l=7.47u m=1 b=0
-xrb3 rb2 rb3 0 rppd w=1u l=7.47u m=1 b=0
-xrb4 rb3 rb4 0 rppd w=1u l=7.47u m=1 b=0
-xrb5 rb4 rb5 0 rppd w=1u l=7.47u m=1 b=0
-xrb6 rb5 rb6 0 rppd w=1u l=7.47u m=1 b=0
-xrb7 rb6 rb7 0 rppd w=1u l=7.47u m=1 b=0
-xrb8 rb7 rep_base 0 rppd w=1u l=7.47u m=1 b=0
+rin rf_in 0 50
+rout rf_out 0 50
 
-* rf device copying the replica vbe
-xrrf vb rf_base 0 rppd w=1u l=7.47u m=1 b=0
-xqrf vcc rf_base 0 0 npn13G2 Nx=8
-cvb vb 0 6p
+xana rf_in rf_out vcc vlogic 0 iptat
++ d0 d0 d0 d0 d4 d5 d0 d0 d0 d0 d4 d5 d0 d0 d0 d0 d4 d5
++ cmp_clk cmp1 cmp2 cmp3 luaten_analog
 
-.save v(vgn) v(vs) v(vt1) v(vb) i(vrep)
-.csparam t_iptat={t_iptat}
-.csparam t_step={t_step}
-.csparam t_stop={t_stop}
+.save v(xana.vgn) v(xana.vs1) v(xana.vt1) v(xana.vs2) v(xana.vt2) v(xana.vs3) v(xana.vt3) v(cmp_clk)
+.save @q.xana.xlna.xcore.xqr1.qnpn13g2[ic]
 
 .control
-tran 0.5n 4.5u 0 2n
+tran 0.2n $&t_stop 0 1n
 
-* settling time is the last sample outside a 0.1% band
-meas tran vgn_final find v(vgn) at=3.99u
-let vgn_out = (abs(v(vgn)/vgn_final - 1) gt 1e-3) * (time lt 3.99u) * time
+* vgn start-up, the last sample outside a 0.1% band
+let t_before = t_first - 10n
+meas tran vgn_final find v(xana.vgn) at=$&t_before
+let vgn_out = (abs(v(xana.vgn)/vgn_final - 1) gt 1e-3) * (time lt t_before) * time
 let vgn_settle_us = 1e6*(vecmax(vgn_out) - t_iptat)
+print vgn_final vgn_settle_us
 
-meas tran vs_before find v(vs) at=3.99u
-meas tran vs_final find v(vs) at=4.49u
-let vs_out = (abs(v(vs)/vs_final - 1) gt 1e-3) * (time gt t_step) * time
-let vs_settle_ns = 1e9*(vecmax(vs_out) - t_step)
-meas tran irep_final find i(vrep) at=4.49u
-meas tran vgn_min min v(vgn) from=4u to=4.1u
-let vgn_dip_mv = 1e3*(vgn_min - vgn_final)
+* residue of vs - vt against its final value, in lsb of that step, at the strobe
+* and 20 ns earlier
+let residues = vector(9)
+let early = vector(9)
+let kicks = vector(3)
+let kicks_mv = vector(3)
+let index = 0
+foreach stage 1 2 3
+  let diff = v(xana.vs$stage) - v(xana.vt$stage)
+  foreach step 0 1 2
+    let t_step = t_first + $step*t_gap
+    let t_before = t_step - 10n
+    let t_at = t_step + t_strobe - 0.1n
+    let t_soon = t_step + t_early
+    let t_final = t_step + t_gap - 10n
+    meas tran diff_before find diff at=$&t_before
+    meas tran diff_at find diff at=$&t_at
+    meas tran diff_soon find diff at=$&t_soon
+    meas tran diff_final find diff at=$&t_final
+    let lsb = abs(diff_final - diff_before)/16
+    let residues[index] = abs(diff_at - diff_final)/lsb
+    let early[index] = abs(diff_soon - diff_final)/lsb
+    let index = index + 1
+  end
 
-print vgn_final vgn_settle_us vgn_dip_mv vs_before vs_final vs_settle_ns irep_final
+  * kickback, the largest change of vs - vt within 5 ns of the strobe with the code settled
+  let t_edge = t_first - t_gap + t_strobe
+  let t_ahead = t_edge - 0.1n
+  let t_kick = t_edge + 5n
+  meas tran diff_ahead find diff at=$&t_ahead
+  meas tran kick_high max diff from=$&t_edge to=$&t_kick
+  meas tran kick_low min diff from=$&t_edge to=$&t_kick
+  let kick_up = abs(kick_high - diff_ahead)
+  let kick_down = abs(kick_low - diff_ahead)
+  let kicks_mv[$stage - 1] = 500*(kick_up + kick_down + abs(kick_up - kick_down))
+  let kicks[$stage - 1] = kicks_mv[$stage - 1]/(1000*lsb)
+end
+let residue_lsb = vecmax(residues)
+let residue_60ns_lsb = vecmax(early)
+let kick_lsb = vecmax(kicks)
+let kick_mv = vecmax(kicks_mv)
+meas tran vgn_low min v(xana.vgn) from=$&t_first to=$&t_stop
+meas tran vgn_high max v(xana.vgn) from=$&t_first to=$&t_stop
+let vgn_kick_mv = 1000*(vgn_high - vgn_low)
+print residue_lsb residue_60ns_lsb kick_lsb kick_mv vgn_kick_mv
 .endc
 
 .end

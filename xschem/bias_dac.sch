@@ -17,7 +17,7 @@ C {opin.sym} -200 360 0 0 {name=p10 lab=vb}
 C {opin.sym} -200 400 0 0 {name=p11 lab=vs}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=Moffset
 l=3.675u
-w=42u
+w=84u
 ng=42
 m=1
 model=sg13_hv_nmos
@@ -25,12 +25,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} 180 0 0 0 {name=l1 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 220 -30 2 0 {name=l2 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 220 30 2 0 {name=l3 sig_type=std_logic lab=soff}
+C {lab_pin.sym} 220 30 2 0 {name=l3 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 220 0 2 0 {name=l4 sig_type=std_logic lab=gnd}
-T {42 units of 4 lsb} 180 50 0 0 0.2 0.2 {}
+T {42 units of 4 lsb, sources on gnd like the diode and the target sink} 180 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=Moffset_a
 l=3.675u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -42,7 +42,7 @@ C {lab_pin.sym} 620 30 2 0 {name=l7 sig_type=std_logic lab=offset_mid}
 C {lab_pin.sym} 620 0 2 0 {name=l8 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=Moffset_b
 l=3.675u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -50,25 +50,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} 980 0 0 0 {name=l9 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1020 -30 2 0 {name=l10 sig_type=std_logic lab=offset_mid}
-C {lab_pin.sym} 1020 30 2 0 {name=l11 sig_type=std_logic lab=soff}
+C {lab_pin.sym} 1020 30 2 0 {name=l11 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1020 0 2 0 {name=l12 sig_type=std_logic lab=gnd}
 T {two units in series add the last 2 lsb} 980 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=Mswitch_offset
-l=0.45u
-w=168u
-ng=28
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1380 0 0 0 {name=l13 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1420 -30 2 0 {name=l14 sig_type=std_logic lab=soff}
-C {lab_pin.sym} 1420 30 2 0 {name=l15 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1420 0 2 0 {name=l16 sig_type=std_logic lab=gnd}
-T {always on with its gate on vcc, as no vlogic reaches this cell} 1380 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=Mbit0_a
 l=3.675u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -80,7 +67,7 @@ C {lab_pin.sym} 220 330 2 0 {name=l19 sig_type=std_logic lab=b0_1}
 C {lab_pin.sym} 220 300 2 0 {name=l20 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=Mbit0_b
 l=3.675u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -92,7 +79,7 @@ C {lab_pin.sym} 620 330 2 0 {name=l23 sig_type=std_logic lab=b0_2}
 C {lab_pin.sym} 620 300 2 0 {name=l24 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=Mbit0_c
 l=3.675u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -104,7 +91,7 @@ C {lab_pin.sym} 1020 330 2 0 {name=l27 sig_type=std_logic lab=b0_3}
 C {lab_pin.sym} 1020 300 2 0 {name=l28 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 300 0 0 {name=Mbit0_d
 l=3.675u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -117,7 +104,7 @@ C {lab_pin.sym} 1420 300 2 0 {name=l32 sig_type=std_logic lab=gnd}
 T {4 units in series for 1 lsb} 1380 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=Mswitch0
 l=0.45u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -129,7 +116,7 @@ C {lab_pin.sym} 1820 330 2 0 {name=l35 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1820 300 2 0 {name=l36 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=Mbit1_a
 l=3.675u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -141,7 +128,7 @@ C {lab_pin.sym} 220 630 2 0 {name=l39 sig_type=std_logic lab=b1_1}
 C {lab_pin.sym} 220 600 2 0 {name=l40 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=Mbit1_b
 l=3.675u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -154,7 +141,7 @@ C {lab_pin.sym} 620 600 2 0 {name=l44 sig_type=std_logic lab=gnd}
 T {2 units in series for 2 lsb} 580 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 600 0 0 {name=Mswitch1
 l=0.45u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -166,7 +153,7 @@ C {lab_pin.sym} 1820 630 2 0 {name=l47 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1820 600 2 0 {name=l48 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 900 0 0 {name=Mbit2
 l=3.675u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -176,11 +163,11 @@ C {lab_pin.sym} 180 900 0 0 {name=l49 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 220 870 2 0 {name=l50 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 220 930 2 0 {name=l51 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 220 900 2 0 {name=l52 sig_type=std_logic lab=gnd}
-T {unit W/L 1/3.675 sets 4 lsb} 180 950 0 0 0.2 0.2 {}
+T {unit W/L 2/3.675 sets 4 lsb} 180 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 900 0 0 {name=Mswitch2
 l=0.45u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -191,7 +178,7 @@ C {lab_pin.sym} 1820 930 2 0 {name=l55 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1820 900 2 0 {name=l56 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=Mbit3
 l=3.675u
-w=2u
+w=4u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -203,8 +190,8 @@ C {lab_pin.sym} 220 1230 2 0 {name=l59 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 220 1200 2 0 {name=l60 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1200 0 0 {name=Mswitch3
 l=0.45u
-w=8u
-ng=2
+w=16u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -215,7 +202,7 @@ C {lab_pin.sym} 1820 1230 2 0 {name=l63 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1820 1200 2 0 {name=l64 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1500 0 0 {name=Mbit4
 l=3.675u
-w=4u
+w=8u
 ng=4
 m=1
 model=sg13_hv_nmos
@@ -227,8 +214,8 @@ C {lab_pin.sym} 220 1530 2 0 {name=l67 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 220 1500 2 0 {name=l68 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1500 0 0 {name=Mswitch4
 l=0.45u
-w=16u
-ng=4
+w=32u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -239,7 +226,7 @@ C {lab_pin.sym} 1820 1530 2 0 {name=l71 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1820 1500 2 0 {name=l72 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1800 0 0 {name=Mbit5
 l=3.675u
-w=8u
+w=16u
 ng=8
 m=1
 model=sg13_hv_nmos
@@ -251,8 +238,8 @@ C {lab_pin.sym} 220 1830 2 0 {name=l75 sig_type=std_logic lab=s5}
 C {lab_pin.sym} 220 1800 2 0 {name=l76 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1800 0 0 {name=Mswitch5
 l=0.45u
-w=32u
-ng=8
+w=64u
+ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -263,62 +250,62 @@ C {lab_pin.sym} 1820 1830 2 0 {name=l79 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1820 1800 2 0 {name=l80 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 2200 300 0 0 {name=Ckick0
 model=cap_cmim
-w=1.29u
-l=1.29u
-m=4
+w=1.15u
+l=1.15u
+m=8
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 270 3 0 {name=l81 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 2200 330 1 0 {name=l82 sig_type=std_logic lab=vgn}
 C {sg13g2_pr/cap_cmim.sym} 2200 600 0 0 {name=Ckick1
 model=cap_cmim
-w=1.29u
-l=1.29u
-m=2
+w=1.15u
+l=1.15u
+m=4
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 570 3 0 {name=l83 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2200 630 1 0 {name=l84 sig_type=std_logic lab=vgn}
 C {sg13g2_pr/cap_cmim.sym} 2200 900 0 0 {name=Ckick2
 model=cap_cmim
-w=1.29u
-l=1.29u
-m=1
+w=1.15u
+l=1.15u
+m=2
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 870 3 0 {name=l85 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 2200 930 1 0 {name=l86 sig_type=std_logic lab=vgn}
-T {2.7 fF unit} 2180 950 0 0 0.2 0.2 {}
+T {2.2 fF unit} 2180 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 1200 0 0 {name=Ckick3
 model=cap_cmim
-w=1.29u
-l=1.29u
-m=2
+w=1.15u
+l=1.15u
+m=4
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 1170 3 0 {name=l87 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 2200 1230 1 0 {name=l88 sig_type=std_logic lab=vgn}
 C {sg13g2_pr/cap_cmim.sym} 2200 1500 0 0 {name=Ckick4
 model=cap_cmim
-w=1.29u
-l=1.29u
-m=4
+w=1.15u
+l=1.15u
+m=8
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 1470 3 0 {name=l89 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 2200 1530 1 0 {name=l90 sig_type=std_logic lab=vgn}
 C {sg13g2_pr/cap_cmim.sym} 2200 1800 0 0 {name=Ckick5
 model=cap_cmim
-w=1.29u
-l=1.29u
-m=8
+w=1.15u
+l=1.15u
+m=16
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 1770 3 0 {name=l91 sig_type=std_logic lab=d5}
 C {lab_pin.sym} 2200 1830 1 0 {name=l92 sig_type=std_logic lab=vgn}
 T {each dk couples the gate charge that its sinks take or give back into vgn with the opposite sign} 2200 2000 0 0 0.2 0.2 {}
-T {because the 10 uA diode needs about 300 ns to recover a kick of a few mV} 2200 2030 0 0 0.2 0.2 {}
-T {source switches scale with the bit, about 3 mV drop in each} 1780 1900 0 0 0.2 0.2 {}
+T {because the 10 uA diode needs about 150 ns to recover a kick of a few mV} 2200 2030 0 0 0.2 0.2 {}
+T {source switches scale with the bit, about 3 mV drop at vlogic} 1780 1900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 2200 0 0 {name=Mmaster
 l=2u
 w=304u

@@ -12,9 +12,9 @@ C {opin.sym} -200 160 0 0 {name=p5 lab=vt1}
 C {opin.sym} -200 200 0 0 {name=p6 lab=vt2}
 C {opin.sym} -200 240 0 0 {name=p7 lab=vt3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=Mdiode
-l=7u
-w=7u
-ng=1
+l=3.675u
+w=8u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -23,7 +23,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l1 sig_type=std_logic lab=iptat}
 C {lab_pin.sym} 220 -30 2 0 {name=l2 sig_type=std_logic lab=iptat}
 C {lab_pin.sym} 220 30 2 0 {name=l3 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 220 0 2 0 {name=l4 sig_type=std_logic lab=gnd}
-T {W/L 1 at 10 uA for gm/Id near 4, 49 um2 for the target ratio} 180 50 0 0 0.2 0.2 {}
+T {4 dac units, 2u/3.675u each, 2.5 uA a unit} 180 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 200 -300 0 0 {name=Rvgn
 w=1u
 l=28u
@@ -37,9 +37,9 @@ C {lab_pin.sym} 200 -330 3 0 {name=l5 sig_type=std_logic lab=iptat}
 C {lab_pin.sym} 200 -270 1 0 {name=l6 sig_type=std_logic lab=vgn}
 T {200 ohm joins iptat to the vgn line, no dc flows in it} 180 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=Mtarget
-l=7u
-w=140.3u
-ng=20
+l=3.675u
+w=162u
+ng=81
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -48,11 +48,11 @@ C {lab_pin.sym} 580 0 0 0 {name=l7 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 620 -30 2 0 {name=l8 sig_type=std_logic lab=tgate}
 C {lab_pin.sym} 620 30 2 0 {name=l9 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 620 0 2 0 {name=l10 sig_type=std_logic lab=gnd}
-T {20 diode fingers, 0.2% wider to put vt copies at 200 uA} 580 50 0 0 0.2 0.2 {}
+T {81 dac units, one more than 20 diodes for the diode's higher vds} 580 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 300 0 0 {name=Mtarget_master
 l=2u
-w=720u
-ng=90
+w=479u
+ng=60
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -61,11 +61,11 @@ C {lab_pin.sym} 180 300 0 0 {name=l11 sig_type=std_logic lab=tgate}
 C {lab_pin.sym} 220 270 2 0 {name=l12 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 220 330 2 0 {name=l13 sig_type=std_logic lab=tgate}
 C {lab_pin.sym} 220 300 2 0 {name=l14 sig_type=std_logic lab=vcc}
-T {wide for headroom of the target sink at slow_hot} 180 350 0 0 0.2 0.2 {}
+T {same fingers and current density as the dac master, so tgate sits at the dac's sum} 180 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=Mvt1
 l=2u
-w=720u
-ng=90
+w=479u
+ng=60
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -76,8 +76,8 @@ C {lab_pin.sym} 620 330 2 0 {name=l17 sig_type=std_logic lab=vt1}
 C {lab_pin.sym} 620 300 2 0 {name=l18 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 300 0 0 {name=Mvt2
 l=2u
-w=720u
-ng=90
+w=479u
+ng=60
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -88,8 +88,8 @@ C {lab_pin.sym} 1020 330 2 0 {name=l21 sig_type=std_logic lab=vt2}
 C {lab_pin.sym} 1020 300 2 0 {name=l22 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=Mvt3
 l=2u
-w=720u
-ng=90
+w=479u
+ng=60
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1380 300 0 0 {name=l23 sig_type=std_logic lab=tgate}
 C {lab_pin.sym} 1420 270 2 0 {name=l24 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1420 330 2 0 {name=l25 sig_type=std_logic lab=vt3}
 C {lab_pin.sym} 1420 300 2 0 {name=l26 sig_type=std_logic lab=vcc}
-T {1440 um2 each, about 0.16% sigma between master and copy} 580 380 0 0 0.2 0.2 {}
+T {same as the dac sense mirror, so vt and vs load the comparator alike} 580 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 600 600 0 0 {name=Rvt1
 w=1u
 l=215u
