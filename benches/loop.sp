@@ -1,0 +1,96 @@
+replica bias loop gain, tian probe between each replica cascode collector and its trim node
+
+.options method=gear reltol=1e-4
+.csparam vlogic_level={vlogic}
+
+* supplies and ptat reference
+vvcc vcc 0 {vdd}
+* ptat reference from the simulator temperature, which signoff sets
+biptat 0 ptat_src i = 10u*(temper + 273.15)/300.15
+vipt ptat_src iptat 0
+.nodeset v(iptat)=1 v(vgn)=1
+
+* code levels, set per run from the control block
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+vd3 d3 0 0
+vd4 d4 0 0
+vd5 d5 0 {vlogic}
+
+xref vcc 0 iptat vgn vt1 vt2 vt3 bias_ref
+xdac1 vcc 0 vgn d0 d1 d2 d3 d4 d5 vb1 vs1 bias_dac
+xdac2 vcc 0 vgn d0 d1 d2 d3 d4 d5 vb2 vs2 bias_dac
+xdac3 vcc 0 vgn d0 d1 d2 d3 d4 d5 vb3 vs3 bias_dac
+
+* the loop of each stage is broken between the replica cascode collector (rc) and the trim node (vb),
+* where the collector is a current source and the trim node carries the dac, the follower and the vb capacitor
+vz1 vb1 rc1 dc 0 ac 0
+iz1 0 vb1 dc 0 ac 0
+vz2 vb2 rc2 dc 0 ac 0
+iz2 0 vb2 dc 0 ac 0
+vz3 vb3 rc3 dc 0 ac 0
+iz3 0 vb3 dc 0 ac 0
+
+* rf path around the core; the emitter coils are shorts at the loop's frequencies
+xcore vcc 0 b1 0 c1 vb1 b2 0 c2 vb2 b3 0 c3 vb3 rc1 rc2 rc3 hbt_core
+xin rf_in b1 0 match_in
+xis1 c1 b2 vcc 0 interstage
+xis2 c2 b3 vcc 0 interstage
+xout c3 rf_out vcc 0 match_out
+rin rf_in 0 50
+rout rf_out 0 50
+
+.control
+let margins = vector(9)
+let index = 0
+foreach code 0 32 63
+  * bit levels of the code
+  let rest = $code
+  foreach bit 5 4 3 2 1 0
+    let weight = 2^$bit
+    let level = vlogic_level*floor(rest/weight + 0.001)
+    let rest = rest - weight*floor(rest/weight + 0.001)
+    alter vd$bit dc = $&level
+  end
+
+  foreach stage 1 2 3
+    * voltage injection
+    alter vz$stage acmag = 1
+    alter iz$stage acmag = 0
+    ac dec 40 10k 10g
+    let tv = -v(rc$stage)/v(vb$stage)
+    set voltage_plot = "$curplot"
+
+    * current injection
+    alter vz$stage acmag = 0
+    alter iz$stage acmag = 1
+    ac dec 40 10k 10g
+    let ti = i(vz$stage)/(1 - i(vz$stage))
+
+    * both injections combined, and the margin at the gain crossover
+    let loop_gain = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
+    let gain_db = db(loop_gain)
+    let phase_deg = 180/pi*cph(loop_gain)
+    meas ac crossover when gain_db=0 fall=1
+    meas ac phase_crossover find phase_deg at=crossover
+    meas ac gain_low find gain_db at=10k
+    let margin = 180 + phase_crossover
+    let crossover_mhz = crossover/1e6
+    echo "phase_margin_stage{$stage}_code{$code} = $&margin"
+    echo "crossover_mhz_stage{$stage}_code{$code} = $&crossover_mhz"
+    echo "loop_gain_db_stage{$stage}_code{$code} = $&gain_low"
+    alter iz$stage acmag = 0
+    set margin_text = "$&margin"
+    setplot const
+    let margins[index] = $margin_text
+    let index = index + 1
+    destroy all
+  end
+end
+
+let phase_margin_deg = vecmin(margins)
+print phase_margin_deg
+.endc
+
+.end
