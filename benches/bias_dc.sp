@@ -34,10 +34,10 @@ xana rf_in rf_out vcc vlogic 0 iptat
 + d0 d1 d2 d3 d4 d5 d0 d1 d2 d3 d4 d5 d0 d1 d2 d3 d4 d5
 + cmp_clk cmp1 cmp2 cmp3 luaten_analog
 
-.save v(code) v(xana.vs1) v(xana.vt1) v(xana.vb1) v(xana.vgn) v(xana.xdac1.sum) v(xana.xref.tgate) i(vipt)
+.save v(code) v(xana.vs1) v(xana.vt1) v(xana.vb1) v(xana.vgn) v(xana.xdac1.sum) v(xana.xref.tgate1) i(vipt)
 .save @q.xana.xlna.xcore.xqr1.qnpn13g2[ic] @q.xana.xlna.xcore.xqr2.qnpn13g2[ic] @q.xana.xlna.xcore.xqr3.qnpn13g2[ic]
 .save @n.xana.xdac1.xmmaster.nsg13_hv_pmos[ids] @n.xana.xdac1.xmsense.nsg13_hv_pmos[ids] @n.xana.xdac1.xmvb.nsg13_hv_pmos[ids]
-.save @n.xana.xref.xmtarget.nsg13_hv_nmos[ids] @n.xana.xref.xmvt1.nsg13_hv_pmos[ids]
+.save @n.xana.xref.xmtarget1.nsg13_hv_nmos[ids] @n.xana.xref.xmvt1.nsg13_hv_pmos[ids]
 .save @n.xana.xdac1.xmvb.nsg13_hv_pmos[vds] @n.xana.xdac1.xmvb.nsg13_hv_pmos[vdss]
 .save @n.xana.xdac1.xmsense.nsg13_hv_pmos[vds] @n.xana.xdac1.xmsense.nsg13_hv_pmos[vdss]
 .save @n.xana.xdac1.xmoffset.nsg13_hv_nmos[vds] @n.xana.xdac1.xmoffset.nsg13_hv_nmos[vdss]
@@ -48,7 +48,7 @@ xana rf_in rf_out vcc vlogic 0 iptat
 .save @n.xana.xdac1.xmbit3.nsg13_hv_nmos[vds] @n.xana.xdac1.xmbit3.nsg13_hv_nmos[vdss]
 .save @n.xana.xdac1.xmbit4.nsg13_hv_nmos[vds] @n.xana.xdac1.xmbit4.nsg13_hv_nmos[vdss]
 .save @n.xana.xdac1.xmbit5.nsg13_hv_nmos[vds] @n.xana.xdac1.xmbit5.nsg13_hv_nmos[vdss]
-.save @n.xana.xref.xmtarget.nsg13_hv_nmos[vds] @n.xana.xref.xmtarget.nsg13_hv_nmos[vdss]
+.save @n.xana.xref.xmtarget1.nsg13_hv_nmos[vds] @n.xana.xref.xmtarget1.nsg13_hv_nmos[vdss]
 .save @n.xana.xref.xmvt1.nsg13_hv_pmos[vds] @n.xana.xref.xmvt1.nsg13_hv_pmos[vdss]
 
 .control
@@ -80,7 +80,7 @@ let margin_offset = @n.xana.xdac1.xmoffset.nsg13_hv_nmos[vds] - @n.xana.xdac1.xm
 let margin_offset_stack = @n.xana.xdac1.xmoffset_a.nsg13_hv_nmos[vds] - @n.xana.xdac1.xmoffset_a.nsg13_hv_nmos[vdss]
 let margin_vb = abs(@n.xana.xdac1.xmvb.nsg13_hv_pmos[vds]) - abs(@n.xana.xdac1.xmvb.nsg13_hv_pmos[vdss])
 let margin_sense = abs(@n.xana.xdac1.xmsense.nsg13_hv_pmos[vds]) - abs(@n.xana.xdac1.xmsense.nsg13_hv_pmos[vdss])
-let margin_target = @n.xana.xref.xmtarget.nsg13_hv_nmos[vds] - @n.xana.xref.xmtarget.nsg13_hv_nmos[vdss]
+let margin_target = @n.xana.xref.xmtarget1.nsg13_hv_nmos[vds] - @n.xana.xref.xmtarget1.nsg13_hv_nmos[vdss]
 let margin_vt = abs(@n.xana.xref.xmvt1.nsg13_hv_pmos[vds]) - abs(@n.xana.xref.xmvt1.nsg13_hv_pmos[vdss])
 
 let sinks = vector(8)
@@ -122,9 +122,9 @@ meas dc vt_code32 find v(xana.vt1) at=32
 meas dc vb_code32 find v(xana.vb1) at=32
 meas dc vgn_v find v(xana.vgn) at=32
 meas dc vsum_code32 find v(xana.xdac1.sum) at=32
-meas dc vtgate find v(xana.xref.tgate) at=32
+meas dc vtgate find v(xana.xref.tgate1) at=32
 meas dc idac_code32 find idac at=32
-meas dc itarget find @n.xana.xref.xmtarget.nsg13_hv_nmos[ids] at=32
+meas dc itarget find @n.xana.xref.xmtarget1.nsg13_hv_nmos[ids] at=32
 
 * the search keeps the last code whose sense voltage is below its target
 meas dc code_cross when diff=0 cross=1
@@ -140,14 +140,16 @@ meas dc ivt_found find ivt at=$&code_found
 meas dc diff_found find diff at=$&code_found
 let replica_error_pct = 100*(irep_found/(50*iptat_found) - 1)
 
-* the replica error at the found code as a product of the chain's ratios
-let target_pct = 100*(ivt_found/(20*iptat_found) - 1)
-let sense_pct = 100*(1.6*idac_found/isense_found - 1)
+* the replica error at the found code as a product of the chain's ratios:
+* target sink against 12.5 iptat, sense mirror against the vt mirror, search, vb mirror, base currents
+meas dc itarget_found find @n.xana.xref.xmtarget1.nsg13_hv_nmos[ids] at=$&code_found
+let target_pct = 100*(itarget_found/(12.5*iptat_found) - 1)
+let mirror_pct = 100*(itarget_found*isense_found/(idac_found*ivt_found) - 1)
+let search_pct = 100*(isense_found/ivt_found - 1)
 let vb_pct = 100*(ivb_found/(4*idac_found) - 1)
 let base_pct = 100*(irep_found/ivb_found - 1)
-let search_pct = 100*(isense_found/ivt_found - 1)
 let sense_to_replica = isense_found/irep_found
-print code_cross code_found replica_error_pct target_pct sense_pct vb_pct base_pct search_pct sense_to_replica
+print code_cross code_found replica_error_pct target_pct mirror_pct search_pct vb_pct base_pct sense_to_replica
 
 let irep_code0_ua = irep_code0*1e6
 let irep_code32_ua = irep_code32*1e6

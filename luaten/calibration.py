@@ -46,3 +46,13 @@ def frozen_figures(first, figures):
     lines.update({f"rf_to_replica{stage}": rf / (8 * replica) for stage, rf, replica in zip(STAGES, radio, replicas)})
     lines["pass_agreement_pct"] = agreement_pct(first["replicas"], replicas)
     return lines
+
+
+def far_end(temperature, ends=(-40.0, 105.0)):
+    """The other end of the temperature range, for a part calibrated at one end."""
+    low, high = ends
+    if float(temperature) == low:
+        return high
+    if float(temperature) == high:
+        return low
+    raise ValueError(f"{temperature} C is not an end of the range {low} to {high} C")

@@ -67,3 +67,14 @@ def bench_main(measure, name):
     except (SimulationError, ValueError, OSError) as failure:
         print(f"{name} bench: {failure}", file=sys.stderr)
         sys.exit(1)
+
+
+TEMPERATURE = re.compile(r"(?m)^Doing analysis at TEMP = ([-+]?\d+\.?\d*)")
+
+
+def simulated_temperatures(log):
+    """Every temperature at which ngspice reports that it ran an analysis, from its log."""
+    found = [float(value) for value in TEMPERATURE.findall(pathlib.Path(log).read_text(errors="replace"))]
+    if not found:
+        raise SimulationError(f"{log} names no analysis temperature")
+    return found

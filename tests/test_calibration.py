@@ -28,3 +28,10 @@ def test_tied_codes_are_written_bit_by_bit(tmp_path):
     lines = (tmp_path / "codes.spice").read_text().split("\n")
     assert ".param c1_0=1" in lines and ".param c1_1=0" in lines and ".param c1_5=1" in lines
     assert ".param c2_3=0" in lines and ".param c3_4=1" in lines
+
+
+def test_far_end_of_the_temperature_range():
+    assert calibration.far_end(-40) == 105
+    assert calibration.far_end("105.0") == -40
+    with pytest.raises(ValueError):
+        calibration.far_end(27)

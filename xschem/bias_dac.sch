@@ -252,7 +252,7 @@ C {sg13g2_pr/cap_cmim.sym} 2200 300 0 0 {name=Ckick0
 model=cap_cmim
 w=1.15u
 l=1.15u
-m=8
+m=6
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 270 3 0 {name=l81 sig_type=std_logic lab=d0}
@@ -261,7 +261,7 @@ C {sg13g2_pr/cap_cmim.sym} 2200 600 0 0 {name=Ckick1
 model=cap_cmim
 w=1.15u
 l=1.15u
-m=4
+m=3
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 570 3 0 {name=l83 sig_type=std_logic lab=d1}
@@ -280,7 +280,7 @@ C {sg13g2_pr/cap_cmim.sym} 2200 1200 0 0 {name=Ckick3
 model=cap_cmim
 w=1.15u
 l=1.15u
-m=4
+m=3
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 1170 3 0 {name=l87 sig_type=std_logic lab=d3}
@@ -289,7 +289,7 @@ C {sg13g2_pr/cap_cmim.sym} 2200 1500 0 0 {name=Ckick4
 model=cap_cmim
 w=1.15u
 l=1.15u
-m=8
+m=6
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 1470 3 0 {name=l89 sig_type=std_logic lab=d4}
@@ -298,7 +298,7 @@ C {sg13g2_pr/cap_cmim.sym} 2200 1800 0 0 {name=Ckick5
 model=cap_cmim
 w=1.15u
 l=1.15u
-m=16
+m=12
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 1770 3 0 {name=l91 sig_type=std_logic lab=d5}
@@ -344,8 +344,8 @@ C {lab_pin.sym} 980 2200 0 0 {name=l101 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1020 2170 2 0 {name=l102 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1020 2230 2 0 {name=l103 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 1020 2200 2 0 {name=l104 sig_type=std_logic lab=vcc}
-T {30 units trimmed to 1.578 at tt} 980 2250 0 0 0.2 0.2 {}
-T {sense ratio sits below 1.6 by 9/beta and half an lsb, so the search lands the replica near 50 x iptat} 200 2330 0 0 0.2 0.2 {}
+T {60 fingers, as each vt mirror} 980 2250 0 0 0.2 0.2 {}
+T {bias_ref repeats master and sense for each target, so their ratio drops out of the comparison} 200 2330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1400 2500 0 0 {name=Rsense
 w=1u
 l=215u
