@@ -8,6 +8,10 @@ luaten replica currents and ptat input with the codes frozen, at the far end of 
 .include codes.spice
 .include benches/frozen_circuit.spice
 
+* ports terminated as in the frozen passes
+rin rf_in 0 50
+rout rf_out 0 50
+
 .control
 op
 let replica1_op = @q.xana.xlna.xcore.xqr1.qnpn13g2[ic]

@@ -81,6 +81,178 @@ Crossed corners (design review case R1), by ``make blocks BLOCKS=lna_ac`` agains
 
 Both miss the 2 dB spread, and the fast one peaks above 27 dB. The case stays open.
 
+Bias chain
+----------
+
+The diode of bias_ref, the target sinks and every current source of the trim DACs are one sg13_hv NMOS unit of 2 um by 3.675 um, repeated. The diode is four units that carry iptat, so a unit carries iptat/4 (2.5 uA at 27 C) at every corner and temperature. A DAC has 42 units plus two in series (170 LSB) that are always on, and bits of 1/4, 1/2, 1, 2, 4 and 8 units, the two smallest made of four and two units in series. One LSB is a quarter of a unit, 0.62 uA at 27 C. The always-on units have their sources on ground like the diode and the target sinks. Only the bit units sit on source switches, which drop about 3 mV with their gates at vlogic.
+
+Each stage has its own target path in bias_ref: a sink of 51 units, a PMOS master of 38 fingers and a vt mirror of 60 fingers, the same fingers of 8 um by 2 um as the DAC master and its sense mirror, and a PMOS gate load equal in gate area to the DAC's 4x vb mirror. The search therefore sets the DAC current to the target sink through two identical mirror pairs, whose ratio drops out, and tgate sits within 2 mV of the DAC master node at every corner, so the sinks of both paths see the same drain voltage. The replica is four times the DAC current. The 51st unit makes up for the diode's higher drain voltage (vgn, 0.84 to 0.98 V, against 0.47 to 0.73 V at the sinks) and for the lower drain voltage of the vb mirror, which together take about 2% from 50 times iptat.
+
+The search strobes the comparators four clock cycles after each trial code (80 ns), since cal_sar sets the trial code at the latch edge and raises cmp_clk four edges later.
+
+``benches/bias_dc.sp`` sweeps the same code on the three DACs of the analog top, with the RF path and its replicas as load, and prints the crossing code, the replica error at the code the search keeps, the terms of that error and the least saturation margin of every current source of the DAC over the codes at which it is on. ``benches/bias_settle.sp`` switches iptat on, then steps all three codes by 16 LSB (18, 34, 50, 34) with the comparators strobed 80 ns after each step, and prints the residue of vs - vt at the strobe against its final value, in LSB of that step, on the two steps that end next to the crossing. A step that ends far from the crossing also carries the vgn kick as a gain error of about 1% of vs - vt, which can't turn a decision. It also prints the kickback, the largest change of vs - vt within 2 ns of a strobe with the code settled near the crossing, before the latch regenerates. The figures below are from the schematic.
+
+.. list-table:: ``bias_dc`` and ``bias_settle`` at every corner
+   :header-rows: 1
+
+   * - Corner
+     - Crossing code
+     - Replica error at the kept code
+     - Least margin, DAC sinks / mirrors / target path
+     - Residue at the strobe (80 ns)
+     - Residue at 60 ns
+     - Kickback
+   * - tt
+     - 34.30
+     - +0.73%
+     - 290 / 156 / 346 mV
+     - 0.12 LSB
+     - 0.45 LSB
+     - 0.05 LSB (73 uV)
+   * - slow_cold
+     - 34.32
+     - -0.59%
+     - 202 / 86 / 245 mV
+     - 0.12 LSB
+     - 0.46 LSB
+     - 0.05 LSB (48 uV)
+   * - slow_hot
+     - 34.63
+     - +0.04%
+     - 100 / 60 / 173 mV
+     - 0.20 LSB
+     - 0.72 LSB
+     - 0.01 LSB (26 uV)
+   * - fast_cold
+     - 34.12
+     - +1.23%
+     - 468 / 174 / 511 mV
+     - 0.10 LSB
+     - 0.38 LSB
+     - 0.11 LSB (83 uV)
+   * - crossed_slow_hot
+     - 34.63
+     - +0.17%
+     - 100 / 94 / 173 mV
+     - 0.14 LSB
+     - 0.48 LSB
+     - 0.02 LSB (32 uV)
+   * - crossed_fast_cold
+     - 34.12
+     - +1.20%
+     - 468 / 162 / 511 mV
+     - 0.12 LSB
+     - 0.47 LSB
+     - 0.08 LSB (77 uV)
+   * - fast_hot_low (ff, 105 C, 1.425 V)
+     - 34.45
+     - +0.62%
+     - 222 / 68 / 293 mV
+     - 0.14 LSB
+     - 0.49 LSB
+     - 0.03 LSB (48 uV)
+   * - slow_hot_high (ss, 105 C, 1.575 V)
+     - 34.65
+     - +1.13%
+     - 249 / 239 / 322 mV
+     - 0.19 LSB
+     - 0.70 LSB
+     - 0.01 LSB (26 uV)
+
+vgn settles to 0.1% within 1.09 to 1.25 us of iptat at every corner, inside the 2 us by which iptat must lead enable. The residue meets a quarter LSB at the strobe at every corner, and would miss it 20 ns earlier.
+
+The replica error at the kept code is the product of five terms, which ``bias_dc`` prints: the target sink against 12.5 times iptat (+0.1 to +1.6%, the diode's drain voltage less the 51st unit), the sense mirror against the vt mirror (below 0.002%), the search, which keeps the code below the crossing (-0.06 to -0.31%), the vb mirror at its lower drain voltage (-0.14 to -0.65%) and the base currents (+0.03 to +0.38%).
+
+Frozen codes over temperature
+-----------------------------
+
+With one unit everywhere the crossing code moves by 0.31 LSB from slow_cold to slow_hot, against 9 LSB (28 to 37) before, and the DAC and the target both keep their ratio to iptat within 0.5% over the range. The ``hold`` bench calibrates the whole circuit at one end of the range, ties the codes, and runs the replica operating point and the S-parameter pass at the other end, at the same process and supply. Its rows run on the slow_cold and fast_cold corners with the temperature set to -40 and to 105 C, so each process is calibrated cold and run hot, and calibrated hot and run cold. ngspice keeps the last ``.temp`` line and ignores ``.options temp`` against it, so the bench puts a second ``.temp`` after the corner's header and checks in each log that every analysis ran at the far temperature.
+
+.. list-table:: ``hold``, whole circuit on the schematic, codes frozen at the far temperature
+   :header-rows: 1
+
+   * - Process and supply
+     - Calibrated at
+     - Codes found
+     - Error at calibration
+     - Run at
+     - Replica error
+     - S21, 24 to 40 GHz, lowest
+     - S21 at 32 GHz
+   * - ss, 1.425 V (``slow_cold``)
+     - -40 C
+     - 34, 34, 34
+     - 0.41%
+     - 105 C
+     - 0.06%
+     - 18.09 dB
+     - 23.79 dB
+   * - ss, 1.425 V (``slow_cold``)
+     - 105 C
+     - 34, 34, 34
+     - 0.22%
+     - -40 C
+     - 0.57%
+     - 18.87 dB
+     - 25.52 dB
+   * - ff, 1.575 V (``fast_cold``)
+     - -40 C
+     - 34, 34, 34
+     - 1.41%
+     - 105 C
+     - 1.65%
+     - 18.59 dB
+     - 25.02 dB
+   * - ff, 1.575 V (``fast_cold``)
+     - 105 C
+     - 34, 34, 34
+     - 1.81%
+     - -40 C
+     - 1.24%
+     - 19.07 dB
+     - 25.99 dB
+
+The search finds the same codes at both ends of the range at either process, so no drift is left on the whole circuit at the resolution of one LSB. Against 25.39 dB at 32 GHz at tt (``rf`` at tt), the frozen parts spread by 1.60 dB, within the 2 dB of the goal ``hold_gain_32g_spread_db``. Fast and hot at 1.575 V the RF devices carry 6.3% more than eight times their replicas, a point no locked corner reaches.
+
+Replica loop stability
+----------------------
+
+Each replica loop runs from the trim node vb through the follower pair to the base line, through the replica and its cascode, and back into vb from the cascode collector. ``benches/loop.sp`` breaks it with a Tian probe (a series voltage and a shunt current injection, combined) between the cascode collector and vb, where the collector is a current source and vb carries the DAC, the follower and the 7.2 pF capacitor, so the impedances on both sides are kept. It runs codes 0, 32 and 63 on all three stages and prints the lowest phase margin. The loop closes inside hbt_core, so the bench needs the cascode collectors on ports of their own. With those ports put in a copy of the hbt_core netlist the margins were as below (schematic). Stage 1 has 2 degrees more than stages 2 and 3, whose replica emitter resistors differ.
+
+.. list-table:: ``loop``, lowest phase margin of the three stages and its crossover
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 32
+     - Code 63
+   * - tt
+     - 71.3 deg, 84 MHz
+     - 70.6 deg, 89 MHz
+     - 70.2 deg, 92 MHz
+   * - slow_cold
+     - 72.0 deg, 72 MHz
+     - 71.6 deg, 76 MHz
+     - 71.3 deg, 79 MHz
+   * - slow_hot
+     - 74.7 deg, 43 MHz
+     - 75.3 deg, 42 MHz
+     - 77.5 deg, 39 MHz
+   * - fast_cold
+     - 68.4 deg, 128 MHz
+     - 66.9 deg, 141 MHz
+     - 65.6 deg, 151 MHz
+   * - crossed_slow_hot
+     - 73.8 deg, 57 MHz
+     - 74.1 deg, 57 MHz
+     - 75.0 deg, 55 MHz
+   * - crossed_fast_cold
+     - 68.2 deg, 107 MHz
+     - 66.6 deg, 117 MHz
+     - 65.2 deg, 125 MHz
+
+OFFSET_TABLE
+
 Failures and fixes
 ------------------
 
@@ -108,17 +280,29 @@ Sense ratio correction with the wrong sign
 DAC kicks on vgn
    Switching a DAC bit moved vgn by 3 to 8 mV, and the 10 uA diode took about 300 ns to restore it, longer than a bit. Small cap_cmim capacitors from each bit's gate line to vgn, scaled with the bit weight, cancel most of the charge. The per-bit settling is still longer than planned (below).
 
+Frozen codes drifting with temperature
+   At the same process and supply the search found code 28 at -40 C and 37 at 105 C, and code 28 frozen and warmed to 105 C left the replicas 6.8% low. The DAC units (1 um by 3.675 um) and the diode and target sink (7 um long) have different threshold and mobility terms, and every DAC unit sat on a source switch of 3.7 mV (the always-on segment) to 6.6 mV (the bits at vlogic) at slow_hot, which took 2 to 4% off the DAC with a temperature term of its own. The diode and the target sink were built from DAC units and the target master was given the DAC master's current density, so that both sinks see the same drain voltage, which cut the drift to 2.4 LSB. The rest went when the always-on units were moved off their switch onto ground. The crossing now moves by 0.3 LSB over the range.
+
+Bit stack out of saturation at slow_hot
+   The four-unit stack of bit 0 had -17 mV of saturation margin at code 63 at slow_hot. The units ran at a gm/Id near 4, so they needed about 0.45 V of drain voltage on a master node at 0.52 V. Doubling the unit width lowered that by about 110 mV, and the least margin of any DAC sink is now 100 mV (slow_hot and crossed_slow_hot).
+
+Wider source switches slowed the vgn recovery
+   Source switches 12 times wider, meant to drop under 1 mV, left a vgn kick of about 30 mV at slow_hot and a residue of 1.75 LSB 60 ns after the step, because a switched-off bit's source node then charged slowly from the units' own current while the compensation capacitor had kicked at once. The always-on units no longer need a switch, so the bit switches went back to twice their first width (about 3 mV, on at most 16 of 58 units) and the compensation capacitors to 2.2 fF units (m of 6, 3, 2, 3, 6 and 12).
+
+Comparator kickback through the shared target mirror
+   vt hung on a 720 um mirror and vs on a 479 um one, and the three vt copies shared one master node, where the three comparators' kicks added. With the vt mirrors already cut to the sense mirror's size, the common-mode kick of about 58 mV at fast_cold still left 1.2 mV of differential error within 5 ns of the strobe with all three comparators strobed, and 0.56 mV with one. The target path is now repeated for each stage with the DAC's own master, sense and vb-mirror gate area, and the differential error before the latch regenerates is at most 83 uV (0.11 LSB, fast_cold).
+
+Replica error at slow_hot outside the loop
+   The first cut ended 2.76% low at slow_hot with the search less than one LSB below its target. ``bias_dc`` with the first-cut core put the base currents of the replica and the RF device, which left vb outside the loop, at -1.1% (tt), -1.0% (slow_cold), -3.1% (slow_hot) and -0.3% (fast_cold), against a sense ratio trimmed for +1.4% at tt. The RF path's follower pair now feeds the base line from vcc, so the base term is +0.03 to +0.38% at every corner, and the repeated target path took the place of the sense ratio trim. The whole-circuit calibration at slow_hot now ends 0.22% from its target.
+
+Settling residue read against a far final value
+   The first settling bench stepped the code from 32 to 48 and back, where vs - vt ended 16 LSB from zero. vgn kicks move vs and vt together by about 1% of their value, so the residue read 0.25 LSB at slow_hot although no decision could turn. The steps now end next to the crossing, at code 34, and the far step is printed on its own (at most 0.26 LSB).
+
 Open points
 -----------
 
-Per-bit settling of the DAC
-   ``benches/bias_settle.sp`` settles vs to 0.1% after a code step from 32 to 48 in 60 ns at tt, 43 ns at slow_cold, 126 ns at slow_hot and 44 ns at fast_cold, against the 60 ns that the search leaves between a trial code and its strobe. The 2 um mirrors put 6.6 times the master's gate area on the master node, which gives a time constant of about 13 ns, and the vgn kick that the compensation capacitors leave adds the rest. vgn itself settles within 0.8 us of iptat at every corner.
-
-DAC headroom at slow_hot
-   At code 63 the top device of the bit 0 stack has -17 mV of saturation margin at slow_hot, against the 50 mV of the headroom budget. At the code the search finds there (37 or 38) the margin is larger. Every device keeps at least 123 mV at slow_cold.
-
-Systematic kickback error
-   The comparator's common-mode kick of about 32 mV still leaves 0.7 to 1.0 mV of differential error at fast_cold in every stage, about 1 LSB, because vs and vt have different source capacitance (the 720 um target mirror sits on vt). Matching capacitance on vs in bias_dac would remove it.
+Replica loop bench
+   The replica loops close inside hbt_core, on the net that joins the cascode collector to vb, so ``benches/loop.sp`` needs ports rc1 to rc3 on the collectors of QRC1 to QRC3, which lna_rf joins to vb1 to vb3. Until hbt_core has them the bench can't run and its row stays open. The margins in the section on loop stability come from a copy of the netlist with those ports.
 
 Supply start-up
    The calibration pass starts from the operating point, so the ramp of vcc and vlogic is not simulated on the whole circuit (see the failure above).

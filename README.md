@@ -66,7 +66,7 @@ Block testbenches that are not part of sign-off run from make at one corner, for
 | `xschem/` | leaf cells: hbt_core, match_in, interstage, match_out, bias_ref, bias_dac, strongarm |
 | `spice/` | coil and transformer models, the RF level lna_rf, the analog top luaten_analog, the d_cosim wrapper of the logic |
 | `rtl/cal_sar.sv` | the calibration search |
-| `benches/` | sign-off benches (cal, rf, p1db and their decks) and block testbenches |
+| `benches/` | sign-off benches (cal, rf, p1db, hold, loop and their decks) and block testbenches |
 | `luaten/` | tone, S-parameter and noise-figure reduction, calibration pass handling |
 | `tests/` | pytest tests, test cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
