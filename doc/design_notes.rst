@@ -298,6 +298,9 @@ Replica error at slow_hot outside the loop
 Settling residue read against a far final value
    The first settling bench stepped the code from 32 to 48 and back, where vs - vt ended 16 LSB from zero. vgn kicks move vs and vt together by about 1% of their value, so the residue read 0.25 LSB at slow_hot although no decision could turn. The steps now end next to the crossing, at code 34, and the far step is printed on its own (at most 0.26 LSB).
 
+Frozen operating point floating at rf_out
+   The first ``hold_op.sp`` left rf_in and rf_out open, as frozen_circuit.spice does not terminate them. rf_out then has no DC path past the output capacitor, and the operating point at -40 C ended in a singular matrix and a failed source stepping, while at 105 C gmin had hidden it. Both ports now carry the 50 ohm of the frozen passes.
+
 Open points
 -----------
 
