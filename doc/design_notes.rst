@@ -251,7 +251,40 @@ Each replica loop runs from the trim node vb through the follower pair to the ba
      - 66.6 deg, 117 MHz
      - 65.2 deg, 125 MHz
 
-OFFSET_TABLE
+Comparator offset at the crossings
+----------------------------------
+
+``benches/strongarm_offset.sp`` was run with the kit's mismatch models over seeds 101 to 108 at the corners that the earlier runs left out (``make blocks BLOCKS=strongarm_offset MISMATCH=_mismatch``). The offsets are read on a ramp with 0.2 mV steps, and the decision time is at 10 mV of overdrive.
+
+.. list-table:: ``strongarm_offset``, seeds 101 to 108, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Input common mode
+     - Offset mean
+     - Offset sigma
+     - Largest offset
+     - Decision time
+   * - crossed_slow_hot
+     - 0.45 V
+     - 0.43 mV
+     - 0.55 mV
+     - 1.6 mV (seed 106)
+     - 4.9 to 5.0 ns
+   * - crossed_fast_cold
+     - 0.20 V
+     - 0.33 mV
+     - 0.45 mV
+     - 1.2 mV (seed 106)
+     - 2.15 to 2.20 ns
+   * - fast_hot_low
+     - 0.45 V
+     - 0.45 mV
+     - 0.72 mV
+     - 2.0 mV (seed 106)
+     - 3.6 ns
+
+The largest offset, 2.0 mV at fast_hot_low, is about 0.9 LSB at the 0.45 V that vs and vt sit at there.
 
 Failures and fixes
 ------------------
