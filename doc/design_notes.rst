@@ -311,7 +311,7 @@ Sense ratio correction with the wrong sign
    The architecture (section Blocks) raised the sense copy above 1.6 times the DAC current to make up for base currents and for the half LSB of the search. The loop forces the sense copy to the target, so a higher sense ratio makes the DAC settle lower, which adds to both errors instead of cancelling them. The sense mirror was sized for 1.6 x (1 - 0.0106 - 0.0025) = 1.578 instead. ``benches/bias_dc.sp`` at tt gives a sense ratio of 1.5786 and a vb ratio of 4.0008, and the whole-circuit calibration at tt ends with the replicas 0.05% below their target, which is the expected sign for a search that stops at or below the crossing.
 
 DAC kicks on vgn
-   Switching a DAC bit moved vgn by 3 to 8 mV, and the 10 uA diode took about 300 ns to restore it, longer than a bit. Small cap_cmim capacitors from each bit's gate line to vgn, scaled with the bit weight, cancel most of the charge. The per-bit settling is still longer than planned (below).
+   Switching a DAC bit moved vgn by 3 to 8 mV, and the 10 uA diode took about 300 ns to restore it, longer than a bit. Small cap_cmim capacitors from each bit's gate line to vgn, scaled with the bit weight, cancel most of the charge. The per-bit settling is given in the section on the bias chain.
 
 Frozen codes drifting with temperature
    At the same process and supply the search found code 28 at -40 C and 37 at 105 C, and code 28 frozen and warmed to 105 C left the replicas 6.8% low. The DAC units (1 um by 3.675 um) and the diode and target sink (7 um long) have different threshold and mobility terms, and every DAC unit sat on a source switch of 3.7 mV (the always-on segment) to 6.6 mV (the bits at vlogic) at slow_hot, which took 2 to 4% off the DAC with a temperature term of its own. The diode and the target sink were built from DAC units and the target master was given the DAC master's current density, so that both sinks see the same drain voltage, which cut the drift to 2.4 LSB. The rest went when the always-on units were moved off their switch onto ground. The crossing now moves by 0.3 LSB over the range.
