@@ -1,4 +1,4 @@
-replica bias loop gain, tian probe between each replica cascode collector and its trim node
+replica bias loop gain, tian probe in each replica base feed
 
 .options method=gear reltol=1e-4
 .csparam vlogic_level={vlogic}
@@ -23,17 +23,45 @@ xdac1 vcc 0 vgn d0 d1 d2 d3 d4 d5 vb1 vs1 bias_dac
 xdac2 vcc 0 vgn d0 d1 d2 d3 d4 d5 vb2 vs2 bias_dac
 xdac3 vcc 0 vgn d0 d1 d2 d3 d4 d5 vb3 vs3 bias_dac
 
-* the loop of each stage is broken between the replica cascode collector (rc) and the trim node (vb),
-* where the collector is a current source and the trim node carries the dac, the follower and the vb capacitor
-vz1 vb1 rc1 dc 0 ac 0
-iz1 0 vb1 dc 0 ac 0
-vz2 vb2 rc2 dc 0 ac 0
-iz2 0 vb2 dc 0 ac 0
-vz3 vb3 rc3 dc 0 ac 0
-iz3 0 vb3 dc 0 ac 0
+* the loop of each stage is broken in the replica base resistor RBR of hbt_core, which it can't reach:
+* a copy of RBR, held at the voltages of RBR's two ends, gives RBR's end currents, which are taken
+* back out of its ends, and the loop runs instead through a second copy with a Tian probe on its replica
+* side, so every impedance around the loop is kept; both copies must follow RBR's size in hbt_core
+ecopy_a1 copy_a1 0 xcore.base1 0 1
+ecopy_b1 copy_b1 0 xcore.repb1 0 1
+vend_a1 copy_a1 copy_ra1 0
+vend_b1 copy_rb1 copy_b1 0
+xrcopy1 copy_ra1 copy_rb1 0 rppd w=1u l=61.5u m=1 b=0
+fcancel_a1 0 xcore.base1 vend_a1 1
+fcancel_b1 xcore.repb1 0 vend_b1 1
+xrloop1 xcore.base1 probe1 0 rppd w=1u l=61.5u m=1 b=0
+vz1 xcore.repb1 probe1 dc 0 ac 0
+iz1 0 xcore.repb1 dc 0 ac 0
+
+ecopy_a2 copy_a2 0 xcore.base2 0 1
+ecopy_b2 copy_b2 0 xcore.repb2 0 1
+vend_a2 copy_a2 copy_ra2 0
+vend_b2 copy_rb2 copy_b2 0
+xrcopy2 copy_ra2 copy_rb2 0 rppd w=1u l=61.5u m=1 b=0
+fcancel_a2 0 xcore.base2 vend_a2 1
+fcancel_b2 xcore.repb2 0 vend_b2 1
+xrloop2 xcore.base2 probe2 0 rppd w=1u l=61.5u m=1 b=0
+vz2 xcore.repb2 probe2 dc 0 ac 0
+iz2 0 xcore.repb2 dc 0 ac 0
+
+ecopy_a3 copy_a3 0 xcore.base3 0 1
+ecopy_b3 copy_b3 0 xcore.repb3 0 1
+vend_a3 copy_a3 copy_ra3 0
+vend_b3 copy_rb3 copy_b3 0
+xrcopy3 copy_ra3 copy_rb3 0 rppd w=1u l=61.5u m=1 b=0
+fcancel_a3 0 xcore.base3 vend_a3 1
+fcancel_b3 xcore.repb3 0 vend_b3 1
+xrloop3 xcore.base3 probe3 0 rppd w=1u l=61.5u m=1 b=0
+vz3 xcore.repb3 probe3 dc 0 ac 0
+iz3 0 xcore.repb3 dc 0 ac 0
 
 * rf path around the core; the emitter coils are shorts at the loop's frequencies
-xcore vcc 0 b1 0 c1 vb1 b2 0 c2 vb2 b3 0 c3 vb3 rc1 rc2 rc3 hbt_core
+xcore vcc 0 b1 0 c1 vb1 b2 0 c2 vb2 b3 0 c3 vb3 hbt_core
 xin rf_in b1 0 match_in
 xis1 c1 b2 vcc 0 interstage
 xis2 c2 b3 vcc 0 interstage
@@ -54,12 +82,24 @@ foreach code 0 32 63
     alter vd$bit dc = $&level
   end
 
+  * the replica base current must all pass the probe, or the copies no longer match RBR
+  op
+  foreach stage 1 2 3
+    let base_current = @q.xcore.xqr{$stage}.qnpn13g2[ib]
+    let copy_error_pct = 100*abs(base_current + i(vz$stage))/base_current
+    echo "copy_error_stage{$stage}_code{$code}_pct = $&copy_error_pct"
+    if copy_error_pct > 1
+      set copy_broken = 1
+    end
+  end
+  destroy all
+
   foreach stage 1 2 3
     * voltage injection
     alter vz$stage acmag = 1
     alter iz$stage acmag = 0
     ac dec 40 10k 10g
-    let tv = -v(rc$stage)/v(vb$stage)
+    let tv = -v(probe$stage)/v(xcore.repb$stage)
     set voltage_plot = "$curplot"
 
     * current injection
@@ -90,7 +130,11 @@ foreach code 0 32 63
 end
 
 let phase_margin_deg = vecmin(margins)
-print phase_margin_deg
+if $?copy_broken
+  echo "the copies of RBR no longer match hbt_core, so no phase margin is given"
+else
+  print phase_margin_deg
+end
 .endc
 
 .end

@@ -217,9 +217,9 @@ The search finds the same codes at both ends of the range at either process, so 
 Replica loop stability
 ----------------------
 
-Each replica loop runs from the trim node vb through the follower pair to the base line, through the replica and its cascode, and back into vb from the cascode collector. ``benches/loop.sp`` breaks it with a Tian probe (a series voltage and a shunt current injection, combined) between the cascode collector and vb, where the collector is a current source and vb carries the DAC, the follower and the 7.2 pF capacitor, so the impedances on both sides are kept. It runs codes 0, 32 and 63 on all three stages and prints the lowest phase margin. The loop closes inside hbt_core, so the bench needs the cascode collectors on ports of their own. With those ports put in a copy of the hbt_core netlist the margins were as below (schematic). Stage 1 has 2 degrees more than stages 2 and 3, whose replica emitter resistors differ.
+Each replica loop runs from the trim node vb through the follower pair to the base line, through the replica base resistor RBR (8 Rb) into the replica, and back into vb from the cascode collector. The loop closes inside hbt_core, so ``benches/loop.sp`` breaks it without changing the cell. A copy of RBR, held by two unity-gain sources at the voltages of RBR's ends, gives RBR's end currents exactly, resistive and capacitive, and two current-controlled sources take those currents back out of RBR's ends. The loop then runs through a second copy of RBR with a Tian probe (a series voltage and a shunt current injection, combined) on its replica side, so every impedance around the loop is kept. At each code the bench checks in the operating point that the whole replica base current passes the probe (within 1%, found within 1e-7%), and gives no phase margin otherwise, so both copies must follow RBR's size in hbt_core. It runs codes 0, 32 and 63 on all three stages and prints the lowest phase margin. Stage 1 has about 2 degrees more than stages 2 and 3, whose replica emitter resistors differ.
 
-.. list-table:: ``loop``, lowest phase margin of the three stages and its crossover
+.. list-table:: ``loop``, lowest phase margin of the three stages and its crossover, schematic
    :header-rows: 1
 
    * - Corner
@@ -227,29 +227,31 @@ Each replica loop runs from the trim node vb through the follower pair to the ba
      - Code 32
      - Code 63
    * - tt
-     - 71.3 deg, 84 MHz
-     - 70.6 deg, 89 MHz
-     - 70.2 deg, 92 MHz
+     - 71.5 deg, 83 MHz
+     - 70.8 deg, 88 MHz
+     - 70.4 deg, 92 MHz
    * - slow_cold
      - 72.0 deg, 72 MHz
-     - 71.6 deg, 76 MHz
+     - 71.5 deg, 76 MHz
      - 71.3 deg, 79 MHz
    * - slow_hot
-     - 74.7 deg, 43 MHz
-     - 75.3 deg, 42 MHz
-     - 77.5 deg, 39 MHz
+     - 75.0 deg, 43 MHz
+     - 75.6 deg, 42 MHz
+     - 77.8 deg, 38 MHz
    * - fast_cold
-     - 68.4 deg, 128 MHz
-     - 66.9 deg, 141 MHz
-     - 65.6 deg, 151 MHz
+     - 68.7 deg, 127 MHz
+     - 67.1 deg, 140 MHz
+     - 65.8 deg, 150 MHz
    * - crossed_slow_hot
-     - 73.8 deg, 57 MHz
      - 74.1 deg, 57 MHz
-     - 75.0 deg, 55 MHz
+     - 74.4 deg, 57 MHz
+     - 75.3 deg, 55 MHz
    * - crossed_fast_cold
-     - 68.2 deg, 107 MHz
-     - 66.6 deg, 117 MHz
-     - 65.2 deg, 125 MHz
+     - 68.5 deg, 106 MHz
+     - 66.8 deg, 116 MHz
+     - 65.5 deg, 124 MHz
+
+A probe between the cascode collector and vb, tried on a copy of the netlist with the collectors on ports of their own, gave margins within 0.3 degrees of these at tt and fast_cold (70.2 and 65.6 degrees). The bench reaches the nets base1 to base3 and repb1 to repb3 inside hbt_core by name, which the extracted core must keep as labels.
 
 Comparator offset at the crossings
 ----------------------------------
@@ -331,14 +333,14 @@ Replica error at slow_hot outside the loop
 Settling residue read against a far final value
    The first settling bench stepped the code from 32 to 48 and back, where vs - vt ended 16 LSB from zero. vgn kicks move vs and vt together by about 1% of their value, so the residue read 0.25 LSB at slow_hot although no decision could turn. The steps now end next to the crossing, at code 34, and the far step is printed on its own (at most 0.26 LSB).
 
+Loop closed inside the core
+   The replica loop closes on the net that joins the cascode collector to vb inside hbt_core, where no probe can be put from a bench. The loop bench now cancels the replica base resistor with an exact copy and runs the loop through a second copy with the probe (see the section on loop stability).
+
 Frozen operating point floating at rf_out
    The first ``hold_op.sp`` left rf_in and rf_out open, as frozen_circuit.spice does not terminate them. rf_out then has no DC path past the output capacitor, and the operating point at -40 C ended in a singular matrix and a failed source stepping, while at 105 C gmin had hidden it. Both ports now carry the 50 ohm of the frozen passes.
 
 Open points
 -----------
-
-Replica loop bench
-   The replica loops close inside hbt_core, on the net that joins the cascode collector to vb, so ``benches/loop.sp`` needs ports rc1 to rc3 on the collectors of QRC1 to QRC3, which lna_rf joins to vb1 to vb3. Until hbt_core has them the bench can't run and its row stays open. The margins in the section on loop stability come from a copy of the netlist with those ports.
 
 Supply start-up
    The calibration pass starts from the operating point, so the ramp of vcc and vlogic is not simulated on the whole circuit (see the failure above).
