@@ -63,3 +63,9 @@ def test_replica_cascode_takes_the_lowest_in_either_order():
 def test_missing_operating_point_fails(missing):
     with pytest.raises(sim.SimulationError, match=missing):
         frozen([1, 1, 1], drop=missing)
+
+def test_far_end_of_the_temperature_range():
+    assert calibration.far_end(-40) == 105
+    assert calibration.far_end("105.0") == -40
+    with pytest.raises(ValueError):
+        calibration.far_end(27)
