@@ -14,9 +14,9 @@ array set size {
     rd_w         30
     rd_l         1
     re_w         10
-    re_l,1       2.28
-    re_l,2       4.337
-    re_l,3       3.615
+    re_l,1       1.1
+    re_l,2       3.51
+    re_l,3       2.425
     cvb_side     40
     cvb_count    3
     cd_side      40

@@ -1,6 +1,12 @@
 * luaten rf path: input match, three cascode stages, interstages, output match
 
 .subckt lna_rf rf_in rf_out vcc gnd vb1 vb2 vb3
+xnet rf_in rf_out vcc gnd b1 e1 c1 b2 e2 c2 b3 e3 c3 lna_networks
+xcore vcc gnd b1 e1 c1 vb1 b2 e2 c2 vb2 b3 e3 c3 vb3 hbt_core
+.ends lna_rf
+
+* everything of the rf path outside the drawn core
+.subckt lna_networks rf_in rf_out vcc gnd b1 e1 c1 b2 e2 c2 b3 e3 c3
 
 * matching networks
 xin rf_in b1 gnd match_in
@@ -8,23 +14,22 @@ xis1 c1 b2 vcc gnd interstage
 xis2 c2 b3 vcc gnd interstage2
 xout c3 rf_out vcc gnd match_out
 
-* rf devices, replicas and bias feeds
-xcore vcc gnd b1 e1 c1 vb1 b2 e2 c2 vb2 b3 e3 c3 vb3 hbt_core
-
-* emitter path of the drawn core, which capacitance-only extraction leaves out:
-* a metal1 strap on the emitter fingers, via1 to via4 fields of 20 x 20 cuts
-* (9 ohm a cut in the kit's typical interconnect data), a topvia1 field of
-* 8 x 8 cuts (2.2 ohm a cut) and a topmetal1 line of 10 um by 8 um to the port
-rpath1 e1 path1 0.147
+* emitter path of the drawn core, which capacitance-only extraction leaves out
+* (layout/hbt_core.tcl): via2 to via4 fields of 20 x 20 cuts on the device's emitter
+* strap, a topvia1 field of 8 x 8 cuts and a topmetal1 line of 10 um by 8 um, with
+* the kit's typical via and sheet values. the device cell's own 64 via1 cuts are left
+* out on purpose, because the replica's 8 cuts scale with them and the two cancel.
+rpath1 e1 path1 0.144
 lpath1 path1 coil1 15p
-rpath2 e2 path2 0.147
+rpath2 e2 path2 0.144
 lpath2 path2 coil2 15p
-rpath3 e3 path3 0.147
+rpath3 e3 path3 0.144
 lpath3 path3 coil3 15p
 
 * emitter coils
-* the replica emitter rsil in hbt_core is 8 times the metal resistance
-* of these coils (2 ohm/nH) plus the path above, so it must follow any change of l here
+* the replica emitter rsil in hbt_core is 8 times the metal resistance of these
+* coils (2 ohm/nH) plus the path above, less the 0.7 ohm of drawn wiring between the
+* replica and its rsil, so it must follow any change of l here
 xle1 coil1 gnd coil l=76p
 xle2 coil2 gnd coil l=181.4p
 xle3 coil3 gnd coil l=133.8p
@@ -43,16 +48,7 @@ xfbs3 c3 fbm3 gnd rsil w=1u l=134.57u m=1 b=0
 xfbp3 fbm3 fbc3 gnd rppd w=1u l=1u m=1 b=0
 xfbc3 fbc3 b3 cap_cmim w=20u l=20u m=1
 
-* pad and wire loads
-* the shunt branch of match_in is tuned with this pad estimate
+* input pad estimate, which tunes the shunt branch of match_in
+* the b, c and e wiring of each stage is inside the drawn core and comes with its extraction
 cw_pad rf_in gnd 20f
-cw_b1 b1 gnd 5f
-cw_c1 c1 gnd 5f
-cw_b2 b2 gnd 5f
-cw_c2 c2 gnd 5f
-cw_b3 b3 gnd 5f
-cw_c3 c3 gnd 5f
-cw_e1 e1 gnd 2f
-cw_e2 e2 gnd 2f
-cw_e3 e3 gnd 2f
-.ends lna_rf
+.ends lna_networks

@@ -173,7 +173,7 @@ C {lab_pin.sym} 150 650 0 0 {name=l42 sig_type=std_logic lab=repb1}
 T {8 Rb, same drop at 1/8 of the base current} 180 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 300 620 0 0 {name=RE1
 w=10u
-l=2.136u
+l=1.1u
 model=rsil
 body=gnd
 spiceprefix=X
@@ -182,7 +182,7 @@ m=1
 }
 C {lab_pin.sym} 300 590 0 0 {name=l43 sig_type=std_logic lab=repe1}
 C {lab_pin.sym} 300 650 0 0 {name=l44 sig_type=std_logic lab=gnd}
-T {8 x 0.299 ohm of emitter coil metal and emitter path} 330 660 0 0 0.2 0.2 {}
+T {8 x 0.296 ohm of coil and path, less 0.7 ohm of drawn wiring} 330 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 450 620 0 0 {name=CVB1
 model=cap_cmim
 w=40u
@@ -392,7 +392,7 @@ C {lab_pin.sym} 1350 650 0 0 {name=l96 sig_type=std_logic lab=repb2}
 T {8 Rb, same drop at 1/8 of the base current} 1380 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1500 620 0 0 {name=RE2
 w=10u
-l=4.55u
+l=3.51u
 model=rsil
 body=gnd
 spiceprefix=X
@@ -401,7 +401,7 @@ m=1
 }
 C {lab_pin.sym} 1500 590 0 0 {name=l97 sig_type=std_logic lab=repe2}
 C {lab_pin.sym} 1500 650 0 0 {name=l98 sig_type=std_logic lab=gnd}
-T {8 x 0.510 ohm of emitter coil metal and emitter path} 1530 660 0 0 0.2 0.2 {}
+T {8 x 0.507 ohm of coil and path, less 0.7 ohm of drawn wiring} 1530 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1650 620 0 0 {name=CVB2
 model=cap_cmim
 w=40u
@@ -611,7 +611,7 @@ C {lab_pin.sym} 2550 650 0 0 {name=l150 sig_type=std_logic lab=repb3}
 T {8 Rb, same drop at 1/8 of the base current} 2580 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 2700 620 0 0 {name=RE3
 w=10u
-l=3.459u
+l=2.425u
 model=rsil
 body=gnd
 spiceprefix=X
@@ -620,7 +620,7 @@ m=1
 }
 C {lab_pin.sym} 2700 590 0 0 {name=l151 sig_type=std_logic lab=repe3}
 C {lab_pin.sym} 2700 650 0 0 {name=l152 sig_type=std_logic lab=gnd}
-T {8 x 0.415 ohm of emitter coil metal and emitter path} 2730 660 0 0 0.2 0.2 {}
+T {8 x 0.412 ohm of coil and path, less 0.7 ohm of drawn wiring} 2730 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2850 620 0 0 {name=CVB3
 model=cap_cmim
 w=40u
