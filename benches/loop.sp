@@ -64,7 +64,7 @@ iz3 0 xcore.repb3 dc 0 ac 0
 xcore vcc 0 b1 0 c1 vb1 b2 0 c2 vb2 b3 0 c3 vb3 hbt_core
 xin rf_in b1 0 match_in
 xis1 c1 b2 vcc 0 interstage
-xis2 c2 b3 vcc 0 interstage
+xis2 c2 b3 vcc 0 interstage2
 xout c3 rf_out vcc 0 match_out
 rin rf_in 0 50
 rout rf_out 0 50
