@@ -28,7 +28,7 @@ The review expected PTAT bias to hold gm while Cπ moves, so that fT, and with i
      - 243 GHz (+31%)
      - 62 fF
 
-Over three stages that is about ±2.6 dB, close to the review's 2.7 dB estimate, so the tanks are loaded by rppd rather than left at high Q.
+Over three stages that is about ±2.6 dB, close to the review's 2.7 dB estimate, so the tanks are loaded by resistors rather than left at high Q (see the section on the gain spread).
 
 RF path
 -------
@@ -96,13 +96,13 @@ Gain spread and tank loading
 
 With PTAT bias the transconductance holds, but fT does not, and with the first cut, whose tanks were loaded by rppd alone, the gain at 32 GHz fell 3.6 dB at ``crossed_slow_hot`` and rose 2.6 dB at ``crossed_fast_cold``. The rppd corner (±10%) has almost no temperature coefficient, so it helped only where the resistor and HBT corners are paired.
 
-The spread was split by running lna_ac with one corner term moved at a time (resistors, capacitors, HBTs, MOS, temperature, supply), which showed the corners to be close to additive. Capacitor, MOS and supply terms are below 0.05 dB. If the resistor term is ±a, the HBT term ±h, and temperature moves the gain by t at 105 C and by -c at -40 C, the five corners are a - h - c (slow_cold), a - h + t (slow_hot), -a + h - c (fast_cold), -a - h + t (crossed_slow_hot) and a + h - c (crossed_fast_cold). The spread is smallest, at about h, with no resistor term, with t equal to h and with no change of gain at -40 C. The circuit is tuned towards that point in three ways:
+The spread was split by running lna_ac with one corner term moved at a time (resistors, capacitors, HBTs, MOS, temperature, supply), from headers written outside the repository, which showed the corners to be close to additive. Capacitor, MOS and supply terms are below 0.05 dB. If the resistor term is ±a, the HBT term ±h, and temperature moves the gain by t at 105 C and by -c at -40 C, the five corners are a - h - c (slow_cold), a - h + t (slow_hot), -a + h - c (fast_cold), -a - h + t (crossed_slow_hot) and a + h - c (crossed_fast_cold). The spread is smallest, at about h, with no resistor term, with t equal to h and with no change of gain at -40 C. The circuit is tuned towards that point in three ways:
 
 - rsil rises by about 24% at 105 C and falls by about 21% at -40 C (3100 ppm/K), so the rsil share of the tank loading and of the feedback sets t and c.
 - Shunt feedback on stages 2 and 3 lowers h.
 - rppd across the emitter coils of stages 2 and 3 gives a term of the opposite sign to the tank loading, because a low-resistance corner lowers their degeneration. That cancels part of a.
 
-The element values were chosen by a numerical search over lna_ac at the six sign-off corners with the series and shunt branches held in their windows. With the final circuit the terms are about a = ±1.4 dB before the emitter rppd, h = -1.3 to +1.0 dB, t = +1.0 dB and c = 1.3 dB.
+The element values were chosen by a numerical search over lna_ac at the six sign-off corners with the series and shunt branches held in their windows. With the final circuit, lna_ac with one term moved at a time from tt gives -1.36 dB for low-resistance passives and +1.10 dB for high-resistance ones, -1.30 dB for slow HBTs and +1.07 dB for fast ones, +1.09 dB at 105 C and -1.40 dB at -40 C.
 
 Results of ``make blocks BLOCKS=lna_ac`` with the supply wire model, from the schematic (RF to replica is the worst stage):
 
@@ -200,7 +200,85 @@ Results of ``make blocks BLOCKS=lna_ac`` with the supply wire model, from the sc
      - 1.024
      - 0.488 V
 
-The spread is 1.94 dB (``fast_cold``), within the 2 dB of the specification but short of the 1.6 dB that would leave room for the extracted core. The gain at 32 GHz at tt is 2.6 dB lower than with the first cut (22.6 against 25.2 dB with the supply wire model). What remains is mostly the cold term c, because rsil's temperature coefficient is the same material as its ±14% process corner and can't be made larger at 105 C than at -40 C.
+The spread is 1.94 dB (``fast_cold``), within the 2 dB of the specification but short of the 1.6 dB that would leave room for the extracted core. The rf bench below gives 1.97 dB at the same corner. The gain at 32 GHz at tt is 2.6 dB lower than with the first cut (22.6 against 25.2 dB with the supply wire model). What remains is the cold term c and the resistor term a. rsil carries its temperature coefficient and its ±14% process corner in the same material, and its coefficient lowers the gain at -40 C by about as much as it raises it at 105 C.
+
+The rf sign-off bench (``signoff sim signoff/luaten.toml rf --corner ...``, calibration pass and frozen S-parameter pass, schematic) was run at five corners with the final circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 min
+     - S21 at 32 GHz
+     - Against tt
+     - NF max
+     - S11 max
+     - K min
+     - \|delta\| max
+     - RF-to-replica error
+     - Replica cascode VCE
+   * - tt
+     - 18.73 dB
+     - 22.59 dB
+     -
+     - 3.41 dB
+     - -9.68 dB
+     - 371
+     - 0.914
+     - 1.93%
+     - 0.580 V
+   * - slow_hot
+     - 19.06 dB
+     - 22.97 dB
+     - +0.38 dB
+     - 4.91 dB
+     - -8.44 dB
+     - 247
+     - 0.907
+     - 1.89%
+     - 0.565 V
+   * - slow_hot at 1.575 V
+     - 19.35 dB
+     - 23.22 dB
+     - +0.63 dB
+     - 4.80 dB
+     - -8.82 dB
+     - 245
+     - 0.907
+     - 2.41%
+     - 0.488 V
+   * - fast_cold
+     - 17.41 dB
+     - 20.62 dB
+     - -1.97 dB
+     - 2.50 dB
+     - -10.59 dB
+     - 637
+     - 0.921
+     - 2.40%
+     - 0.667 V
+   * - crossed_slow_hot
+     - 17.28 dB
+     - 20.77 dB
+     - -1.82 dB
+     - 5.21 dB
+     - -8.50 dB
+     - 325
+     - 0.918
+     - 1.22%
+     - 0.531 V
+   * - crossed_fast_cold
+     - 19.41 dB
+     - 23.43 dB
+     - +0.85 dB
+     - 2.25 dB
+     - -10.48 dB
+     - 465
+     - 0.911
+     - 2.84%
+     - 0.684 V
+
+slow_cold was not run through the rf bench. Its lna_ac figure is -1.31 dB against tt.
 
 Replica bias loop
 -----------------
