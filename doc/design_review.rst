@@ -90,3 +90,63 @@ A second reading of the plan and the specification found three more cases. Each 
      - moderate
      - Each replica cascode has its own base line, held one PMOS |VGS| above vb by a follower.
      - Own rows cal_error_hot_high_supply and s21_hot_high_supply (slow_hot models at 1.575 V), and the operating point of ``benches/lna_ac.sp`` (figures in the design notes).
+
+Review of the first cut
+-----------------------
+
+After the first whole-circuit landing the circuit was read again from its netlists, the logs of a fresh clone's sign-off run and a rerun of the slow_hot calibration pass with more nodes saved, and once more by a reading with no part in the design. Each case below was checked against those logs before it was recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Passives against transistors: slow HBTs with low-resistance rppd at 105 C put S21 at 32 GHz 3.4 dB under tt, fast HBTs with high-resistance rppd at -40 C 2.4 dB over it. Every tank was loaded by rppd alone, which only compensates the HBT where the two corners are paired.
+     - serious
+     - Tanks and the output coil loaded by rppd and rsil in series, shunt feedback through rsil and rppd on stages 2 and 3, rppd across the emitter coils of stages 2 and 3, networks retuned with the dual resonance kept. The two interstages became separate cells. About 2.6 dB of gain at 32 GHz at tt was given up.
+     - crossed_slow_hot and crossed_fast_cold as corners of the sign-off configuration, so every row and the goal gain_32g_spread_db hold there too.
+   * - C2
+     - No capacitor joined vcc to gnd, and every bench drove vcc from an ideal source, so S12 was -144 dB at 32 GHz and the rollett_k and delta rows could not fail. With 0.5 nH and 0.2 ohm in the feed, tt lost 1.0 dB at 32 GHz.
+     - serious
+     - Damped cap_cmim decoupling per stage in hbt_core (9.6 pF behind 11 ohm of rppd) and 2 pF at the cold end of every interstage and output feed coil. The rf, cal, hold and lna_ac benches feed vcc and vlogic through 0.5 nH and 0.2 ohm.
+     - rows rollett_k and delta at every corner with the supply model in place.
+   * - C3
+     - The via stack and line from each RF emitter to its coil were in no model, and capacitance-only extraction can't add them. 0.18 to 0.7 ohm lowers the RF current 2.6 to 10% against eight times the replica.
+     - serious
+     - The emitter path is counted from the drawn core and put in the RF level (0.144 ohm and 15 pH per stage beyond the device's own Via1). Each replica emitter rsil is eight times coil plus path, less the 0.7 ohm of drawn replica wiring.
+     - own row rf_to_replica (worst stage within 5% of 1) at every corner.
+   * - C4
+     - Frozen codes did not follow temperature. The search found code 28 at slow_cold and 37 at slow_hot, so a part calibrated cold and warmed to 105 C ran its replica 6.8% low.
+     - serious
+     - Reference diode, target sinks and DAC units built from one sg13_hv unit of 2 um by 3.675 um at matched drain voltage, with one target path per stage made of the DAC's own mirror sizes. The search now finds the same code at both ends of the range.
+     - own rows hold_replica_error, hold_s21, hold_s21_32g_lowest and the goal hold_gain_32g_spread_db (hold bench, slow and fast process, calibrated at one end and run at the other).
+   * - C5
+     - The stability of the replica loops was shown by no bench.
+     - serious
+     - ``benches/loop.sp`` breaks each loop in its replica base resistor with a Tian probe, keeping every impedance, at codes 0, 32 and 63 on all three stages.
+     - locked row replica_loop_stability at every corner.
+   * - C6
+     - Fast and hot at low supply, an allowed crossing, was never run on any block.
+     - serious
+     - The corner fast_hot_low was added to the block benches and every block bench was run there once.
+     - design notes (lna_ac, bias_dc, bias_settle, strongarm_offset at fast_hot_low).
+   * - C7
+     - The replica cascode ran at 0.22 to 0.39 V collector-emitter with its base-collector junction forward by 0.5 to 0.6 V, below the 0.4 V of the HBT card.
+     - moderate
+     - The trim node was lifted above the base line by an npn13G2 follower and a sg13_lv PMOS follower, so the replica and its cascode no longer share a single VBE.
+     - own rows replica_cascode_vce at every corner and replica_cascode_vce_hot_high_supply (105 C, 1.575 V), from the operating points that the rf bench prints.
+   * - C8
+     - The DAC's bit 0 stack had -17 mV of saturation margin at code 63 at slow_hot, the strobe left about one LSB of kickback at fast_cold, and vs settled in 126 ns at slow_hot against 80 ns from trial code to strobe.
+     - moderate
+     - Wider units, one target path per stage with a gate load matching the vb mirror, so vs and vt carry equal capacitance. The least margin is 60 mV, the kickback at most 0.11 LSB, and the residue at the strobe 0.10 to 0.20 LSB at every corner.
+     - block benches bias_dc and bias_settle at the six corners and fast_hot_low (design notes). The residue 60 ns after a trial code is 0.38 to 0.72 LSB, so the strobe must stay at 80 ns.
+   * - C9
+     - At slow_hot the search ended less than one LSB below target, yet the replica was 2.76% low, because the base currents drawn from vb lay outside the loop.
+     - moderate
+     - The follower pair feeds the base line from vcc, so the base-current term fell to +0.03 to +0.38%, and the target path per stage replaced the sense-ratio correction.
+     - rows cal_error and cal_error_mismatch.
