@@ -41,11 +41,11 @@ xrle3 coil3 gnd gnd rppd w=5.412u l=1u m=1 b=0
 
 * shunt feedback of stages 2 and 3, collector to base
 * the rsil part rises with temperature, which lowers the feedback where fT is low
-xfbs2 c2 fbm2 gnd rsil w=1u l=87.16u m=1 b=0
-xfbp2 fbm2 fbc2 gnd rppd w=1u l=0.7205u m=1 b=0
+xfbs2 c2 fbm2 gnd rsil w=1u l=69.73u m=1 b=0
+xfbp2 fbm2 fbc2 gnd rppd w=1u l=1.19u m=1 b=0
 xfbc2 fbc2 b2 cap_cmim w=20u l=20u m=1
-xfbs3 c3 fbm3 gnd rsil w=1u l=134.57u m=1 b=0
-xfbp3 fbm3 fbc3 gnd rppd w=1u l=1u m=1 b=0
+xfbs3 c3 fbm3 gnd rsil w=1u l=107.655u m=1 b=0
+xfbp3 fbm3 fbc3 gnd rppd w=1u l=1.725u m=1 b=0
 xfbc3 fbc3 b3 cap_cmim w=20u l=20u m=1
 
 * input pad estimate, which tunes the shunt branch of match_in
