@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each failure met while the circuit was built, its cause and its fix, and the block measurements that the review asked for. Every figure names the deck and corner that made it. All figures here are from schematics, since no block is drawn yet.
+These notes keep each failure met while the circuit was built, its cause and its fix, and the block measurements that the review asked for. Every figure names the deck and corner that made it, and says whether it comes from the schematic or the extracted core.
 
 Bare cascode stage over corners
 -------------------------------
@@ -69,25 +69,25 @@ The two interstages differ, so each is its own cell. Their tanks and the output 
      - 181.4 pH
      - 133.8 pH
    * - emitter path estimate
-     - 0.147 ohm, 15 pH
-     - 0.147 ohm, 15 pH
-     - 0.147 ohm, 15 pH
+     - 0.144 ohm, 15 pH
+     - 0.144 ohm, 15 pH
+     - 0.144 ohm, 15 pH
    * - rppd across the emitter coil
      -
      - 52 ohm
      - 60 ohm
    * - shunt feedback, rsil and rppd
      -
-     - 618 and 255 ohm
-     - 949 and 327 ohm
+     - 496 and 377 ohm
+     - 761 and 515 ohm
    * - load of the following tank, rppd and rsil
-     - 129 and 353 ohm
-     - 163 and 417 ohm
-     - 82 and 91 ohm (output coil, 471.4 pH)
+     - 198 and 284 ohm
+     - 245 and 335 ohm
+     - 100 and 74 ohm (output coil, 471.4 pH)
    * - replica emitter rsil
-     - 2.39 ohm
-     - 4.08 ohm
-     - 3.32 ohm
+     - 1.67 ohm
+     - 3.35 ohm
+     - 2.59 ohm
 
 The input transformer's series winding is connected in the reverse sense. A sweep of the source impedance at the stage 1 base at slow_hot put the noise optimum near 80 + j45 ohm at 40 GHz, while the network with aiding coupling presented only 30 to 45 ohm. The series branch can't be made smaller, because the 23 to 27 GHz window and the input capacitance of Q1 fix it near 450 pH, so the coupling was turned round instead. That raised the resistance seen by Q1 and broadened the input match. With ``benches/lna_ac.sp`` at slow_hot the noise figure fell from 6.59 to 4.77 dB and S11 from -6.37 to -9.0 dB.
 
@@ -104,7 +104,9 @@ The spread was split by running lna_ac with one corner term moved at a time (res
 
 The element values were chosen by a numerical search over lna_ac at the six sign-off corners with the series and shunt branches held in their windows. With the final circuit, lna_ac with one term moved at a time from tt gives -1.36 dB for low-resistance passives and +1.10 dB for high-resistance ones, -1.30 dB for slow HBTs and +1.07 dB for fast ones, +1.09 dB at 105 C and -1.40 dB at -40 C.
 
-Results of ``make blocks BLOCKS=lna_ac`` with the supply wire model, from the schematic (RF to replica is the worst stage):
+On the schematic with 5 fF of estimated wiring on every b and c, that circuit spread by 1.94 dB in lna_ac and by 1.97 dB in the rf bench (``fast_cold``). The first whole sign-off run on the extracted core gave 2.17 dB, with S21 at 32 GHz of 22.95 dB at tt and 20.78 dB at ``fast_cold``, so the goal was missed. A study at tt on lna_ac with the extracted core, each resistor group made 10% lower in turn, gave -0.31 dB for the first interstage load, -0.14 dB for the second, -0.17 dB for the output load, -0.46 dB for the feedback of stage 2 and -0.10 dB for that of stage 3, against +0.22 dB for the rppd across the emitter coils. The resistor term is about 1 dB per 10% of every resistor at once, and the emitter rppd cancels too little of it. Making those rppd 1.5 times wider raised the gain at every corner by about 1.3 dB but left ``fast_cold`` at -2.13 dB, so it was not kept.
+
+Moving a fifth of the resistance of every load and feedback branch from rsil to rppd, at equal resistance at tt, lowers the cold term more than the hot one, and it became the fix. Moving 30% took ``fast_cold`` to -1.58 dB but ``crossed_slow_hot`` to -1.83 dB, and 20% balances the two. ``make blocks BLOCKS=lna_ac`` with the extracted core in place of the schematic (``signoff extract``) and the replicas fed their PTAT targets then gives:
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +115,7 @@ Results of ``make blocks BLOCKS=lna_ac`` with the supply wire model, from the sc
      - S21 min, 24 to 40 GHz
      - S21 at 32 GHz
      - Against tt
+     - Peak S21
      - NF max
      - S11 max
      - K min
@@ -120,179 +123,109 @@ Results of ``make blocks BLOCKS=lna_ac`` with the supply wire model, from the sc
      - RF to replica
      - Replica cascode VCE
    * - tt
-     - 18.72 dB
-     - 22.56 dB
+     - 18.44 dB
+     - 22.77 dB
      -
-     - 3.41 dB
-     - -9.69 dB
-     - 309
+     - 23.32 dB
+     - 3.47 dB
+     - -9.56 dB
+     - 170
      - 0.915
-     - 1.019
-     - 0.581 V
+     - 1.013
+     - 0.580 V
    * - slow_cold
      - 17.69 dB
-     - 21.25 dB
-     - -1.31 dB
-     - 3.24 dB
-     - -8.86 dB
-     - 361
+     - 21.81 dB
+     - -0.96 dB
+     - 22.15 dB
+     - 3.28 dB
+     - -8.69 dB
+     - 186
      - 0.909
-     - 1.006
+     - 1.000
      - 0.656 V
    * - slow_hot
-     - 19.04 dB
-     - 22.91 dB
-     - +0.36 dB
-     - 4.92 dB
-     - -8.45 dB
-     - 201
+     - 18.93 dB
+     - 23.27 dB
+     - +0.50 dB
+     - 23.39 dB
+     - 5.02 dB
+     - -8.27 dB
+     - 118
      - 0.908
-     - 1.019
-     - 0.567 V
+     - 1.013
+     - 0.566 V
    * - fast_cold
      - 17.40 dB
-     - 20.61 dB
-     - -1.94 dB
-     - 2.50 dB
-     - -10.60 dB
-     - 538
-     - 0.922
-     - 1.024
-     - 0.667 V
-   * - crossed_slow_hot
-     - 17.21 dB
-     - 20.71 dB
-     - -1.84 dB
-     - 5.22 dB
-     - -8.51 dB
-     - 258
-     - 0.919
-     - 1.012
-     - 0.532 V
-   * - crossed_fast_cold
-     - 19.40 dB
-     - 23.42 dB
-     - +0.86 dB
-     - 2.26 dB
-     - -10.48 dB
-     - 401
-     - 0.912
-     - 1.029
-     - 0.684 V
-   * - fast_hot_low
-     - 19.58 dB
-     - 23.62 dB
-     - +1.07 dB
-     - 3.66 dB
-     - -10.31 dB
-     - 263
-     - 0.922
-     - 1.038
-     - 0.663 V
-   * - slow_hot_high (1.575 V)
-     - 19.34 dB
-     - 23.13 dB
-     - +0.57 dB
-     - 4.81 dB
-     - -8.83 dB
-     - 204
-     - 0.908
-     - 1.024
-     - 0.488 V
-
-The spread is 1.94 dB (``fast_cold``), within the 2 dB of the specification but short of the 1.6 dB that would leave room for the extracted core. The rf bench below gives 1.97 dB at the same corner. The gain at 32 GHz at tt is 2.6 dB lower than with the first cut (22.6 against 25.2 dB with the supply wire model). What remains is the cold term c and the resistor term a. rsil carries its temperature coefficient and its ±14% process corner in the same material, and its coefficient lowers the gain at -40 C by about as much as it raises it at 105 C.
-
-The rf sign-off bench (``signoff sim signoff/luaten.toml rf --corner ...``, calibration pass and frozen S-parameter pass, schematic) was run at five corners with the final circuit:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - S21 min
-     - S21 at 32 GHz
-     - Against tt
-     - NF max
-     - S11 max
-     - K min
-     - \|delta\| max
-     - RF-to-replica error
-     - Replica cascode VCE
-   * - tt
-     - 18.73 dB
-     - 22.59 dB
-     -
-     - 3.41 dB
-     - -9.68 dB
-     - 371
-     - 0.914
-     - 1.93%
-     - 0.580 V
-   * - slow_hot
-     - 19.06 dB
-     - 22.97 dB
-     - +0.38 dB
-     - 4.91 dB
-     - -8.44 dB
-     - 247
-     - 0.907
-     - 1.89%
-     - 0.565 V
-   * - slow_hot at 1.575 V
-     - 19.35 dB
-     - 23.22 dB
-     - +0.63 dB
-     - 4.80 dB
-     - -8.82 dB
-     - 245
-     - 0.907
-     - 2.41%
-     - 0.488 V
-   * - fast_cold
-     - 17.41 dB
-     - 20.62 dB
-     - -1.97 dB
+     - 20.98 dB
+     - -1.79 dB
+     - 21.84 dB
      - 2.50 dB
      - -10.59 dB
-     - 637
-     - 0.921
-     - 2.40%
+     - 282
+     - 0.922
+     - 1.018
      - 0.667 V
    * - crossed_slow_hot
-     - 17.28 dB
-     - 20.77 dB
-     - -1.82 dB
-     - 5.21 dB
-     - -8.50 dB
-     - 325
-     - 0.918
-     - 1.22%
-     - 0.531 V
+     - 17.23 dB
+     - 21.01 dB
+     - -1.75 dB
+     - 21.11 dB
+     - 5.31 dB
+     - -8.39 dB
+     - 157
+     - 0.919
+     - 1.008
+     - 0.532 V
    * - crossed_fast_cold
-     - 19.41 dB
-     - 23.43 dB
-     - +0.85 dB
-     - 2.25 dB
-     - -10.48 dB
-     - 465
-     - 0.911
-     - 2.84%
-     - 0.684 V
+     - 19.21 dB
+     - 23.66 dB
+     - +0.89 dB
+     - 24.73 dB
+     - 2.27 dB
+     - -10.35 dB
+     - 200
+     - 0.912
+     - 1.021
+     - 0.683 V
+   * - fast_hot_low (block corner only)
+     - 19.08 dB
+     - 23.54 dB
+     - +0.77 dB
+     - 24.27 dB
+     - 3.73 dB
+     - -10.22 dB
+     - 155
+     - 0.922
+     - 1.030
+     - 0.662 V
+   * - slow_hot at 1.575 V (block corner only)
+     - 18.96 dB
+     - 23.45 dB
+     - +0.68 dB
+     - 23.61 dB
+     - 4.91 dB
+     - -8.63 dB
+     - 119
+     - 0.908
+     - 1.018
+     - 0.487 V
 
-slow_cold was not run through the rf bench. Its lna_ac figure is -1.31 dB against tt.
+The gain at 32 GHz at tt is about 2.4 dB lower than with the first cut. The sign-off figures after calibration are in the README.
 
 Replica bias loop
 -----------------
 
 Each bias DAC drives the collector of the replica cascode (QRC, port vb). That node carries the 7.2 pF capacitor, which sets the dominant pole of the loop. An npn13G2 follower (QF, 8 kohm of rppd at its emitter) and a sg13_lv_pmos follower (MP, pulled up by 10 kohm of rppd) shift it down by one VBE and up by one VSG onto the base line, which feeds the RF device through Rb and the replica through 8 Rb and carries 0.3 pF. The replica cascode base is held one VSG above the base line by a sg13_hv_pmos follower (MF, 14 kohm of rppd from vcc). The trim node thus sits 0.2 to 0.4 V above the base line, so the replica and its cascode share a VBE plus that shift instead of a single VBE.
 
-The low-threshold PMOS is used because an sg13_hv device, with a VSG close to the follower's VBE, left almost no shift. Its terminals stay within 1 V of each other. The loop gain, broken at the follower's base with the real DAC at code 32, has about 40 dB at low frequency and a phase margin of 58 to 80 degrees over the six corners, from an AC run outside the repository. The DAC output device keeps at least 67 mV of saturation margin at code 63 at every corner, the lowest at slow_hot.
+The low-threshold PMOS is used because an sg13_hv device, with a VSG close to the follower's VBE, left almost no shift. Its terminals stay within 1 V of each other. The loop's stability is shown by ``benches/loop.sp`` (section on replica loop stability). The DAC output device keeps at least 67 mV of saturation margin at code 63 at every corner, the lowest at slow_hot.
 
 Supply and emitter path
 -----------------------
 
 The supply reaches vcc and vlogic through 0.5 nH and 0.2 ohm in the rf, cal and lna_ac benches. Each stage of hbt_core carries 9.6 pF of cap_cmim from vcc to ground behind 11 ohm of rppd, which damps the wire resonance, and each interstage and the output match carries 2 pF at the cold end of its feed coil. The supply impedance seen from the chip peaks at 3.3 ohm near 1.2 GHz at tt, which is close to the characteristic impedance of the wire and the decoupling, so the resonance is damped.
 
-Capacitance-only extraction leaves out the path from each RF emitter to its coil. The layout draws a Metal1 strap on the emitter fingers, Via1 to Via4 fields of 20 x 20 cuts (0.0225 ohm a level), a TopVia1 field of 8 x 8 cuts (0.034 ohm) and a TopMetal1 line of 10 um by 8 um (0.023 ohm), which lna_rf carries as 0.147 ohm and 15 pH per stage. Each replica emitter rsil is 8 times the coil's metal resistance (2 ohm/nH) plus that path.
+Capacitance-only extraction leaves out the path from each RF emitter to its coil. Its estimate in lna_rf follows the drawing, as the section on the drawn core describes.
 
 Bias chain
 ----------
@@ -303,7 +236,7 @@ Each stage has its own target path in bias_ref: a sink of 51 units, a PMOS maste
 
 The search strobes the comparators four clock cycles after each trial code (80 ns), since cal_sar sets the trial code at the latch edge and raises cmp_clk four edges later.
 
-``benches/bias_dc.sp`` sweeps the same code on the three DACs of the analog top, with the RF path and its replicas as load, and prints the crossing code, the replica error at the code the search keeps, the terms of that error and the least saturation margin of every current source of the DAC over the codes at which it is on. ``benches/bias_settle.sp`` switches iptat on, then steps all three codes by 16 LSB (18, 34, 50, 34) with the comparators strobed 80 ns after each step, and prints the residue of vs - vt at the strobe against its final value, in LSB of that step, on the two steps that end next to the crossing. A step that ends far from the crossing also carries the vgn kick as a gain error of about 1% of vs - vt, which can't turn a decision. It also prints the kickback, the largest change of vs - vt within 2 ns of a strobe with the code settled near the crossing, before the latch regenerates. The figures below are from the schematic.
+``benches/bias_dc.sp`` sweeps the same code on the three DACs of the analog top, with the RF path and its replicas as load, and prints the crossing code, the replica error at the code the search keeps, the terms of that error and the least saturation margin of every current source of the DAC over the codes at which it is on. ``benches/bias_settle.sp`` switches iptat on, then steps all three codes by 16 LSB (18, 34, 50, 34) with the comparators strobed 80 ns after each step, and prints the residue of vs - vt at the strobe against its final value, in LSB of that step, on the two steps that end next to the crossing. A step that ends far from the crossing also carries the vgn kick as a gain error of about 1% of vs - vt, which can't turn a decision. It also prints the kickback, the largest change of vs - vt within 2 ns of a strobe with the code settled near the crossing, before the latch regenerates. The figures below are from the schematic, with the final circuit (``make blocks BLOCKS="bias_dc bias_settle"`` at each corner).
 
 .. list-table:: ``bias_dc`` and ``bias_settle`` at every corner
    :header-rows: 1
@@ -325,14 +258,14 @@ The search strobes the comparators four clock cycles after each trial code (80 n
    * - slow_cold
      - 34.32
      - -0.59%
-     - 202 / 86 / 245 mV
+     - 202 / 87 / 245 mV
      - 0.12 LSB
      - 0.46 LSB
      - 0.05 LSB (48 uV)
    * - slow_hot
      - 34.63
      - +0.04%
-     - 100 / 60 / 173 mV
+     - 100 / 62 / 173 mV
      - 0.20 LSB
      - 0.72 LSB
      - 0.01 LSB (26 uV)
@@ -346,28 +279,28 @@ The search strobes the comparators four clock cycles after each trial code (80 n
    * - crossed_slow_hot
      - 34.63
      - +0.17%
-     - 100 / 94 / 173 mV
+     - 100 / 96 / 173 mV
      - 0.14 LSB
      - 0.48 LSB
      - 0.02 LSB (32 uV)
    * - crossed_fast_cold
      - 34.12
      - +1.20%
-     - 468 / 162 / 511 mV
+     - 468 / 163 / 511 mV
      - 0.12 LSB
      - 0.47 LSB
      - 0.08 LSB (77 uV)
    * - fast_hot_low (ff, 105 C, 1.425 V)
      - 34.45
      - +0.62%
-     - 222 / 68 / 293 mV
+     - 222 / 69 / 293 mV
      - 0.14 LSB
      - 0.49 LSB
      - 0.03 LSB (48 uV)
    * - slow_hot_high (ss, 105 C, 1.575 V)
      - 34.65
      - +1.13%
-     - 249 / 239 / 322 mV
+     - 249 / 241 / 322 mV
      - 0.19 LSB
      - 0.70 LSB
      - 0.01 LSB (26 uV)
@@ -381,7 +314,7 @@ Frozen codes over temperature
 
 With one unit everywhere the crossing code moves by 0.31 LSB from slow_cold to slow_hot, against 9 LSB (28 to 37) before, and the DAC and the target both keep their ratio to iptat within 0.5% over the range. The ``hold`` bench calibrates the whole circuit at one end of the range, ties the codes, and runs the replica operating point and the S-parameter pass at the other end, at the same process and supply. Its rows run on the slow_cold and fast_cold corners with the temperature set to -40 and to 105 C, so each process is calibrated cold and run hot, and calibrated hot and run cold. ngspice keeps the last ``.temp`` line and ignores ``.options temp`` against it, so the bench puts a second ``.temp`` after the corner's header and checks in each log that every analysis ran at the far temperature.
 
-.. list-table:: ``hold``, whole circuit on the schematic, codes frozen at the far temperature
+.. list-table:: ``hold`` in the whole sign-off run on commit 25d0900, extracted core, codes frozen at the far temperature
    :header-rows: 1
 
    * - Process and supply
@@ -395,37 +328,37 @@ With one unit everywhere the crossing code moves by 0.31 LSB from slow_cold to s
    * - ss, 1.425 V (``slow_cold``)
      - -40 C
      - 34, 34, 34
-     - 0.41%
+     - 0.43%
      - 105 C
-     - 0.06%
-     - 18.09 dB
-     - 23.79 dB
+     - 0.03%
+     - 18.89 dB
+     - 23.30 dB
    * - ss, 1.425 V (``slow_cold``)
      - 105 C
      - 34, 34, 34
-     - 0.22%
+     - 0.18%
      - -40 C
-     - 0.57%
-     - 18.87 dB
-     - 25.52 dB
+     - 0.60%
+     - 17.62 dB
+     - 21.77 dB
    * - ff, 1.575 V (``fast_cold``)
      - -40 C
      - 34, 34, 34
-     - 1.41%
+     - 1.40%
      - 105 C
-     - 1.65%
-     - 18.59 dB
-     - 25.02 dB
+     - 1.63%
+     - 19.16 dB
+     - 23.63 dB
    * - ff, 1.575 V (``fast_cold``)
      - 105 C
      - 34, 34, 34
-     - 1.81%
+     - 1.79%
      - -40 C
-     - 1.24%
-     - 19.07 dB
-     - 25.99 dB
+     - 1.22%
+     - 17.43 dB
+     - 21.01 dB
 
-The search finds the same codes at both ends of the range at either process, so no drift is left on the whole circuit at the resolution of one LSB. Against 25.39 dB at 32 GHz at tt (``rf`` at tt), the frozen parts spread by 1.60 dB, within the 2 dB of the goal ``hold_gain_32g_spread_db``. Fast and hot at 1.575 V the RF devices carry 6.3% more than eight times their replicas, a point no locked corner reaches.
+The search finds the same codes at both ends of the range at either process, so no drift is left on the whole circuit at the resolution of one LSB. Against 22.79 dB at 32 GHz at tt (``rf`` at tt), the frozen parts spread by 1.79 dB, within the 2 dB of the goal ``hold_gain_32g_spread_db``. Calibrated cold and run at 105 C at 1.575 V (ff), the RF devices carry 4.5% more than eight times their replicas, a point that no locked corner reaches and that stays inside the 5% of the RF-to-replica budget.
 
 Replica loop stability
 ----------------------
@@ -463,6 +396,8 @@ Each replica loop runs from the trim node vb through the follower pair to the ba
      - 68.5 deg, 106 MHz
      - 66.8 deg, 116 MHz
      - 65.5 deg, 124 MHz
+
+The table above is from the schematic of hbt_core before its final emitter resistors. In the whole sign-off run on commit 25d0900, with the extracted core, the lowest margin over the codes and stages is 67.4 degrees at tt, 68.2 at slow_cold, 73.4 at slow_hot, 63.2 at fast_cold, 72.5 at crossed_slow_hot and 63.2 at crossed_fast_cold.
 
 A probe between the cascode collector and vb, tried on a copy of the netlist with the collectors on ports of their own, gave margins within 0.3 degrees of these at tt and fast_cold (70.2 and 65.6 degrees). The bench reaches the nets base1 to base3 and repb1 to repb3 inside hbt_core by name, which the extracted core must keep as labels.
 
@@ -530,6 +465,9 @@ Frozen pass figure split by a solver note
 
 Tanks loaded by rsil alone
    Loading every tank with rsil, for its temperature coefficient, took ``crossed_slow_hot`` from -3.6 to -2.8 dB but moved ``fast_cold`` from +0.8 to about -1 dB, and with shunt feedback in rsil to -2.4 dB. At fast_cold rsil is at its low process corner and cold at once, 32% under its typical value. The loading and the feedback were split between rsil and rppd, and rppd across the emitter coils of stages 2 and 3 was added, as described in the section on the gain spread.
+
+Gain spread missed on the extracted core
+   The first whole sign-off run with the drawn core gave 2.17 dB of spread at 32 GHz against 2 dB (22.95 dB at tt, 20.78 dB at ``fast_cold``). On the schematic the same circuit had 1.97 dB, which left no margin for the extraction. The cause is the cold term, which rsil's temperature coefficient makes as large as its hot term. A fifth of every load and feedback resistance was moved from rsil to rppd, as described in the section on the gain spread.
 
 Sense ratio correction with the wrong sign
    The architecture (section Blocks) raised the sense copy above 1.6 times the DAC current to make up for base currents and for the half LSB of the search. The loop forces the sense copy to the target, so a higher sense ratio makes the DAC settle lower, which adds to both errors instead of cancelling them. The sense mirror was sized for 1.6 x (1 - 0.0106 - 0.0025) = 1.578 instead. ``benches/bias_dc.sp`` at tt gives a sense ratio of 1.5786 and a vb ratio of 4.0008, and the whole-circuit calibration at tt ends with the replicas 0.05% below their target, which is the expected sign for a search that stops at or below the crossing.
@@ -602,7 +540,7 @@ The vcc and gnd buses run on Metal4 across all three stages, and one gnd, which 
 Emitter path
 ~~~~~~~~~~~~
 
-Capacitance-only extraction leaves out the resistance and inductance of the emitter path, so ``benches/core.sp`` adds them between each port e and its coil. The counts below are taken from the GDS, and the cut and sheet values from the kit's typical interconnect data.
+Capacitance-only extraction leaves out the resistance and inductance of the emitter path, so the RF level (``spice/lna_rf.spice``) adds them between each port e and its coil. The counts below are taken from the GDS, and the cut and sheet values from the kit's typical interconnect data.
 
 .. list-table::
    :header-rows: 1
@@ -626,12 +564,12 @@ Capacitance-only extraction leaves out the resistance and inductance of the emit
      - 10 um long, 8 um wide, at 0.018 ohm a square
      - 0.023 ohm
 
-The path adds 0.285 ohm per stage. Its inductance is kept at the 15 pH that the RF level assumed, which is an upper figure, since the partial inductance of the TopMetal1 line alone is about 2.4 pH. The emitters are joined on the cell's own Metal2 strap, and the Via1 field is the cell's, which is why the Via1 term is far above that of a 20 x 20 field. The replica emitter reaches its rsil through 21 Via1 cuts (0.43 ohm) and about 3 squares of Metal2 (0.28 ohm), about 0.7 ohm beyond the cell, whose own eight Via1 cuts (1.125 ohm) match eight times the 0.141 ohm of the RF device.
+The drawn path is 0.285 ohm per stage. Its inductance is kept at 15 pH, which is an upper figure, since the partial inductance of the TopMetal1 line alone is about 2.4 pH. The emitters are joined on the cell's own Metal2 strap, and the Via1 field is the cell's, which is why the Via1 term is far above that of a 20 x 20 field. The replica cell has eight Via1 cuts (1.125 ohm), exactly eight times the 0.141 ohm of the RF device, so the two cancel in the current ratio and are left out of both sides. The RF level therefore carries 0.144 ohm, the path beyond the cell. The replica emitter also reaches its rsil through 21 Via1 cuts (0.43 ohm) and about 3 squares of Metal2 (0.28 ohm), about 0.7 ohm that the extraction does not see either. Each replica emitter rsil is sized to eight times the coil's metal resistance plus 0.144 ohm, less that 0.7 ohm, so that the drawn ratio is exact. The simulation sees the replica emitter 0.7 ohm low, which makes the simulated RF current about 1.3% lower than the drawn circuit's, in the figure rf_to_replica too.
 
 Results
 ~~~~~~~
 
-``signoff run signoff/hbt_core.toml`` gives zero DRC errors in the kit's deck and an LVS match (60 devices, 14 ports), and took 17 to 24 s on this machine. The core bench feeds each replica its PTAT target current, so its figures are those of the uncalibrated RF path around the extracted core. They come from a copy of this branch that takes the matching networks, coils and shunt feedback of the RF path work, which retuned them for a smaller gain spread.
+``signoff run signoff/hbt_core.toml`` gives zero DRC errors in the kit's deck and an LVS match (74 devices against 74), and takes about 40 s on this machine. The core bench feeds each replica its PTAT target current, so its figures are those of the uncalibrated RF path around the extracted core, with the networks of ``spice/lna_rf.spice`` and the supply wire model. With the final circuit:
 
 .. list-table::
    :header-rows: 1
@@ -641,62 +579,19 @@ Results
      - Lowest S21, 24 to 40 GHz
      - Supply current
    * - tt
-     - 23.35 dB
-     - 18.18 dB
-     - 13.97 mA
+     - 22.77 dB
+     - 18.44 dB
+     - 14.02 mA
    * - slow_hot
-     - 24.08 dB
-     - 18.86 dB
-     - 17.53 mA
+     - 23.27 dB
+     - 18.93 dB
+     - 17.54 mA
    * - fast_cold
-     - 20.77 dB
-     - 16.75 dB
-     - 10.98 mA
+     - 20.98 dB
+     - 17.40 dB
+     - 11.06 mA
 
-On this branch alone, whose interstage and output networks predate that retuning, the same bench gives 23.98, 22.83 and 22.40 dB at 32 GHz.
-
-The rf bench of the main configuration was run on the extracted core at tt, slow_hot and fast_cold, on the same copy, once with the core wire loads of ``spice/lna_rf.spice`` (5 fF on every b and c, 2 fF on every e) and once without them, since the extraction now holds that wiring. Every row of the bench was met in both runs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Lowest S21
-     - S21 at 32 GHz
-     - Highest S11
-     - Highest NF
-   * - tt, with the loads
-     - 19.21 dB
-     - 24.98 dB
-     - -8.73 dB
-     - 3.50 dB
-   * - tt, without
-     - 18.21 dB
-     - 23.51 dB
-     - -10.22 dB
-     - 3.29 dB
-   * - slow_hot, with the loads
-     - 17.42 dB
-     - 25.02 dB
-     - -7.91 dB
-     - 5.05 dB
-   * - slow_hot, without
-     - 18.84 dB
-     - 24.27 dB
-     - -8.92 dB
-     - 4.77 dB
-   * - fast_cold, with the loads
-     - 18.18 dB
-     - 22.64 dB
-     - -9.19 dB
-     - 2.50 dB
-   * - fast_cold, without
-     - 16.80 dB
-     - 20.90 dB
-     - -11.09 dB
-     - 2.36 dB
-
-Without the loads S21 at 32 GHz spreads by 2.61 dB from tt at fast_cold, against 2.33 dB on the schematic of the same copy (23.16 dB at tt, 20.83 dB at fast_cold), so the spread of the specification is missed there on the schematic already.
+The RF level first carried 5 fF on every b and c and 2 fF on every e for wiring that the extraction now holds. Those loads were removed once the core was drawn, and only the 20 fF pad estimate at rf_in remains outside the core, with the wire loads between the trim blocks and the core in luaten_analog.
 
 The planted layout fault (``tests/faults/replica_two_emitters.patch``) enters the replica with two emitters instead of one, and LVS refuses it on the emitter count of every replica, replica cascode and vb follower.
 
@@ -716,10 +611,10 @@ TopVia1 field one row short
    Magic's cut generator fitted 8 x 7 TopVia1 cuts in a 6.5 um square. The field was widened to 6.6 um, which gives 8 x 8.
 
 Sign-off needs the core instanced in the deck
-   A deck that instanced lna_rf, which instances hbt_core, was refused, because sign-off must see the drawn cell in the deck. ``benches/core.sp`` instances hbt_core and repeats the networks and coils of ``spice/lna_rf.spice``.
+   A deck that instanced lna_rf, which instances hbt_core, was refused, because sign-off must see the drawn cell in the deck. ``benches/core.sp`` instances hbt_core and the subcircuit lna_networks, which holds everything of ``spice/lna_rf.spice`` outside the core, so both benches share one description of the networks.
 
 Temperature in the bench
    A plain deck gets no temperature parameter, so the PTAT feeds are behavioural current sources on ``temper``.
 
 Pad capacitance of the first drawing
-   The first drawing ran the collector stack and the emitter Metal2 pad over the whole 14.8 um width of the device and put the emitter via field below it, with 5 um stacks at the base. The extracted core then had 9.3 fF from e1, 8.3 fF from c1 and 5.8 fF from b1 to ground, and the rf bench at slow_hot, run on a copy of this branch with the interstage and output networks that add the feed decoupling, gave a lowest S21 of 14.96 dB against 17.85 dB on the schematic. The via field now sits on the emitter strap, the collector stack is 7 um wide and the base stacks 3 um, which gives 6.4, 6.0 and 3.5 fF, and the same run gave 15.91 dB.
+   The first drawing ran the collector stack and the emitter Metal2 pad over the whole 14.8 um width of the device and put the emitter via field below it, with 5 um stacks at the base. The extracted core then had 9.3 fF from e1, 8.3 fF from c1 and 5.8 fF from b1 to ground, and the rf bench at slow_hot, with the interstage and output networks that add the feed decoupling, gave a lowest S21 of 14.96 dB against 17.85 dB on the schematic. The via field now sits on the emitter strap, the collector stack is 7 um wide and the base stacks 3 um, which gives 6.4, 6.0 and 3.5 fF, and the same run gave 15.91 dB.

@@ -108,7 +108,7 @@ After the first whole-circuit landing the circuit was read again from its netlis
    * - C1
      - Passives against transistors: slow HBTs with low-resistance rppd at 105 C put S21 at 32 GHz 3.4 dB under tt, fast HBTs with high-resistance rppd at -40 C 2.4 dB over it. Every tank was loaded by rppd alone, which only compensates the HBT where the two corners are paired.
      - serious
-     - Tanks and the output coil loaded by rppd and rsil in series, shunt feedback through rsil and rppd on stages 2 and 3, rppd across the emitter coils of stages 2 and 3, networks retuned with the dual resonance kept. The two interstages became separate cells. About 2.6 dB of gain at 32 GHz at tt was given up.
+     - Tanks and the output coil loaded by rppd and rsil in series, shunt feedback through rsil and rppd on stages 2 and 3, rppd across the emitter coils of stages 2 and 3, networks retuned with the dual resonance kept. The two interstages became separate cells. About 2.5 dB of gain at 32 GHz at tt was given up (22.8 against 25.3 dB).
      - crossed_slow_hot and crossed_fast_cold as corners of the sign-off configuration, so every row and the goal gain_32g_spread_db hold there too.
    * - C2
      - No capacitor joined vcc to gnd, and every bench drove vcc from an ideal source, so S12 was -144 dB at 32 GHz and the rollett_k and delta rows could not fail. With 0.5 nH and 0.2 ohm in the feed, tt lost 1.0 dB at 32 GHz.

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 from luaten import rf  # noqa: E402
 
-CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "crossed_slow_hot", "crossed_fast_cold")
 
 
 def main(runs):

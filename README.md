@@ -18,31 +18,40 @@ Luaten is a 24 to 40 GHz low-noise amplifier for IHP SG13G2 that sets its own bi
 
 ## Results
 
-All figures are from the whole sign-off run (`make check`) on commit d13f593, with every block simulated from its schematic. No block was drawn or extracted at that run. The calibration figures come from the whole circuit on transistors after its own calibration, and the RF figures from the S-parameter and noise pass with the codes that calibration found.
+All figures are from the whole sign-off run `signoff run signoff/luaten.toml` on commit 25d0900. The RF core (hbt_core) is the extracted layout, with the emitter path that capacitance-only extraction leaves out estimated in the RF level. Every other block is simulated from its schematic. The calibration figures come from the whole circuit on transistors after its own calibration, and the RF figures from the S-parameter and noise pass with the codes that calibration found. crossed_slow_hot (ss MOS, hbt wcs, res and cap bcs, 1.425 V, 105 C) and crossed_fast_cold (ff MOS, hbt bcs, res and cap wcs, 1.575 V, -40 C) are corners of the project's own, where every row that holds at every corner is judged too.
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_cold | Status |
-|---|---|---|---|---|---|---|
-| calibration cycles | at most 120 | 97 | 97 | 97 | 97 | met |
-| replica error (%) | at most 6 | 0.05 | 0.43 | 2.76 | 0.66 | met |
-| replica error, 4 mismatch seeds a corner (%) | at most 6 | | | worst 2.66 (slow_hot) | | met |
-| power (mW) | at most 40 | 23.0 | | | | met |
-| gain of a 32 GHz tone (dB) | at least 15 | 25.28 | 25.42 | 23.57 | 25.92 | met |
-| S21 from 24 to 40 GHz, lowest (dB) | at least 15 | 18.67 | 18.83 | 17.96 | 19.00 | met |
-| noise figure from 24 to 40 GHz, highest (dB) | at most 6 | 3.19 | 2.93 | 4.77 | 2.15 | met |
-| S11 from 24 to 40 GHz, highest (dB) | at most -7 | -10.20 | -9.34 | -9.00 | -10.96 | met |
-| Rollett K, 1 to 60 GHz, lowest | above 1 | 1.4e5 | 9.4e4 | 5.7e4 | 3.3e5 | met |
-| \|delta\|, 1 to 60 GHz, highest | below 1 | 0.949 | 0.948 | 0.948 | 0.951 | met |
-| S21 at 32 GHz (dB) | at least 15 | 25.30 | 25.48 | 23.62 | 25.92 | met |
-| spread of S21 at 32 GHz from tt (dB) | within 2 | | | 1.68 | | met on the schematic |
-| input P1dB at 32 GHz (dBm, stretch) | above -22 | -22.1 | | | | missed, gates nothing |
-| replica error at 105 C and 1.575 V (%) | at most 6 | | | 2.09 | | met |
-| S21 lowest at 105 C and 1.575 V (dB) | at least 15 | | | 17.94 | | met |
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | crossed_slow_hot | crossed_fast_cold | Status |
+|---|---|---|---|---|---|---|---|---|
+| calibration cycles | at most 120 | 97 | 97 | 97 | 97 | 97 | 97 | met |
+| replica error (%) | at most 6 | 0.87 | 0.43 | 0.18 | 1.40 | 0.32 | 1.36 | met |
+| replica error, 4 mismatch seeds a corner (%) | at most 6 | 1.44 | 3.06 | 1.55 | 2.18 | | | met, worst seed of each locked corner |
+| power (mW) | at most 40 | 23.9 | | | | | | met |
+| gain of a 32 GHz tone (dB) | at least 15 | 22.79 | 21.75 | 23.28 | 21.01 | 21.03 | 23.68 | met |
+| S21 from 24 to 40 GHz, lowest (dB) | at least 15 | 18.44 | 17.62 | 18.89 | 17.43 | 17.20 | 19.24 | met |
+| noise figure from 24 to 40 GHz, highest (dB) | at most 6 | 3.47 | 3.29 | 5.01 | 2.49 | 5.30 | 2.26 | met |
+| S11 from 24 to 40 GHz, highest (dB) | at most -7 | -9.54 | -8.65 | -8.25 | -10.58 | -8.37 | -10.34 | met |
+| Rollett K, 1 to 60 GHz, lowest | above 1 | 201 | 219 | 141 | 331 | 192 | 230 | met |
+| \|delta\|, 1 to 60 GHz, highest | below 1 | 0.914 | 0.908 | 0.907 | 0.921 | 0.918 | 0.911 | met |
+| S21 at 32 GHz (dB) | at least 15 | 22.79 | 21.77 | 23.30 | 21.01 | 21.05 | 23.68 | met |
+| spread of S21 at 32 GHz from tt (dB) | within 2 | | | | 1.79 | | | met |
+| replica loop phase margin, codes 0, 32, 63 (degrees) | at least 45 | 67.4 | 68.2 | 73.4 | 63.2 | 72.5 | 63.2 | met |
+| RF current against 8 times the replica, worst stage (%) | within 5 | 1.30 | 0.08 | 1.33 | 1.83 | 0.76 | 2.09 | met |
+| replica cascode collector-emitter, lowest (V) | at least 0.4 | 0.580 | 0.654 | 0.564 | 0.667 | 0.530 | 0.684 | met |
+| input P1dB at 32 GHz (dBm, stretch) | above -22 | -21.7 | | | | | | met, gates nothing |
 
-The gain of the 32 GHz tone over the 16 mismatch samples lies between 23.0 and 26.7 dB, which includes the 10% area sigma that the kit gives every npn13G2 and that no replica loop can see. The RF-to-replica current ratio of the stages lies between 1.005 and 1.023 at the four corners. The model, logic bench, reset test and flow rows are not built yet and stand in `signoff/pending`, with the other open items.
+The rows at 105 C and 1.575 V (slow_hot models) give a replica error of 1.28%, a lowest S21 of 18.96 dB and a replica cascode collector-emitter voltage of 0.487 V. A part calibrated at one end of the temperature range and run at the other, with its codes frozen (hold bench, ss at 1.425 V and ff at 1.575 V, both ways), keeps its replica within 1.63% of the target, a lowest S21 of at least 17.43 dB, and S21 at 32 GHz between 21.01 and 23.63 dB, within 1.79 dB of tt.
 
-![S21, S11 and noise figure at the four corners](doc/plots/rf_curves.png)
+The gain of the 32 GHz tone over the 16 mismatch samples lies between 20.8 and 23.4 dB, which includes the 10% area sigma that the kit gives every npn13G2 and that no replica loop can see. The drawn core passes its own configuration (`signoff run signoff/hbt_core.toml`): zero DRC errors, an LVS match, and S21 at 32 GHz around the extracted core with PTAT replica feeds of 22.77 dB (tt), 23.27 dB (slow_hot) and 20.98 dB (fast_cold). The model, logic bench, reset test and flow rows are not built yet and stand in `signoff/pending`, with the other open items.
 
-The plot is written by `doc/plots/rf_curves.py` from the rf bench folders of that run.
+![S21, S11 and noise figure at the six corners](doc/plots/rf_curves.png)
+
+The plot is written by `doc/plots/rf_curves.py` from the rf bench folders of that run. The layout of hbt_core is drawn by `doc/plots/hbt_core_layout.py` from the built GDS (`make layout-plot`).
+
+![hbt_core layout](doc/plots/hbt_core_layout.png)
+
+## Supply model
+
+The rf, cal, hold, core and lna_ac benches feed vcc and vlogic from their sources through a wire of 0.5 nH and 0.2 ohm each, so the stability rows see the supply loop. The IP carries its own cap_cmim decoupling at the cold end of every feed (9.6 pF behind 11 ohm of rppd per stage in hbt_core, 2 pF in each interstage and in match_out). gnd is ideal in every bench.
 
 ## Set-up
 
