@@ -439,7 +439,7 @@ The largest offset, 2.0 mV at fast_hot_low, is about 0.9 LSB at the 0.45 V that 
 Fast and hot at low supply
 --------------------------
 
-Every block bench was run once at ``fast_hot_low`` (ff with bcs passives, 1.425 V, 1.08 V, 105 C), a crossing that no sign-off corner covers. lna_ac, bias_dc and bias_settle are in the tables above, and the comparator offset in its own section. ``benches/cascode_ac.sp`` gives an fT of 195 GHz and 94 mS of \|Y21\| at 32 GHz with 0.48 V across the CE device, between its tt and fast_cold figures. ``benches/cosim_smoke.sp`` ends its search in 97 cycles after the restart, with the codes that its fixed sense voltages call for. No block stopped working there.
+Every block bench was run once at ``fast_hot_low`` (ff with bcs passives, 1.425 V, 1.08 V, 105 C), a crossing that no sign-off corner covers. lna_ac, bias_dc and bias_settle are in the tables above, and the comparator offset in its own section. ``benches/cascode_ac.sp`` gives an fT of 195 GHz and 94 mS of \|Y21\| at 32 GHz with 0.48 V across the CE device, between its tt and fast_cold figures. ``benches/cosim_smoke.sp`` raises done 97 cycles after its restart. No block stopped working there.
 
 Failures and fixes
 ------------------
