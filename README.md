@@ -106,4 +106,4 @@ The calibration bench runs in two passes. The first is the whole circuit on tran
 
 ## Run time
 
-One calibration pass (the whole circuit on transistors with the logic co-simulated, 121 cycles after enable) takes 45 s of CPU time at tt, and the frozen 2 ns tone pass 16 s. The whole sign-off run, with 21 calibration passes for cal, 5 for rf and 1 for p1db plus the planted fault, took 7 min 47 s on 8 cores and 33 CPU minutes. The whole of `.ci/run` in a fresh clone with an empty HOME, from the Python package install to the printed open items, took 7 min 33 s on 8 cores and 32 CPU minutes.
+One calibration pass (the whole circuit on transistors with the logic co-simulated, 121 cycles after enable) takes about a minute of CPU time at tt with the extracted core. The whole sign-off run of `signoff/luaten.toml`, with 23 calibration passes for cal, 7 for rf, 4 for hold and 1 for p1db, the loop bench at six corners and the planted fault, took 20 min 23 s on 8 cores and 117 CPU minutes. `signoff run signoff/hbt_core.toml` (DRC, LVS, extraction, the core bench at three corners and the layout fault) takes under a minute. The whole of `.ci/run` in a fresh clone with an empty HOME on commit a2cc96b, from the Python package install to the printed open items, took 26 min 45 s on 8 cores and 148 CPU minutes, close to the 30 minutes that CI aims at.
