@@ -106,4 +106,4 @@ The calibration bench runs in two passes. The first is the whole circuit on tran
 
 ## Run time
 
-One calibration pass (the whole circuit on transistors with the logic co-simulated, 121 cycles after enable) takes about a minute of CPU time at tt with the extracted core. The whole sign-off run of `signoff/luaten.toml`, with 23 calibration passes for cal, 7 for rf, 4 for hold and 1 for p1db, the loop bench at six corners and the planted fault, took 20 min 23 s on 8 cores and 117 CPU minutes. `signoff run signoff/hbt_core.toml` (DRC, LVS, extraction, the core bench at three corners and the layout fault) takes under a minute. The whole of `.ci/run` in a fresh clone with an empty HOME on commit a2cc96b, from the Python package install to the printed open items, took 26 min 45 s on 8 cores and 148 CPU minutes, close to the 30 minutes that CI aims at.
+One calibration pass (the whole circuit on transistors with the logic co-simulated, 121 cycles after enable) took 3 min at tt with the extracted core in the whole sign-off run, beside seven other passes on 8 cores, and the frozen 2 ns tone pass 38 s. The whole sign-off run of `signoff/luaten.toml`, with 23 calibration passes for cal, 7 for rf, 4 for hold and 1 for p1db, the loop bench at six corners and the planted fault, took 20 min 23 s on 8 cores and 117 CPU minutes. `signoff run signoff/hbt_core.toml` (DRC, LVS, extraction, the core bench at three corners and the layout fault) takes under a minute. The whole of `.ci/run` in a fresh clone with an empty HOME on commit a2cc96b, from the Python package install to the printed open items, took 26 min 45 s on 8 cores and 148 CPU minutes, close to the 30 minutes that CI aims at.
