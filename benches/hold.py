@@ -15,9 +15,7 @@ def at_far_end(folder, template, name, far):
     if HEADER not in text:
         raise sim.SimulationError(f"{template} includes no {HEADER}")
     # ngspice keeps the last .temp and ignores .options temp against it, so the far one follows the header
-    if "far_temperature.spice" not in text:
-        text = text.replace(HEADER, f"{HEADER}\n.include far_temperature.spice", 1)
-    path.write_text(text)
+    path.write_text(text.replace(HEADER, f"{HEADER}\n.include far_temperature.spice", 1))
     figures = sim.run(path)
     used = set(sim.simulated_temperatures(path.with_suffix(".log")))
     if used != {far}:

@@ -1,7 +1,6 @@
 luaten replica currents and ptat input with the codes frozen, at the far end of the temperature range
 
 .include header.spice
-.include far_temperature.spice
 .include cells.spice
 .include spice/lna_rf.spice
 .include spice/luaten_analog.spice

@@ -25,7 +25,7 @@ def calibrate(folder, corner):
 
 def replica_error_pct(result):
     target = 50 * result["iptat"]
-    return max(abs(current / target - 1) * 100 for current in result["replicas"])
+    return ratio_error_pct(current / target for current in result["replicas"])
 
 
 def tie_codes(folder, codes):
@@ -34,12 +34,12 @@ def tie_codes(folder, codes):
     (folder / "codes.spice").write_text("\n".join(lines) + "\n")
 
 
-def agreement_pct(first, second):
-    return max(abs(later / earlier - 1) * 100 for earlier, later in zip(first, second))
-
-
 def ratio_error_pct(ratios):
     return max(abs(ratio - 1) * 100 for ratio in ratios)
+
+
+def agreement_pct(first, second):
+    return ratio_error_pct(later / earlier for earlier, later in zip(first, second))
 
 
 def frozen_figures(first, figures):

@@ -64,6 +64,7 @@ def test_missing_operating_point_fails(missing):
     with pytest.raises(sim.SimulationError, match=missing):
         frozen([1, 1, 1], drop=missing)
 
+
 def test_far_end_of_the_temperature_range():
     assert calibration.far_end(-40) == 105
     assert calibration.far_end("105.0") == -40
