@@ -3,7 +3,7 @@ export PDK_ROOT
 CELLS := hbt_core match_in interstage interstage2 match_out bias_ref bias_dac strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout layout-plot venv test check tt blocks clean
+.PHONY: all netlist rtl layout layout-plot venv test check tt blocks startup clean
 
 all: netlist rtl layout
 
@@ -103,6 +103,14 @@ blocks: all
 	  (cd $$run && SPICE_USERINIT_DIR=$$PWD ngspice -b $$bench.sp > $$bench.log 2>&1) || { echo "$$bench failed, see $$run/$$bench.log"; exit 1; }; \
 	  echo "$$bench at $(CORNER):"; grep -E '^\w+ += ' $$run/$$bench.log | sed 's/^/  /'; \
 	done
+
+# calibration from iptat 2 us ahead of enable, from enable together with iptat, and from a
+# supply ramp, on the schematic and outside CI: make startup CORNER=slow_hot
+STARTUP_CASES ?=
+
+startup: venv
+	$(MAKE) blocks CORNER=$(CORNER) BLOCKS= RUN=build/startup/$(CORNER)
+	$(PYTHON) benches/startup.py build/startup/$(CORNER) $(STARTUP_CASES) | tee build/startup/$(CORNER)/startup.txt
 
 clean:
 	rm -rf build

@@ -6,51 +6,16 @@ luaten calibration pass, whole circuit with the search logic co-simulated
 .include spice/luaten_analog.spice
 .include spice/cal_sar_cosim.spice
 
-.param tclk=20n t_reset=0.5u t_enable=2.5u
+* the caller sets t_reset, t_enable, t_supply, t_iptat, t_iptat_rise and trace
+.param tclk=20n
 .param t_stop={t_enable + 121*tclk}
 .csparam t_stop={t_stop}
 .csparam tclk={tclk}
 .csparam vdd_level={vdd}
 .csparam vlogic_level={vlogic}
+.csparam trace={trace}
 
-* supplies and reference
-* supplies and iptat start settled from the operating point, because a supply ramp
-* stalls the solver on the HBT self-heating node near zero current
-vvcc vcc_src 0 {vdd}
-vvlogic vlogic_src 0 {vlogic}
-
-* supply wires to the pads, 0.5 nH and 0.2 ohm each
-rwire_vcc vcc_src vcc_wire 0.2
-lwire_vcc vcc_wire vcc 0.5n
-rwire_vlogic vlogic_src vlogic_wire 0.2
-lwire_vlogic vlogic_wire vlogic 0.5n
-iptat_src 0 ptat_src {10u*(celsius + 273.15)/300.15}
-rptat_leak ptat_src 0 10meg
-vipt ptat_src iptat 0
-
-* clock, reset and enable through 50 ohm
-vclk clk_src 0 pulse(0 {vlogic} {tclk/2} 100p 100p {tclk/2 - 100p} {tclk})
-rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset + 1n} {vlogic})
-rrst rst_src rst_n 50
-ven enable_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vlogic})
-renable enable_src enable 50
-
-* rf ports terminated
-rin rf_in 0 50
-rout rf_out 0 50
-
-xana rf_in rf_out vcc vlogic 0 iptat
-+ code1_0 code1_1 code1_2 code1_3 code1_4 code1_5
-+ code2_0 code2_1 code2_2 code2_3 code2_4 code2_5
-+ code3_0 code3_1 code3_2 code3_3 code3_4 code3_5
-+ cmp_clk cmp1 cmp2 cmp3 luaten_analog
-
-xsar clk rst_n enable cmp1 cmp2 cmp3
-+ code1_0 code1_1 code1_2 code1_3 code1_4 code1_5
-+ code2_0 code2_1 code2_2 code2_3 code2_4 code2_5
-+ code3_0 code3_1 code3_2 code3_3 code3_4 code3_5
-+ cmp_clk done cal_sar_digital
+.include benches/cal_circuit.spice
 
 .control
 save v(done) v(enable) i(vvcc) i(vvlogic) i(vipt) v(xana.vb1) v(xana.vb2) v(xana.vb3)
@@ -58,7 +23,14 @@ save v(done) v(enable) i(vvcc) i(vvlogic) i(vipt) v(xana.vb1) v(xana.vb2) v(xana
 + v(code1_0) v(code1_1) v(code1_2) v(code1_3) v(code1_4) v(code1_5)
 + v(code2_0) v(code2_1) v(code2_2) v(code2_3) v(code2_4) v(code2_5)
 + v(code3_0) v(code3_1) v(code3_2) v(code3_3) v(code3_4) v(code3_5)
++ v(xana.vs1) v(xana.vt1) v(cmp_clk)
 tran 200p $&t_stop 0 1n
+
+if trace
+  set wr_singlescale
+  set wr_vecnames
+  wrdata trace.txt v(xana.vs1) v(xana.vt1) v(cmp_clk) v(enable) v(done) v(code1_0) v(code1_1) v(code1_2) v(code1_3) v(code1_4) v(code1_5)
+end
 
 let t_end = t_stop
 let t_window = t_end - 2*tclk
