@@ -3,7 +3,7 @@ export PDK_ROOT
 CELLS := hbt_core match_in interstage interstage2 match_out bias_ref bias_dac strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout layout-plot venv test check tt blocks clean
+.PHONY: all netlist rtl layout layout-plot venv test check tt blocks flow clean
 
 all: netlist rtl layout
 
@@ -103,6 +103,10 @@ blocks: all
 	  (cd $$run && SPICE_USERINIT_DIR=$$PWD ngspice -b $$bench.sp > $$bench.log 2>&1) || { echo "$$bench failed, see $$run/$$bench.log"; exit 1; }; \
 	  echo "$$bench at $(CORNER):"; grep -E '^\w+ += ' $$run/$$bench.log | sed 's/^/  /'; \
 	done
+
+# the search logic through the stock flow, outside CI and sign-off; every run starts afresh
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build
