@@ -623,3 +623,136 @@ Temperature in the bench
 
 Pad capacitance of the first drawing
    The first drawing ran the collector stack and the emitter Metal2 pad over the whole 14.8 um width of the device and put the emitter via field below it, with 5 um stacks at the base. The extracted core then had 9.3 fF from e1, 8.3 fF from c1 and 5.8 fF from b1 to ground, and the rf bench at slow_hot, with the interstage and output networks that add the feed decoupling, gave a lowest S21 of 14.96 dB against 17.85 dB on the schematic. The via field now sits on the emitter strap, the collector stack is 7 um wide and the base stacks 3 um, which gives 6.4, 6.0 and 3.5 fF, and the same run gave 15.91 dB.
+
+Search logic layout
+-------------------
+
+cal_sar is taken from RTL to a routed layout by the PDK's stock OpenROAD flow (platform ihp-sg13g2, cells sg13g2_stdcell). ``flow/run.sh FOLDER`` runs the flow's Makefile with ``flow/config.mk`` in the folder it is given, after removing any results left there, and ends with the flow's KLayout DRC. ``make flow`` runs it into ``build/flow``. The command bench ``flow`` of ``signoff/luaten.toml`` runs the same script in its own run folder and reads its figures from the flow's logs and reports with ``luaten/flow.py``.
+
+.. list-table:: Flow settings (``flow/config.mk``)
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``CORNERS``
+     - slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of sg13g2_stdcell
+     - timing is repaired and reported at both ends of the library
+   * - ``SETUP_SLACK_MARGIN``, ``HOLD_SLACK_MARGIN``
+     - 0.2 ns, 0.1 ns
+     - repair leaves room for the final extraction
+   * - ``DIE_AREA``, ``CORE_AREA``
+     - 140 by 140 um, core from 20 to 120 um
+     - the stock power ring wants a core of 100 um, 20 um inside the die
+   * - ``PLACE_DENSITY``
+     - 0.5
+     -
+   * - ``MAKE_TRACKS``
+     - pitch 0.48 um in x and 0.42 um in y on Metal1 to Metal5
+     - the platform's tracks miss the cell grid
+   * - ``FASTROUTE_TCL``
+     - layer adjustment 0.3 on Metal2 to Metal5
+     -
+   * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
+     - 8, 100 um
+     - the Liberty fanout limit of 8 binds the clock tree too
+   * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
+     - 1, ``flow/post_cts.tcl``
+     - the hook sets ``clock_tree_built``, reads the SDC again so that the port budgets count from the built tree, then repairs timing and legalises
+   * - ``POST_FINAL_REPORT_TCL``
+     - ``flow/final_report.tcl``
+     - writes the worst setup and hold slack of each corner (``6_corner_slack.rpt``) and their paths (``6_corner_paths.rpt``), because the stock metrics merge the corners
+   * - ``FILL_CELLS``
+     - sg13g2_fill_1, sg13g2_fill_2
+     - decap cells break M1.b
+   * - ``SYNTH_HDL_FRONTEND``, ``OR_SEED``, ``NUM_CORES``
+     - slang, 1, ``nproc``
+     -
+
+``flow/run.sh`` sets TMPDIR to /tmp, because yosys-abc hangs where TERM is dumb or unset and TMPDIR is long. The flow's ``make lvs`` fails as installed and is not run.
+
+Constraints
+~~~~~~~~~~~
+
+``flow/cal_sar.sdc`` sets the 50 MHz clock (20 ns) with 0.2 ns of setup and 0.05 ns of hold uncertainty, and a 5% derate, early and late, on every cell and net. The port budgets count from the mean clock arrival at the registers (``at_mean_arrival`` of ``/opt/signoff/sdc.tcl``), which before the tree is the clock itself. The clock is driven by sg13g2_buf_4 and every other input by sg13g2_buf_1.
+
+.. list-table:: Port budgets
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Delay, max and min
+     - Load
+     - Reason
+   * - cmp[2:0]
+     - in
+     - 10 ns, 0 ns
+     -
+     - the StrongARM latches resolve within half a cycle of cmp_clk and hold until the next strobe
+   * - enable
+     - in
+     - 10 ns, 0 ns
+     -
+     - asynchronous and caught by the two-stage synchroniser, so only its wire to the first stage is timed
+   * - rst_n
+     - in
+     - 5 ns, 0 ns
+     -
+     - released on clk by the driver outside, with recovery and removal timed at every register
+   * - code1 to code3
+     - out
+     - 5 ns, 0 ns
+     - 5 fF
+     - one sg13g2_buf_1 DAC switch buffer per bit, and the DAC settles over the four cycles before its strobe
+   * - cmp_clk
+     - out
+     - 5 ns, 0 ns
+     - 15 fF
+     - three sg13g2_buf_2 comparator clock buffers, inside the cmp budget
+   * - done
+     - out
+     - 10 ns, 0 ns
+     - 20 fF
+     - crosses a pad and the board
+
+Results
+~~~~~~~
+
+The figures below are from the routed layout with the flow's own extraction (OpenRCX in its final stage), from ``make flow`` on commit c2ba804, and ``signoff sim signoff/luaten.toml flow --corner tt`` printed the same figures. The bench has no corners of its own, and tt only names the run.
+
+.. list-table:: ``make flow``, routed cal_sar
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cells (without fill and tap cells)
+     - 266: 39 registers, 176 logic cells, 41 port, repair and hold buffers, 10 clock tree cells
+   * - core area
+     - 9435 um2, 43% used (die 19600 um2)
+   * - worst setup and hold slack, slow corner
+     - 8.843 ns and 0.323 ns
+   * - worst setup and hold slack, fast corner
+     - 9.402 ns and 0.103 ns
+   * - detailed router violations
+     - 0 (53, 10, 19 and 0 over its four iterations)
+   * - antenna violations
+     - 0
+   * - KLayout DRC errors of the flow's deck (sg13g2_minimal), density rules left out
+     - 0
+   * - density errors of the same deck
+     - 13, not counted (see below)
+   * - run time
+     - 2 min 31 s wall and 375 s of CPU on 8 threads
+
+The worst hold path at both corners ends at an output (code1[3]) with its 0 ns minimum budget, and the worst setup path runs from enable into the synchroniser with its 10 ns budget. ``flow.violations`` is the sum of the router's final count, the antenna violations and the DRC errors outside the density rules, and ``flow.slack_slow_ns`` and ``flow.slack_fast_ns`` are the worse of setup and hold at each corner.
+
+The 13 density errors are the global density of Activ, GatPoly and Metal1 to Metal5 and their coverage in any 800 um window, each flagged once over the whole die. The window is larger than the die, global density is a property of the chip, and the flow fills metal only, so these rules are left to the chip after its own fill. The bench prints them apart as ``flow.density_violations``. The kit's larger deck (``sg13g2_maximal.lydrc``) was run once by hand on the GDS of the same ``make flow`` run, in 80 s on one thread, and found the same 13 errors and no other. It is not part of the bench. No gate-level simulation of the routed netlist and no equivalence check against the RTL have been run.
+
+Failures and fixes in the flow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Slack per corner read from the path instead of its check
+   The first per-corner report took the slack of ``[$path_end path]``, as the stock metrics do for their critical path, and gave -11.17 ns of setup slack at the slow corner where ``report_checks`` showed +8.84 ns on the same path. The slack of a path end is that of its check, so the report now reads ``[$path_end slack]``, which agrees with ``report_checks`` at both corners for setup and hold.
+
+Density rules on a block
+   The flow's DRC reported 13 errors on its first run, all of them global density and coverage rules over the whole die. They are counted apart from the rule errors, as described above, and are not waived for the chip.

@@ -41,7 +41,7 @@ All figures are from the whole sign-off run `signoff run signoff/luaten.toml` on
 
 The rows at 105 C and 1.575 V (slow_hot models) give a replica error of 1.28%, a lowest S21 of 18.96 dB and a replica cascode collector-emitter voltage of 0.487 V. A part calibrated at one end of the temperature range and run at the other, with its codes frozen (hold bench, ss at 1.425 V and ff at 1.575 V, both ways), keeps its replica within 1.63% of the target, a lowest S21 of at least 17.43 dB, and S21 at 32 GHz between 21.01 and 23.63 dB, within 1.79 dB of tt.
 
-The gain of the 32 GHz tone over the 16 mismatch samples lies between 20.8 and 23.4 dB, which includes the 10% area sigma that the kit gives every npn13G2 and that no replica loop can see. The drawn core passes its own configuration (`signoff run signoff/hbt_core.toml`): zero DRC errors, an LVS match, and S21 at 32 GHz around the extracted core with PTAT replica feeds of 22.77 dB (tt), 23.27 dB (slow_hot) and 20.98 dB (fast_cold). The model, logic bench, reset test and flow rows are not built yet and stand in `signoff/pending`, with the other open items.
+The gain of the 32 GHz tone over the 16 mismatch samples lies between 20.8 and 23.4 dB, which includes the 10% area sigma that the kit gives every npn13G2 and that no replica loop can see. The drawn core passes its own configuration (`signoff run signoff/hbt_core.toml`): zero DRC errors, an LVS match, and S21 at 32 GHz around the extracted core with PTAT replica feeds of 22.77 dB (tt), 23.27 dB (slow_hot) and 20.98 dB (fast_cold). The model, logic bench and reset test rows are not built yet and stand in `signoff/pending`, with the other open items. The search logic goes through the stock OpenROAD flow on sg13g2_stdcell (`make flow`, and the bench flow of `signoff/luaten.toml`), outside that run: the routed block has 266 cells in a core of 9435 um2, no router, antenna or DRC violation, and a worst slack of 0.323 ns at the slow corner and 0.103 ns at the fast one, both hold, with a 5% derate (`make flow` on commit c2ba804). The flow's DRC deck also flags the global density rules over the block, which are left to the chip after its fill (design notes, Search logic layout).
 
 ![S21, S11 and noise figure at the six corners](doc/plots/rf_curves.png)
 
@@ -64,9 +64,11 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 
 The project needs the sign-off command `signoff`, which judges every row of the specification from the benches' figures. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`, each with its reason and best figure.
 
-It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivlng`), Icarus Verilog, xschem, Magic, netgen and KLayout (layout, DRC and LVS), GNU make, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are numpy and scikit-rf (S-parameter and noise-figure reduction), matplotlib (plots) and pytest (tests), listed in `requirements.txt`.
+It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivlng`), Icarus Verilog, xschem, Magic, netgen and KLayout (layout, DRC and LVS), OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD (the search logic's layout), GNU make, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are numpy and scikit-rf (S-parameter and noise-figure reduction), matplotlib (plots) and pytest (tests), listed in `requirements.txt`.
 
 Block testbenches that are not part of sign-off run from make at one corner, for example `make blocks CORNER=slow_hot BLOCKS="lna_ac bias_dc"`. The comparator offset runs with the kit's mismatch models: `make blocks BLOCKS=strongarm_offset CORNER=fast_cold MISMATCH=_mismatch`.
+
+`make flow` takes cal_sar through the stock OpenROAD flow into `build/flow`, from scratch each time. It is not part of `make all` or `make test`, and `signoff run` runs the same script in the flow bench.
 
 ## Layout of the project
 
@@ -76,6 +78,7 @@ Block testbenches that are not part of sign-off run from make at one corner, for
 | `layout/` | the drawn hbt_core: a Magic script and the KLayout script that writes the kit's PCells it places |
 | `spice/` | coil and transformer models, the RF level lna_rf, the analog top luaten_analog, the d_cosim wrapper of the logic |
 | `rtl/cal_sar.sv` | the calibration search |
+| `flow/` | the stock OpenROAD flow for cal_sar: its configuration, SDC, hooks and `run.sh` |
 | `benches/` | sign-off benches (cal, rf, p1db, hold, loop and their decks) and block testbenches |
 | `luaten/` | tone, S-parameter and noise-figure reduction, calibration pass handling |
 | `tests/` | pytest tests, test cases and planted faults |
@@ -106,4 +109,4 @@ The calibration bench runs in two passes. The first is the whole circuit on tran
 
 ## Run time
 
-One calibration pass (the whole circuit on transistors with the logic co-simulated, 121 cycles after enable) took 3 min at tt with the extracted core in the whole sign-off run, beside seven other passes on 8 cores, and the frozen 2 ns tone pass 38 s. The whole sign-off run of `signoff/luaten.toml`, with 23 calibration passes for cal, 7 for rf, 4 for hold and 1 for p1db, the loop bench at six corners and the planted fault, took 20 min 23 s on 8 cores and 117 CPU minutes. `signoff run signoff/hbt_core.toml` (DRC, LVS, extraction, the core bench at three corners and the layout fault) takes under a minute. The whole of `.ci/run` in a fresh clone with an empty HOME on commit a2cc96b, from the Python package install to the printed open items, took 26 min 45 s on 8 cores and 148 CPU minutes, close to the 30 minutes that CI aims at.
+One calibration pass (the whole circuit on transistors with the logic co-simulated, 121 cycles after enable) took 3 min at tt with the extracted core in the whole sign-off run, beside seven other passes on 8 cores, and the frozen 2 ns tone pass 38 s. The whole sign-off run of `signoff/luaten.toml`, with 23 calibration passes for cal, 7 for rf, 4 for hold and 1 for p1db, the loop bench at six corners and the planted fault, took 20 min 23 s on 8 cores and 117 CPU minutes. `signoff run signoff/hbt_core.toml` (DRC, LVS, extraction, the core bench at three corners and the layout fault) takes under a minute. The flow bench, which was not part of that run, takes about 2.5 min of wall time and 3 to 6 CPU minutes on 8 threads (`make flow` took 2 min 31 s and 375 s of CPU). The whole of `.ci/run` in a fresh clone with an empty HOME on commit a2cc96b, from the Python package install to the printed open items, took 26 min 45 s on 8 cores and 148 CPU minutes, close to the 30 minutes that CI aims at.
