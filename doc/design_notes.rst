@@ -669,7 +669,7 @@ cal_sar is taken from RTL to a routed layout by the PDK's stock OpenROAD flow (p
      - slang, 1, ``nproc``
      -
 
-``flow/run.sh`` sets TMPDIR to /tmp, because yosys-abc hangs where TERM is dumb or unset and TMPDIR is long. The flow's ``make lvs`` fails as installed and is not run.
+``flow/run.sh`` gives each run a short TMPDIR of its own under /tmp and removes it at the end, because yosys-abc hangs where TERM is dumb or unset and TMPDIR is long, and because yosys keeps a Liberty cache in TMPDIR that would otherwise carry over from one run to the next. The flow's ``make lvs`` fails as installed and is not run.
 
 Constraints
 ~~~~~~~~~~~
