@@ -718,7 +718,7 @@ Constraints
 Results
 ~~~~~~~
 
-The figures below are from the routed layout with the flow's own extraction (OpenRCX in its final stage), from ``make flow`` on commit c2ba804, and ``signoff sim signoff/luaten.toml flow --corner tt`` printed the same figures. The bench has no corners of its own, and tt only names the run.
+The figures below are from the routed layout with the flow's own extraction (OpenRCX in its final stage), which gives both corners the same parasitics. They come from ``make flow`` on commit 7598659, and ``signoff sim signoff/luaten.toml flow --corner tt`` on commit 7800ee0 printed the same figures. The bench has no corners of its own, and tt only names the run. The core area is that of the core after the flow snaps it to the rows (20.16 to 120 um in x, 22.68 to 117.18 um in y).
 
 .. list-table:: ``make flow``, routed cal_sar
    :header-rows: 1
@@ -742,7 +742,7 @@ The figures below are from the routed layout with the flow's own extraction (Ope
    * - density errors of the same deck
      - 13, not counted (see below)
    * - run time
-     - 2 min 31 s wall and 375 s of CPU on 8 threads
+     - 2 min 31 s to 4 min 27 s wall and 375 to 510 s of CPU on 8 threads, with the machine shared
 
 The worst hold path at both corners ends at an output (code1[3]) with its 0 ns minimum budget, and the worst setup path runs from enable into the synchroniser with its 10 ns budget. ``flow.violations`` is the sum of the router's final count, the antenna violations and the DRC errors outside the density rules, and ``flow.slack_slow_ns`` and ``flow.slack_fast_ns`` are the worse of setup and hold at each corner.
 
@@ -756,3 +756,6 @@ Slack per corner read from the path instead of its check
 
 Density rules on a block
    The flow's DRC reported 13 errors on its first run, all of them global density and coverage rules over the whole die. They are counted apart from the rule errors, as described above, and are not waived for the chip.
+
+Liberty cache shared between runs
+   With TMPDIR set to /tmp, yosys left a cache of the merged Liberty in ``/tmp/yosys-liberty-scl-cache-0`` that a later run could read instead of the Liberty files. Each run now gets a temporary folder of its own under /tmp, short enough for yosys-abc, and removes it when it ends.

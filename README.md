@@ -41,7 +41,7 @@ All figures are from the whole sign-off run `signoff run signoff/luaten.toml` on
 
 The rows at 105 C and 1.575 V (slow_hot models) give a replica error of 1.28%, a lowest S21 of 18.96 dB and a replica cascode collector-emitter voltage of 0.487 V. A part calibrated at one end of the temperature range and run at the other, with its codes frozen (hold bench, ss at 1.425 V and ff at 1.575 V, both ways), keeps its replica within 1.63% of the target, a lowest S21 of at least 17.43 dB, and S21 at 32 GHz between 21.01 and 23.63 dB, within 1.79 dB of tt.
 
-The gain of the 32 GHz tone over the 16 mismatch samples lies between 20.8 and 23.4 dB, which includes the 10% area sigma that the kit gives every npn13G2 and that no replica loop can see. The drawn core passes its own configuration (`signoff run signoff/hbt_core.toml`): zero DRC errors, an LVS match, and S21 at 32 GHz around the extracted core with PTAT replica feeds of 22.77 dB (tt), 23.27 dB (slow_hot) and 20.98 dB (fast_cold). The model, logic bench and reset test rows are not built yet and stand in `signoff/pending`, with the other open items. The search logic goes through the stock OpenROAD flow on sg13g2_stdcell (`make flow`, and the bench flow of `signoff/luaten.toml`), outside that run: the routed block has 266 cells in a core of 9435 um2, no router, antenna or DRC violation, and a worst slack of 0.323 ns at the slow corner and 0.103 ns at the fast one, both hold, with a 5% derate (`make flow` on commit c2ba804). The flow's DRC deck also flags the global density rules over the block, which are left to the chip after its fill (design notes, Search logic layout).
+The gain of the 32 GHz tone over the 16 mismatch samples lies between 20.8 and 23.4 dB, which includes the 10% area sigma that the kit gives every npn13G2 and that no replica loop can see. The drawn core passes its own configuration (`signoff run signoff/hbt_core.toml`): zero DRC errors, an LVS match, and S21 at 32 GHz around the extracted core with PTAT replica feeds of 22.77 dB (tt), 23.27 dB (slow_hot) and 20.98 dB (fast_cold). The model, logic bench and reset test rows are not built yet and stand in `signoff/pending`, with the other open items. The search logic goes through the stock OpenROAD flow on sg13g2_stdcell (`make flow`, and the bench flow of `signoff/luaten.toml`), outside that run: the routed block has 266 cells in a core of 9435 um2, no router, antenna or DRC violation, and a worst slack of 0.323 ns at the slow corner and 0.103 ns at the fast one, both hold, with a 5% derate (`make flow` on commit 7598659, from the routed layout). The flow's DRC deck also flags the global density rules over the block, which are left to the chip after its fill (design notes, Search logic layout).
 
 ![S21, S11 and noise figure at the six corners](doc/plots/rf_curves.png)
 
@@ -109,4 +109,4 @@ The calibration bench runs in two passes. The first is the whole circuit on tran
 
 ## Run time
 
-One calibration pass (the whole circuit on transistors with the logic co-simulated, 121 cycles after enable) took 3 min at tt with the extracted core in the whole sign-off run, beside seven other passes on 8 cores, and the frozen 2 ns tone pass 38 s. The whole sign-off run of `signoff/luaten.toml`, with 23 calibration passes for cal, 7 for rf, 4 for hold and 1 for p1db, the loop bench at six corners and the planted fault, took 20 min 23 s on 8 cores and 117 CPU minutes. `signoff run signoff/hbt_core.toml` (DRC, LVS, extraction, the core bench at three corners and the layout fault) takes under a minute. The flow bench, which was not part of that run, takes about 2.5 min of wall time and 3 to 6 CPU minutes on 8 threads (`make flow` took 2 min 31 s and 375 s of CPU). The whole of `.ci/run` in a fresh clone with an empty HOME on commit a2cc96b, from the Python package install to the printed open items, took 26 min 45 s on 8 cores and 148 CPU minutes, close to the 30 minutes that CI aims at.
+One calibration pass (the whole circuit on transistors with the logic co-simulated, 121 cycles after enable) took 3 min at tt with the extracted core in the whole sign-off run, beside seven other passes on 8 cores, and the frozen 2 ns tone pass 38 s. The whole sign-off run of `signoff/luaten.toml`, with 23 calibration passes for cal, 7 for rf, 4 for hold and 1 for p1db, the loop bench at six corners and the planted fault, took 20 min 23 s on 8 cores and 117 CPU minutes. `signoff run signoff/hbt_core.toml` (DRC, LVS, extraction, the core bench at three corners and the layout fault) takes under a minute. The flow bench, which was not part of that run, adds one flow run: `make flow` took 2 min 31 s to 4 min 27 s of wall time and 375 to 510 s of CPU on 8 threads, with the machine shared. The whole of `.ci/run` in a fresh clone with an empty HOME on commit a2cc96b, from the Python package install to the printed open items, took 26 min 45 s on 8 cores and 148 CPU minutes, close to the 30 minutes that CI aims at.
