@@ -3,7 +3,7 @@ export PDK_ROOT
 CELLS := hbt_core match_in interstage interstage2 match_out bias_ref bias_dac strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout layout-plot venv test check tt blocks startup clean
+.PHONY: all netlist rtl layout layout-plot venv test check tt blocks startup flow clean
 
 all: netlist rtl layout
 
@@ -111,6 +111,10 @@ STARTUP_CASES ?=
 startup: venv
 	$(MAKE) blocks CORNER=$(CORNER) BLOCKS= RUN=build/startup/$(CORNER)
 	$(PYTHON) benches/startup.py build/startup/$(CORNER) $(STARTUP_CASES) | tee build/startup/$(CORNER)/startup.txt
+
+# the search logic through the stock flow, outside CI and sign-off; every run starts afresh
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build
