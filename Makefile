@@ -3,7 +3,7 @@ export PDK_ROOT
 CELLS := hbt_core match_in interstage interstage2 match_out bias_ref bias_dac strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout layout-plot venv test check tt blocks clean
+.PHONY: all netlist rtl layout layout-plot venv test check tt blocks model-params records records-plot clean
 
 all: netlist rtl layout
 
@@ -103,6 +103,37 @@ blocks: all
 	  (cd $$run && SPICE_USERINIT_DIR=$$PWD ngspice -b $$bench.sp > $$bench.log 2>&1) || { echo "$$bench failed, see $$run/$$bench.log"; exit 1; }; \
 	  echo "$$bench at $(CORNER):"; grep -E '^\w+ += ' $$run/$$bench.log | sed 's/^/  /'; \
 	done
+
+# fitted model parameters of one corner, from the model bench
+MODEL_RUN := build/signoff/luaten.sim.model/spec/model
+
+build/model/luaten_params_%.sv: benches/model.py benches/model_rf.sp luaten/model.py model/luaten_model.sv
+	@mkdir -p $(@D)
+	@rm -f $(MODEL_RUN)/$*/luaten_params.sv
+	signoff sim signoff/luaten.toml model --corner $* > build/model/model_$*.log 2>&1 || { cat build/model/model_$*.log; exit 1; }
+	cp $(MODEL_RUN)/$*/luaten_params.sv $@
+
+# the committed package is the one fitted at tt
+model-params: all venv
+	rm -f build/model/luaten_params_tt.sv
+	$(MAKE) build/model/luaten_params_tt.sv
+	cp build/model/luaten_params_tt.sv model/luaten_params.sv
+
+# long records of the model in Icarus, -40 to 105 C with the codes frozen at either end
+RECORD_CORNERS := tt slow_cold slow_hot fast_cold
+RECORD_SOURCES := model/luaten_model.sv model/luaten_records.sv
+record_params = $(if $(filter tt,$(1)),model/luaten_params.sv,build/model/luaten_params_$(1).sv)
+
+records: $(RECORD_CORNERS:%=build/records/%.csv)
+
+.SECONDEXPANSION:
+build/records/%.csv: $$(call record_params,$$*) $(RECORD_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s luaten_records -o build/records/$*.vvp $< $(RECORD_SOURCES)
+	vvp -n build/records/$*.vvp +out=$@
+
+records-plot: records
+	$(PYTHON) doc/plots/gain_vs_temperature.py build/records doc/plots/gain_vs_temperature.png
 
 clean:
 	rm -rf build

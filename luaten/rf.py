@@ -8,6 +8,7 @@ SOURCE_VOLTS = 2.0
 
 PORT_COLUMNS = ("frequency", "v1_re", "v1_im", "v2_re", "v2_im")
 NOISE_COLUMNS = ("frequency", "inoise_spectrum")
+GAIN_COLUMNS = ("frequency", "onoise_spectrum", "inoise_spectrum")
 
 
 def read_table(path, names):
@@ -56,6 +57,15 @@ def noise_figure_db(noise_path):
     table = read_table(noise_path, NOISE_COLUMNS)
     excess = table["inoise_spectrum"] ** 2 / (4 * BOLTZMANN * STANDARD_KELVIN * PORT_OHMS)
     return table["frequency"], 10 * np.log10(1 + excess)
+
+
+def noise_gain_db(noise_path):
+    """Frequencies and |S21| in dB from a noise run between 50 ohm ports, as output over input-referred noise."""
+    table = read_table(noise_path, GAIN_COLUMNS)
+    if np.any(table["inoise_spectrum"] <= 0):
+        raise ValueError(f"{noise_path}: an input noise is not positive")
+    # the ratio is the gain from the source EMF, and the incident wave is half of that EMF
+    return table["frequency"], 20 * np.log10(2 * table["onoise_spectrum"] / table["inoise_spectrum"])
 
 
 def in_band(frequency, values, low, high):

@@ -78,3 +78,23 @@ def simulated_temperatures(log):
     if not found:
         raise SimulationError(f"{log} names no analysis temperature")
     return found
+
+
+HEADER = ".include header.spice"
+
+
+def run_at_temperature(folder, template, name, celsius, lines=()):
+    """Run a deck at a temperature of its own, set after the corner's header, and check its log for it."""
+    path = deck(template, folder, name, [f".param celsius={celsius:g}", *lines])
+    text = path.read_text()
+    if HEADER not in text:
+        raise SimulationError(f"{template} includes no {HEADER}")
+    # ngspice keeps the last .temp and ignores .options temp against it, so this one follows the header
+    setting = path.with_name(f"{path.stem}_temperature.spice")
+    setting.write_text(f".temp {celsius:g}\n")
+    path.write_text(text.replace(HEADER, f"{HEADER}\n.include {setting.name}", 1))
+    figures = run(path)
+    used = set(simulated_temperatures(path.with_suffix(".log")))
+    if used != {float(celsius)}:
+        raise SimulationError(f"{name} ran at {sorted(used)} C, not at {celsius:g} C")
+    return figures

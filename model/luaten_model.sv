@@ -9,7 +9,7 @@ package luaten_bias_law;
     endfunction
 
     function automatic real lsb_ua(input real celsius);
-        return LSB_PER_IPTAT * iptat_ua(celsius);
+        return LSB_PER_IPTAT * (1.0 + LSB_TC * (celsius - 27.0)) * iptat_ua(celsius);
     endfunction
 
     function automatic real code_lsb(input logic [5:0] code);
@@ -26,7 +26,7 @@ package luaten_bias_law;
     endfunction
 
     function automatic real rf_ma(input logic [5:0] code, input real celsius);
-        return 8.0 * RF_TO_REPLICA * replica_ua(code, celsius) * 1e-3;
+        return 8.0 * RF_TO_REPLICA * (1.0 + RF_TC * (celsius - 27.0)) * replica_ua(code, celsius) * 1e-3;
     endfunction
 
     function automatic real rsense_ohm(input real celsius);
@@ -47,6 +47,131 @@ package luaten_bias_law;
         for (int code = 1; code < 64; code++)
             if (sense_volts(6'(code), celsius) + offset_volts <= target_volts(celsius, target_error))
                 ideal_code = code;
+    endfunction
+
+endpackage
+
+// small-signal law of the rf path, fitted at 24, 28, 32, 36 and 40 GHz
+package luaten_rf_law;
+    import luaten_params::*, luaten_bias_law::*;
+
+    localparam real NOMINAL_MA = 4.0;
+    localparam real LOW_GHZ = 24.0;
+    localparam real HIGH_GHZ = 40.0;
+    localparam real STEP_GHZ = 4.0;
+
+    // one fitted point: a constant, a term in the log of each stage current, and a quadratic in temperature
+    function automatic real law(input real nominal, stage1, stage2, stage3, tc1, tc2,
+                                input real i1_ma, i2_ma, i3_ma, celsius);
+        return nominal + stage1 * $ln(i1_ma / NOMINAL_MA) + stage2 * $ln(i2_ma / NOMINAL_MA)
+             + stage3 * $ln(i3_ma / NOMINAL_MA) + tc1 * (celsius - 27.0) + tc2 * (celsius - 27.0) ** 2;
+    endfunction
+
+    function automatic real s21_point_db(input int point, input real i1_ma, i2_ma, i3_ma, celsius);
+        case (point)
+            0: return law(S21_24G_NOMINAL, S21_24G_STAGE1, S21_24G_STAGE2, S21_24G_STAGE3, S21_24G_TC1, S21_24G_TC2,
+                          i1_ma, i2_ma, i3_ma, celsius);
+            1: return law(S21_28G_NOMINAL, S21_28G_STAGE1, S21_28G_STAGE2, S21_28G_STAGE3, S21_28G_TC1, S21_28G_TC2,
+                          i1_ma, i2_ma, i3_ma, celsius);
+            2: return law(S21_32G_NOMINAL, S21_32G_STAGE1, S21_32G_STAGE2, S21_32G_STAGE3, S21_32G_TC1, S21_32G_TC2,
+                          i1_ma, i2_ma, i3_ma, celsius);
+            3: return law(S21_36G_NOMINAL, S21_36G_STAGE1, S21_36G_STAGE2, S21_36G_STAGE3, S21_36G_TC1, S21_36G_TC2,
+                          i1_ma, i2_ma, i3_ma, celsius);
+            default: return law(S21_40G_NOMINAL, S21_40G_STAGE1, S21_40G_STAGE2, S21_40G_STAGE3, S21_40G_TC1,
+                                S21_40G_TC2, i1_ma, i2_ma, i3_ma, celsius);
+        endcase
+    endfunction
+
+    function automatic real nf_point_db(input int point, input real i1_ma, i2_ma, i3_ma, celsius);
+        case (point)
+            0: return law(NF_24G_NOMINAL, NF_24G_STAGE1, NF_24G_STAGE2, NF_24G_STAGE3, NF_24G_TC1, NF_24G_TC2,
+                          i1_ma, i2_ma, i3_ma, celsius);
+            1: return law(NF_28G_NOMINAL, NF_28G_STAGE1, NF_28G_STAGE2, NF_28G_STAGE3, NF_28G_TC1, NF_28G_TC2,
+                          i1_ma, i2_ma, i3_ma, celsius);
+            2: return law(NF_32G_NOMINAL, NF_32G_STAGE1, NF_32G_STAGE2, NF_32G_STAGE3, NF_32G_TC1, NF_32G_TC2,
+                          i1_ma, i2_ma, i3_ma, celsius);
+            3: return law(NF_36G_NOMINAL, NF_36G_STAGE1, NF_36G_STAGE2, NF_36G_STAGE3, NF_36G_TC1, NF_36G_TC2,
+                          i1_ma, i2_ma, i3_ma, celsius);
+            default: return law(NF_40G_NOMINAL, NF_40G_STAGE1, NF_40G_STAGE2, NF_40G_STAGE3, NF_40G_TC1, NF_40G_TC2,
+                                i1_ma, i2_ma, i3_ma, celsius);
+        endcase
+    endfunction
+
+    // linear in frequency between the fitted points
+    function automatic real between(input real ghz, input real below, input real above);
+        real place;
+        place = (ghz - LOW_GHZ) / STEP_GHZ - $floor((ghz - LOW_GHZ) / STEP_GHZ);
+        return below + (above - below) * place;
+    endfunction
+
+    function automatic int point_below(input real ghz);
+        if (ghz < LOW_GHZ || ghz > HIGH_GHZ)
+            $error("%0g GHz is outside the fitted band", ghz);
+        return ghz >= HIGH_GHZ ? 3 : int'($floor((ghz - LOW_GHZ) / STEP_GHZ));
+    endfunction
+
+    function automatic real s21_db(input real ghz, input real i1_ma, i2_ma, i3_ma, celsius);
+        int point = point_below(ghz);
+        if (ghz >= HIGH_GHZ)
+            return s21_point_db(4, i1_ma, i2_ma, i3_ma, celsius);
+        return between(ghz, s21_point_db(point, i1_ma, i2_ma, i3_ma, celsius),
+                       s21_point_db(point + 1, i1_ma, i2_ma, i3_ma, celsius));
+    endfunction
+
+    function automatic real nf_db(input real ghz, input real i1_ma, i2_ma, i3_ma, celsius);
+        int point = point_below(ghz);
+        if (ghz >= HIGH_GHZ)
+            return nf_point_db(4, i1_ma, i2_ma, i3_ma, celsius);
+        return between(ghz, nf_point_db(point, i1_ma, i2_ma, i3_ma, celsius),
+                       nf_point_db(point + 1, i1_ma, i2_ma, i3_ma, celsius));
+    endfunction
+
+    // the same figures at a code set, through the bias law
+    function automatic real s21_at_codes_db(input real ghz, input logic [5:0] code1, code2, code3,
+                                            input real celsius);
+        return s21_db(ghz, rf_ma(code1, celsius), rf_ma(code2, celsius), rf_ma(code3, celsius), celsius);
+    endfunction
+
+    function automatic real nf_at_codes_db(input real ghz, input logic [5:0] code1, code2, code3,
+                                           input real celsius);
+        return nf_db(ghz, rf_ma(code1, celsius), rf_ma(code2, celsius), rf_ma(code3, celsius), celsius);
+    endfunction
+
+    // lowest gain over the fitted points of the band
+    function automatic real s21_band_min_db(input logic [5:0] code1, code2, code3, input real celsius);
+        s21_band_min_db = s21_at_codes_db(LOW_GHZ, code1, code2, code3, celsius);
+        for (real ghz = LOW_GHZ + STEP_GHZ; ghz <= HIGH_GHZ; ghz += STEP_GHZ)
+            s21_band_min_db = $min(s21_band_min_db, s21_at_codes_db(ghz, code1, code2, code3, celsius));
+    endfunction
+
+endpackage
+
+// large-signal law at 32 GHz
+package luaten_linearity_law;
+    import luaten_bias_law::*, luaten_rf_law::*;
+
+    // anchor: the p1db bench at tt on commit 25d0900, -21.74 dBm input P1dB at 22.79 dB,
+    // with the codes its calibration found (34 on every stage)
+    localparam real ANCHOR_IP1DB_DBM = -21.74;
+    localparam real ANCHOR_GAIN_DB = 22.79;
+    localparam logic [5:0] ANCHOR_CODE = 6'd34;
+    localparam real ANCHOR_CELSIUS = 27.0;
+
+    // a memoryless cubic puts the input intercept 9.64 dB above the input P1dB
+    localparam real IIP3_OVER_IP1DB_DB = 9.64;
+
+    // the output stage limits first, so the output P1dB follows the square of its current
+    function automatic real op1db_dbm(input real i3_ma);
+        return ANCHOR_IP1DB_DBM + ANCHOR_GAIN_DB - 1.0
+             + 20.0 * $log10(i3_ma / rf_ma(ANCHOR_CODE, ANCHOR_CELSIUS));
+    endfunction
+
+    function automatic real ip1db_dbm(input logic [5:0] code1, code2, code3, input real celsius);
+        return op1db_dbm(rf_ma(code3, celsius)) - s21_at_codes_db(32.0, code1, code2, code3, celsius) + 1.0;
+    endfunction
+
+    function automatic real iip3_dbm(input logic [5:0] code1, code2, code3, input real celsius);
+        return ip1db_dbm(code1, code2, code3, celsius) + IIP3_OVER_IP1DB_DB;
     endfunction
 
 endpackage

@@ -1,0 +1,23 @@
+luaten rf path and bias chain at several frozen code sets, for the real-number model
+
+.include header.spice
+.include cells.spice
+.include spice/lna_rf.spice
+.include spice/luaten_analog.spice
+.include codes.spice
+.include benches/frozen_circuit.spice
+
+* the noise analysis is wrong under KLU
+.options sparse
+
+.csparam vlogic_level={vlogic}
+
+* ports of 50 ohm; their resistors are noiseless so that the noise figure counts the amplifier alone
+vp1 src1 0 dc 0 ac 2
+rp1 src1 rf_in 50 noisy=0
+vp2 src2 0 dc 0 ac 0
+rp2 src2 rf_out 50 noisy=0
+
+.include model_control.spice
+
+.end
