@@ -623,3 +623,351 @@ Temperature in the bench
 
 Pad capacitance of the first drawing
    The first drawing ran the collector stack and the emitter Metal2 pad over the whole 14.8 um width of the device and put the emitter via field below it, with 5 um stacks at the base. The extracted core then had 9.3 fF from e1, 8.3 fF from c1 and 5.8 fF from b1 to ground, and the rf bench at slow_hot, with the interstage and output networks that add the feed decoupling, gave a lowest S21 of 14.96 dB against 17.85 dB on the schematic. The via field now sits on the emitter strap, the collector stack is 7 um wide and the base stacks 3 um, which gives 6.4, 6.0 and 3.5 fF, and the same run gave 15.91 dB.
+
+Real-number model
+-----------------
+
+``model/luaten_model.sv`` describes the bias chain and the RF path in four packages, with every parameter in ``luaten_params`` (``model/luaten_params.sv``). The model bench writes that package at each corner, and the committed copy is the one fitted at tt (``make model-params``).
+
+The bias law gives the DAC current of a code as the LSB times the code's weight in LSB, which is FIXED_LSB for the always-on units plus BIT0_LSB to BIT5_LSB for the bits that are set. The LSB is LSB_PER_IPTAT times iptat, with a linear term LSB_TC about 27 C. The replica carries VB_RATIO times the DAC current, and each RF device RF_TO_REPLICA times eight replicas, with its own linear term RF_TC. The sense voltage is SENSE_RATIO times the DAC current in RSENSE_OHM (linear term RSENSE_TC), and the target voltage is the sense voltage of TARGET_LSB LSB. ``ideal_code`` returns the highest code whose sense voltage the comparator sees at or below the target.
+
+The RF law gives S21 and the noise figure in dB at 24, 28, 32, 36 and 40 GHz as a constant, plus a coefficient for each stage times the natural log of that stage's RF current over 4 mA, plus a linear and a quadratic term in the temperature from 27 C. Between the five frequencies the model interpolates linearly, and the lowest gain of the band is taken over the five points only. ``s21_at_codes_db`` and ``nf_at_codes_db`` take the three codes and the temperature through the bias law.
+
+The linearity law at 32 GHz assumes that the output stage compresses first, so the output P1dB follows the square of the stage 3 current. It is anchored on the p1db bench at tt on commit 25d0900 (-21.74 dBm input P1dB at 22.79 dB, codes 34, 27 C), and the input P1dB is the output P1dB less the model's S21 plus 1 dB. IIP3 is put 9.64 dB above the input P1dB, as for a memoryless cubic. Neither law has been compared with a transistor run away from its anchor.
+
+Fit
+~~~
+
+The ``model`` bench (``benches/model.py``, deck ``benches/model_rf.sp``) runs the whole analog top with the codes tied (``benches/frozen_circuit.spice``, ``calibration.tie_codes``), the extracted hbt_core and every other block from its schematic, without a calibration pass. One deck runs at each temperature, and the code sets are changed by ``alter`` between analyses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Operating points
+     - Noise runs (codes of stages 1, 2, 3)
+   * - the corner's
+     - (1, 2, 4), (8, 16, 32), (34, 34, 34)
+     - all at 0, 34 and 63, then one stage at 0 or 63 with the other two at 34 (nine)
+   * - the other end of the range, 105 C for tt
+     - (34, 34, 34)
+     - all at 0, 34 and 63
+   * - 27 C, -40 C for tt
+     -
+     - (34, 34, 34)
+
+Each noise run covers 24 to 40 GHz in five points. It gives the noise figure from the input-referred noise with a noiseless 50 ohm source, and \|S21\| as twice the output over the input-referred noise, which is the gain from the source EMF into the 50 ohm load. The device currents are read from the operating point that the noise run leaves, and vs and vt only from the explicit operating points. The DAC law is fitted by least squares over every code at the corner's temperature on the three DACs, with the LSB taken as the mean step (the sum of the bit currents over 63). TARGET_LSB is the DAC current whose sense voltage equals vt. The RF law is fitted at each frequency over the 13 noise runs, with the measured RF collector currents.
+
+The check runs the transistors at codes 22, 41 and 53, which no fit point uses, halfway between 27 C and the second temperature (66 C, or -6.5 C at the hot corners). The model is compiled with the fitted package in Icarus (``model/model_check.sv``), and ``s21_error_db`` is the difference of the two S21 figures at 32 GHz. The bench also prints the fitted parameters and the rms residual of each fit, and fails when a simulation, a measure or the Icarus run fails.
+
+Results
+~~~~~~~
+
+Every figure below is from ``signoff sim signoff/luaten.toml model --corner CORNER``, with the extracted hbt_core and the other blocks from their schematics. The CPU time is the user time of the whole command, run one corner at a time on commit cd5a629 while other work shared the machine (load average 3 to 5 on 8 cores). The same bench took 26 s at tt on a quieter machine.
+
+.. list-table:: Model against transistors at the check point
+   :header-rows: 1
+
+   * - Corner
+     - Check temperature
+     - S21 at 32 GHz, transistors
+     - S21 at 32 GHz, model
+     - s21_error_db
+     - dac_dnl_max_lsb
+     - CPU time
+   * - tt
+     - 66 C
+     - 23.381 dB
+     - 23.386 dB
+     - 0.005
+     - 0.026
+     - 40 s
+   * - slow_cold
+     - 66 C
+     - 23.118 dB
+     - 23.117 dB
+     - 0.001
+     - 0.036
+     - 44 s
+   * - slow_hot
+     - -6.5 C
+     - 22.330 dB
+     - 22.396 dB
+     - 0.066
+     - 0.028
+     - 51 s
+   * - fast_cold
+     - 66 C
+     - 23.057 dB
+     - 23.060 dB
+     - 0.002
+     - 0.029
+     - 54 s
+   * - crossed_slow_hot
+     - -6.5 C
+     - 19.756 dB
+     - 19.831 dB
+     - 0.075
+     - 0.028
+     - 50 s
+   * - crossed_fast_cold
+     - 66 C
+     - 25.490 dB
+     - 25.496 dB
+     - 0.006
+     - 0.029
+     - 51 s
+
+The row model_s21 (at most 1 dB) is met at all six corners. The residual of the S21 fits is 0.015 to 0.031 dB rms and that of the noise figure 0.004 to 0.018 dB rms. The hot corners miss by more, because their stage coefficients are fitted at 105 C and the check runs at -6.5 C. Stage 1 moves S21 by 1.85 dB per neper of its current at 105 C and by 2.24 dB at -40 C at the same process (slow_hot and slow_cold), which the law holds constant.
+
+.. list-table:: Fitted parameters, model bench at each corner
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - crossed_slow_hot
+     - crossed_fast_cold
+   * - LSB_PER_IPTAT
+     - 0.06103
+     - 0.06040
+     - 0.05970
+     - 0.06175
+     - 0.05970
+     - 0.06175
+   * - LSB_TC (ppm/K)
+     - 12
+     - 21
+     - 21
+     - 5
+     - 21
+     - 5
+   * - FIXED_LSB
+     - 172.74
+     - 173.13
+     - 175.51
+     - 171.60
+     - 175.51
+     - 171.60
+   * - BIT0_LSB to BIT5_LSB
+     - 1.009, 2.026, 3.990, 7.990, 15.991, 31.993
+     - 1.015, 2.036, 3.988, 7.987, 15.987, 31.987
+     - 0.990, 2.022, 3.977, 7.984, 15.998, 32.028
+     - 1.013, 2.029, 3.992, 7.991, 15.989, 31.986
+     - 0.990, 2.022, 3.977, 7.984, 15.998, 32.028
+     - 1.013, 2.029, 3.992, 7.991, 15.989, 31.986
+   * - TARGET_LSB
+     - 207.05
+     - 207.47
+     - 210.19
+     - 205.74
+     - 210.19
+     - 205.74
+   * - SENSE_RATIO
+     - 1.5787
+     - 1.5781
+     - 1.5758
+     - 1.5807
+     - 1.5769
+     - 1.5804
+   * - VB_RATIO
+     - 3.986
+     - 3.974
+     - 3.976
+     - 3.986
+     - 3.982
+     - 3.985
+   * - RF_TO_REPLICA
+     - 1.013
+     - 1.005
+     - 1.006
+     - 1.029
+     - 1.001
+     - 1.033
+   * - RSENSE_OHM at 27 C
+     - 1484.5
+     - 1693.7
+     - 1693.7
+     - 1279.9
+     - 1279.9
+     - 1693.7
+   * - S21 at 32 GHz, 4 mA a stage, 27 C (dB)
+     - 22.73
+     - 22.73
+     - 22.73
+     - 22.22
+     - 20.27
+     - 24.73
+   * - S21 at 32 GHz, stages 1, 2, 3 (dB per neper)
+     - 2.14, 0.73, 1.65
+     - 2.24, 0.76, 1.75
+     - 1.85, 1.21, 1.67
+     - 2.14, 0.62, 1.40
+     - 1.86, 1.17, 1.68
+     - 2.14, 0.57, 1.46
+   * - S21 at 32 GHz, temperature (mdB/K, mdB/K²)
+     - -0.92, -0.006
+     - -5.79, -0.020
+     - -5.59, -0.020
+     - 3.21, -0.009
+     - -2.74, -0.020
+     - 0.89, -0.009
+   * - NF at 32 GHz, 4 mA a stage, 27 C (dB)
+     - 2.93
+     - 3.31
+     - 3.31
+     - 2.66
+     - 3.58
+     - 2.43
+   * - NF at 32 GHz, stage 1 (dB per neper)
+     - -0.36
+     - -0.38
+     - -0.20
+     - -0.39
+     - -0.29
+     - -0.32
+   * - NF at 32 GHz, temperature (mdB/K)
+     - 9.2
+     - 10.6
+     - 10.4
+     - 8.3
+     - 10.7
+     - 8.0
+
+At fixed codes the stage currents rise in proportion to the absolute temperature, so most of the gain's temperature dependence sits in the current terms, and the temperature terms are small. slow_cold and slow_hot share the process and supply, and their fits, made from different temperatures, agree on S21 at 32 GHz within 0.01 dB in the records below. TARGET_LSB less FIXED_LSB puts the ideal code at 34 at every corner, as the whole-circuit calibrations find.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/dac_bit3_width.patch`` enters bit 3 of bias_dac with w=2u over two fingers instead of w=4u, so the bit carries 4 LSB instead of 8. The sign-off configuration rebuilds the netlists (``make -B netlist``) and expects the row dac_dnl to fail. The model bench in a scratch copy of the project with the patch applied gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Without the fault
+     - With the fault
+   * - dac_dnl_max_lsb
+     - 0.026
+     - 3.765
+   * - BIT3_LSB
+     - 7.990
+     - 4.235
+   * - other bits
+     - 1.009 to 31.993
+     - about 6.8% higher each (1.080 to 34.17)
+   * - LSB_PER_IPTAT
+     - 0.06103
+     - 0.05714
+   * - FIXED_LSB
+     - 172.74
+     - 184.50
+   * - TARGET_LSB
+     - 207.05
+     - 221.15
+   * - S21 at 32 GHz at 4 mA a stage
+     - 22.726 dB
+     - 22.728 dB
+   * - s21_error_db
+     - 0.005
+     - 0.009
+
+The LSB is the mean step, so the missing 4 LSB shrink it by 59/63 and every other weight grows by 63/59. The RF law is unchanged, and the model still agrees with the transistors, since it follows the faulty DAC. dac_dnl fails at every corner with the fault (3.735 at slow_cold, 3.778 at slow_hot, 3.747 at fast_cold, 3.778 at crossed_slow_hot, 3.747 at crossed_fast_cold, against at most 0.5).
+
+Long records
+~~~~~~~~~~~~
+
+``make records`` runs ``model/luaten_records.sv`` in Icarus with the package of tt, slow_cold, slow_hot and fast_cold from 5 C steps between -40 and 105 C, and writes ``build/records/CORNER.csv``. The codes are those that ``ideal_code`` keeps at -40 C and at 105 C. They are 34 at both ends at all four corners, so the two frozen sets give the same records. The figures below are from the model alone.
+
+.. list-table:: Records of the model, codes frozen at 34
+   :header-rows: 1
+
+   * - Corner of the package
+     - S21 at 32 GHz, -40 / 105 C
+     - Lowest S21 of the five points, -40 / 105 C
+     - NF at 32 GHz, -40 / 105 C
+     - Input P1dB at 32 GHz, -40 / 105 C
+     - IIP3 at 32 GHz, -40 / 105 C
+   * - tt
+     - 21.66 / 23.80 dB
+     - 17.67 / 19.17 dB
+     - 2.39 / 3.55 dB
+     - -22.89 / -20.64 dBm
+     - -13.25 / -11.00 dBm
+   * - slow_cold
+     - 21.80 / 23.29 dB
+     - 17.65 / 18.88 dB
+     - 2.70 / 4.08 dB
+     - -23.00 / -20.17 dBm
+     - -13.36 / -10.53 dBm
+   * - slow_hot
+     - 21.79 / 23.30 dB
+     - 17.64 / 18.89 dB
+     - 2.70 / 4.08 dB
+     - -22.99 / -20.18 dBm
+     - -13.35 / -10.54 dBm
+   * - fast_cold
+     - 21.03 / 23.62 dB
+     - 17.45 / 19.14 dB
+     - 2.18 / 3.18 dB
+     - -22.29 / -20.42 dBm
+     - -12.65 / -10.78 dBm
+
+S21 at 32 GHz rises steadily with temperature at every corner, and the lowest gain stays above the specification's 15 dB. The input P1dB is at or below the stretch figure of -22 dBm from -40 to 10 C with the packages of tt, slow_cold and slow_hot, and from -40 to -25 C with that of fast_cold, so the model misses the stretch row when cold.
+
+The hold bench, run for this comparison on commit cd5a629 (``signoff sim signoff/luaten.toml hold --corner slow_cold --at temp=-40,105`` and the same at fast_cold, extracted core), calibrated at one end of the range and run at the other with codes 34 every time. Against the model with the package of the same process and supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and supply
+     - Run at
+     - S21 at 32 GHz, hold bench
+     - Model
+     - Lowest S21, hold bench (119 points)
+     - Model (five points)
+   * - ss, 1.425 V
+     - 105 C
+     - 23.303 dB
+     - 23.289 dB
+     - 18.888 dB
+     - 18.881 dB
+   * - ss, 1.425 V
+     - -40 C
+     - 21.766 dB
+     - 21.798 dB
+     - 17.620 dB
+     - 17.649 dB
+   * - ff, 1.575 V
+     - 105 C
+     - 23.630 dB
+     - 23.615 dB
+     - 19.156 dB
+     - 19.143 dB
+   * - ff, 1.575 V
+     - -40 C
+     - 21.007 dB
+     - 21.028 dB
+     - 17.431 dB
+     - 17.450 dB
+
+These transistor points sit at the fit temperatures of their packages, so they check the bias law and the ideal code rather than the temperature law. ``doc/plots/gain_vs_temperature.py`` draws them with the records (``make records-plot``).
+
+.. image:: plots/gain_vs_temperature.png
+
+Failures and fixes in the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Operating points lost between plots
+   The first bench read every operating point at the end of the deck from the plots op1, op2 and so on, and stopped with "no such plot named op12" after nine of its 17 operating points had printed, so the plot names did not follow the analyses as assumed. The cause was not pursued. Each point now prints its figures into a file of its own as soon as it is solved, which also keeps solver notes of later analyses out of those lines.
+
+LSB counted twice
+   The first fit multiplied the per-LSB current, already in units of iptat, by the fitted LSB a second time, which left LSB_PER_IPTAT 16 times low and s21_error_db at 12.66 dB at tt. The temperature term is now fitted on the per-LSB current itself.
+
+Run time over its budget
+   With an operating point, two AC analyses (both ports) and a noise analysis per code set, the bench took 2 min 28 s of CPU at tt against about 60 s. Every AC and noise analysis solves the operating point again, at 1.3 to 2.2 s each on the sparse solver that the noise analysis needs. A single noise analysis now gives both \|S21\| and the noise figure, the currents are read from the operating point it leaves, and the far temperature keeps three code sets. The bench then took 26 s at tt.
+
+Array parameter in Icarus
+   Icarus 13 refused an unpacked array parameter of strings in the records module. The two set names are a variable.

@@ -1,0 +1,55 @@
+"""Writes doc/plots/gain_vs_temperature.png: S21 at 32 GHz with frozen codes, model against transistors.
+
+The model curves come from the records of `make records` (build/records/CORNER.csv). The transistor points are
+typed in from the hold bench, which calibrates the whole circuit at one end of the temperature range and runs the
+S-parameter pass at the other with the extracted core:
+signoff sim signoff/luaten.toml hold --corner slow_cold --at temp=-40,105 (and --corner fast_cold) on commit cd5a629.
+
+Run: .venv/bin/python doc/plots/gain_vs_temperature.py build/records doc/plots/gain_vs_temperature.png
+"""
+import csv
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+# process and supply of the records, and the hold bench's S21 at 32 GHz at the far temperature (dB)
+CURVES = {
+    "tt": ("tt, 1.5 V", {}),
+    "slow_cold": ("ss, 1.425 V", {105.0: 23.303, -40.0: 21.766}),
+    "fast_cold": ("ff, 1.575 V", {105.0: 23.630, -40.0: 21.007}),
+}
+
+
+def read_records(path):
+    with open(path) as table:
+        rows = list(csv.DictReader(table))
+    if not rows:
+        raise ValueError(f"{path}: no records")
+    return {name: [float(row[name]) for row in rows] for name in rows[0]}
+
+
+def main(records, output):
+    figure, axis = plt.subplots(figsize=(5.5, 3.4))
+    for corner, (label, transistors) in CURVES.items():
+        table = read_records(records / f"{corner}.csv")
+        line, = axis.plot(table["celsius"], table["s21_32g_cold_db"],
+                          label=f"model {label}, codes of -40 C ({int(table['cold_code'][0])})")
+        axis.plot(table["celsius"], table["s21_32g_hot_db"], ls="--", color=line.get_color(),
+                  label=f"model {label}, codes of 105 C ({int(table['hot_code'][0])})")
+        if transistors:
+            axis.plot(list(transistors), list(transistors.values()), "o", color=line.get_color(),
+                      label=f"hold bench {label}, calibrated at the other end")
+
+    axis.set(xlabel="temperature (C)", ylabel="S21 at 32 GHz (dB)", title="frozen codes over temperature")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
+if __name__ == "__main__":
+    main(pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2]))
