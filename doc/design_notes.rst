@@ -915,7 +915,7 @@ Long records
      - -22.29 / -20.42 dBm
      - -12.65 / -10.78 dBm
 
-S21 at 32 GHz rises steadily with temperature at every corner, and the lowest gain stays above the specification's 15 dB. The input P1dB is at or below the stretch figure of -22 dBm from -40 to 10 C with the packages of tt, slow_cold and slow_hot, and from -40 to -25 C with that of fast_cold, so the model misses the stretch row when cold.
+S21 at 32 GHz rises steadily with temperature at every corner, and the lowest gain stays above the specification's 15 dB. The input P1dB is at or below the stretch figure of -22 dBm from -40 to 10 C with the packages of tt, slow_cold and slow_hot, and from -40 to -25 C with that of fast_cold, so by the model the input P1dB falls short of the stretch figure when cold, where the p1db bench (tt, 27 C) does not run.
 
 The hold bench, run for this comparison on commit cd5a629 (``signoff sim signoff/luaten.toml hold --corner slow_cold --at temp=-40,105`` and the same at fast_cold, extracted core), calibrated at one end of the range and run at the other with codes 34 every time. Against the model with the package of the same process and supply:
 
