@@ -441,6 +441,63 @@ Fast and hot at low supply
 
 Every block bench was run once at ``fast_hot_low`` (ff with bcs passives, 1.425 V, 1.08 V, 105 C), a crossing that no sign-off corner covers. lna_ac, bias_dc and bias_settle are in the tables above, and the comparator offset in its own section. ``benches/cascode_ac.sp`` gives an fT of 195 GHz and 94 mS of \|Y21\| at 32 GHz with 0.48 V across the CE device, between its tt and fast_cold figures. ``benches/cosim_smoke.sp`` raises done 97 cycles after its restart. No block stopped working there.
 
+Start-up on transistors
+-----------------------
+
+``make startup CORNER=...`` runs the calibration pass of the cal bench three times on the whole circuit, outside CI. Every block is transistors from its schematic (hbt_core included, not its extraction), and cal_sar runs in Icarus through d_cosim. The three cases share ``benches/cal_circuit.spice`` with the cal bench and differ only in their start-up parameters.
+
+.. list-table:: Start-up cases (``benches/startup.py``)
+   :header-rows: 1
+
+   * - Case
+     - Supplies
+     - iptat
+     - rst_n released
+     - enable
+   * - iptat_lead
+     - settled from the operating point
+     - off in the operating point, on at 0.5 us with a 50 ns edge
+     - 0.5 us
+     - 2.5 us
+   * - enable_with_iptat
+     - settled from the operating point
+     - off in the operating point, on at 2.5 us with a 50 ns edge
+     - 0.5 us
+     - 2.5 us
+   * - supply_ramp
+     - vcc and vlogic rising from zero with a 0.2 us time constant
+     - rising from zero over the first 1 us
+     - 1.5 us
+     - 3 us
+
+The second case is the enable 2 us early against iptat, which the architecture forbids. It was expected to fail and did not.
+
+.. list-table:: ``make startup``, schematic, worst stage
+   :header-rows: 1
+
+   * - Corner
+     - iptat_lead
+     - enable_with_iptat
+     - supply_ramp
+   * - tt
+     - 97 cycles, codes 34 34 34, replica error 0.88%
+     - 97 cycles, codes 34 34 34, 0.88%
+     - 97 cycles, codes 34 34 34, 0.88%
+   * - slow_cold
+     - 97 cycles, codes 34 34 34, 0.45%
+     - 97 cycles, codes 34 34 34, 0.45%
+     - stopped by the solver (below)
+   * - slow_hot
+     - 97 cycles, codes 34 34 34, 0.18%
+     - 97 cycles, codes 34 34 34, 0.18%
+     - 97 cycles, codes 34 34 34, 0.18%
+   * - fast_cold
+     - 97 cycles, codes 34 34 34, 1.38%
+     - 97 cycles, codes 34 34 34, 1.38%
+     - 97 cycles, codes 34 34 34, 1.40%
+
+With enable at the iptat edge, the first strobe comes 70 cycles (1.4 us) after enable, when vgn is already within 0.1% of its final value (1.09 to 1.25 us on bias_settle). The decisions are ratiometric as well, because vs and vt both hang from vgn, so the 2 us lead is a margin of about 0.6 us rather than a bound. The plot of the calibration trace in the datasheet is the iptat_lead case at tt.
+
 Failures and fixes
 ------------------
 
@@ -457,7 +514,9 @@ Comparator offset at fast_cold
    In the first sign-off run, mismatch sample 4 at fast_cold ended with stages 2 and 3 ten LSB high and a replica error of 6.8%, against 6%. The inputs had settled to within 0.1 mV at every strobe, and vs2 and vs3 agreed within 0.2 mV, so the mirrors were not the cause. The comparators of those stages needed about +7 mV to switch. At 0.16 V of input common mode the internal nodes of the single-stage StrongARM reached 0.8 V within 1 ns, which put the input pair in triode well before the latch decided, so the latch mismatch reached the input undivided. The cell became a preamplifier with a 120u/1u PMOS pair, whose outputs cross the threshold of an NMOS-input latch while the pair is still saturated, followed by the same SR latch. Over seeds 101 to 108 of ``benches/strongarm_offset.sp`` the offset sigma is 0.45 mV at fast_cold, 0.49 mV at tt and 0.55 mV at slow_hot, and the decision at 10 mV of overdrive takes 2.2 to 5.5 ns. The same sample then ended at codes 28, 27 and 28 with a worst replica error of 2.5%.
 
 Calibration transient stalled during the supply ramp
-   With vcc ramped over 0.3 us and iptat applied later, the transient stopped with "timestep too small" on the replica cascode at the end of the ramp, after 3.7 CPU minutes. The HBTs sit at zero current with full vcc on them, where the kit's self-heating node stalls the solver. Ramping iptat with the supplies did not help. The calibration pass now starts from the operating point with the supplies and iptat present, and runs in about 40 s. A supply start-up check is therefore not part of the calibration pass and is listed as open.
+   With vcc ramped linearly over 0.3 us at tt and iptat applied later, the transient stopped with "timestep too small" on the replica cascode at the end of the ramp, after 3.7 CPU minutes. The HBTs sit at zero current with full vcc on them, where the kit's self-heating node stalls the solver. The calibration pass of the sign-off benches therefore starts from the operating point with the supplies and iptat present, and runs in about 40 s.
+
+   The start-up runs above then ramped vcc and vlogic linearly over 1 us with iptat rising alongside, so the HBTs carry current while the supply rises. tt and slow_hot started and calibrated, but slow_cold stopped at the end of the ramp on the replica cascode of stage 1 (QRC1, "timestep too small", 1.25e-21 s). The corner of the linear ramp was suspected, so the supplies now rise exponentially with a 0.2 us time constant. tt, slow_hot and fast_cold start and calibrate that way, and slow_cold still stops on QRC1, now at 0.34 us with vcc near 1.16 V. Adding ``rshunt=1e9`` and then relaxing reltol from 1e-4 to 1e-3 stopped it at the same instant on the same device. The stall is in the solver on a cold HBT with a rising supply, and it is listed as open.
 
 Replica cascode saturated hot at high supply
    With its base on a line fed from vcc, the replica cascode has a collector-emitter voltage of about 2 VBE - vcc. In the lna_rf operating point (ss models, 105 C, vcc = 1.575 V) it was 0.126 V, its base-collector junction was forward biased by 0.70 V, and 2.8 uA of the 5.2 uA it drew from its base line went to the collector, that is into the replica, where the loop does not see it. Each replica cascode now has its own base line, held one PMOS |VGS| (0.5 to 0.6 V) above vb by a sg13_hv PMOS follower fed from vcc through 7 kohm of rppd. At the same point the cascode then has 0.22 V across it, 0.58 V base-collector bias, and a base current of 2.49 uA, which is its normal value. When cold the follower turns off and the line rises towards vcc, so the replica collector-emitter voltage then matches the CE device again. The cost is up to 1% of RF-to-replica ratio at tt and fast_cold (1.016 and 1.023) and 26 uA of supply current.
@@ -507,8 +566,8 @@ Frozen operating point floating at rf_out
 Open points
 -----------
 
-Supply start-up
-   The calibration pass starts from the operating point, so the ramp of vcc and vlogic is not simulated on the whole circuit (see the failure above).
+Supply start-up at slow_cold
+   Start-up and calibration from a supply ramp are shown at tt, slow_hot and fast_cold (section Start-up on transistors). At slow_cold the solver stops on the cold replica cascode during the ramp after four recorded attempts (see the failure above).
 
 Pad capacitance
    The shunt branch of match_in is tuned with an assumed 20 fF pad at rf_in. It must be replaced by the pad's extracted value once the pad is drawn.
@@ -715,42 +774,6 @@ Constraints
      - 20 fF
      - crosses a pad and the board
 
-Real-number model
------------------
-
-``model/luaten_model.sv`` describes the bias chain and the RF path in four packages, with every parameter in ``luaten_params`` (``model/luaten_params.sv``). The model bench writes that package at each corner, and the committed copy is the one fitted at tt (``make model-params``).
-
-The bias law gives the DAC current of a code as the LSB times the code's weight in LSB, which is FIXED_LSB for the always-on units plus BIT0_LSB to BIT5_LSB for the bits that are set. The LSB is LSB_PER_IPTAT times iptat, with a linear term LSB_TC about 27 C. The replica carries VB_RATIO times the DAC current, and each RF device RF_TO_REPLICA times eight replicas, with its own linear term RF_TC. The sense voltage is SENSE_RATIO times the DAC current in RSENSE_OHM (linear term RSENSE_TC), and the target voltage is the sense voltage of TARGET_LSB LSB. ``ideal_code`` returns the highest code whose sense voltage the comparator sees at or below the target.
-
-The RF law gives S21 and the noise figure in dB at 24, 28, 32, 36 and 40 GHz as a constant, plus a coefficient for each stage times the natural log of that stage's RF current over 4 mA, plus a linear and a quadratic term in the temperature from 27 C. Between the five frequencies the model interpolates linearly, and the lowest gain of the band is taken over the five points only. ``s21_at_codes_db`` and ``nf_at_codes_db`` take the three codes and the temperature through the bias law.
-
-The linearity law at 32 GHz assumes that the output stage compresses first, so the output P1dB follows the square of the stage 3 current. It is anchored on the p1db bench at tt on commit 25d0900 (-21.74 dBm input P1dB at 22.79 dB, codes 34, 27 C), and the input P1dB is the output P1dB less the model's S21 plus 1 dB. IIP3 is put 9.64 dB above the input P1dB, as for a memoryless cubic. Neither law has been compared with a transistor run away from its anchor.
-
-Fit
-~~~
-
-The ``model`` bench (``benches/model.py``, deck ``benches/model_rf.sp``) runs the whole analog top with the codes tied (``benches/frozen_circuit.spice``, ``calibration.tie_codes``), the extracted hbt_core and every other block from its schematic, without a calibration pass. One deck runs at each temperature, and the code sets are changed by ``alter`` between analyses.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Temperature
-     - Operating points
-     - Noise runs (codes of stages 1, 2, 3)
-   * - the corner's
-     - (1, 2, 4), (8, 16, 32), (34, 34, 34)
-     - all at 0, 34 and 63, then one stage at 0 or 63 with the other two at 34 (nine)
-   * - the other end of the range, 105 C for tt
-     - (34, 34, 34)
-     - all at 0, 34 and 63
-   * - 27 C, -40 C for tt
-     -
-     - (34, 34, 34)
-
-Each noise run covers 24 to 40 GHz in five points. It gives the noise figure from the input-referred noise with a noiseless 50 ohm source, and \|S21\| as twice the output over the input-referred noise, which is the gain from the source EMF into the 50 ohm load. The device currents are read from the operating point that the noise run leaves, and vs and vt only from the explicit operating points. The DAC law is fitted by least squares over every code at the corner's temperature on the three DACs, with the LSB taken as the mean step (the sum of the bit currents over 63). TARGET_LSB is the DAC current whose sense voltage equals vt. The RF law is fitted at each frequency over the 13 noise runs, with the measured RF collector currents.
-
-The check runs the transistors at codes 22, 41 and 53, which no fit point uses, halfway between 27 C and the second temperature (66 C, or -6.5 C at the hot corners). The model is compiled with the fitted package in Icarus (``model/model_check.sv``), and ``s21_error_db`` is the difference of the two S21 figures at 32 GHz. The bench also prints the fitted parameters and the rms residual of each fit, and fails when a simulation, a measure or the Icarus run fails.
-
 Results
 ~~~~~~~
 
@@ -795,6 +818,45 @@ Density rules on a block
 
 Liberty cache shared between runs
    With TMPDIR set to /tmp, yosys left a cache of the merged Liberty in ``/tmp/yosys-liberty-scl-cache-0`` that a later run could read instead of the Liberty files. Each run now gets a temporary folder of its own under /tmp, short enough for yosys-abc, and removes it when it ends.
+
+Real-number model
+-----------------
+
+``model/luaten_model.sv`` describes the bias chain and the RF path in four packages, with every parameter in ``luaten_params`` (``model/luaten_params.sv``). The model bench writes that package at each corner, and the committed copy is the one fitted at tt (``make model-params``).
+
+The bias law gives the DAC current of a code as the LSB times the code's weight in LSB, which is FIXED_LSB for the always-on units plus BIT0_LSB to BIT5_LSB for the bits that are set. The LSB is LSB_PER_IPTAT times iptat, with a linear term LSB_TC about 27 C. The replica carries VB_RATIO times the DAC current, and each RF device RF_TO_REPLICA times eight replicas, with its own linear term RF_TC. The sense voltage is SENSE_RATIO times the DAC current in RSENSE_OHM (linear term RSENSE_TC), and the target voltage is the sense voltage of TARGET_LSB LSB. ``ideal_code`` returns the highest code whose sense voltage the comparator sees at or below the target.
+
+The RF law gives S21 and the noise figure in dB at 24, 28, 32, 36 and 40 GHz as a constant, plus a coefficient for each stage times the natural log of that stage's RF current over 4 mA, plus a linear and a quadratic term in the temperature from 27 C. Between the five frequencies the model interpolates linearly, and the lowest gain of the band is taken over the five points only. ``s21_at_codes_db`` and ``nf_at_codes_db`` take the three codes and the temperature through the bias law.
+
+The linearity law at 32 GHz assumes that the output stage compresses first, so the output P1dB follows the square of the stage 3 current. It is anchored on the p1db bench at tt on commit 25d0900 (-21.74 dBm input P1dB at 22.79 dB, codes 34, 27 C), and the input P1dB is the output P1dB less the model's S21 plus 1 dB. IIP3 is put 9.64 dB above the input P1dB, as for a memoryless cubic. Neither law has been compared with a transistor run away from its anchor.
+
+Fit
+~~~
+
+The ``model`` bench (``benches/model.py``, deck ``benches/model_rf.sp``) runs the whole analog top with the codes tied (``benches/frozen_circuit.spice``, ``calibration.tie_codes``), the extracted hbt_core and every other block from its schematic, without a calibration pass. One deck runs at each temperature, and the code sets are changed by ``alter`` between analyses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Operating points
+     - Noise runs (codes of stages 1, 2, 3)
+   * - the corner's
+     - (1, 2, 4), (8, 16, 32), (34, 34, 34)
+     - all at 0, 34 and 63, then one stage at 0 or 63 with the other two at 34 (nine)
+   * - the other end of the range, 105 C for tt
+     - (34, 34, 34)
+     - all at 0, 34 and 63
+   * - 27 C, -40 C for tt
+     -
+     - (34, 34, 34)
+
+Each noise run covers 24 to 40 GHz in five points. It gives the noise figure from the input-referred noise with a noiseless 50 ohm source, and \|S21\| as twice the output over the input-referred noise, which is the gain from the source EMF into the 50 ohm load. The device currents are read from the operating point that the noise run leaves, and vs and vt only from the explicit operating points. The DAC law is fitted by least squares over every code at the corner's temperature on the three DACs, with the LSB taken as the mean step (the sum of the bit currents over 63). TARGET_LSB is the DAC current whose sense voltage equals vt. The RF law is fitted at each frequency over the 13 noise runs, with the measured RF collector currents.
+
+The check runs the transistors at codes 22, 41 and 53, which no fit point uses, halfway between 27 C and the second temperature (66 C, or -6.5 C at the hot corners). The model is compiled with the fitted package in Icarus (``model/model_check.sv``), and ``s21_error_db`` is the difference of the two S21 figures at 32 GHz. The bench also prints the fitted parameters and the rms residual of each fit, and fails when a simulation, a measure or the Icarus run fails.
+
+Results
+~~~~~~~
 
 Every figure below is from ``signoff sim signoff/luaten.toml model --corner CORNER``, with the extracted hbt_core and the other blocks from their schematics. The CPU time is the user time of the whole command, run one corner at a time on commit cd5a629 while other work shared the machine (load average 3 to 5 on 8 cores). The same bench took 26 s at tt on a quieter machine.
 
