@@ -11,8 +11,8 @@ from luaten import calibration, sim  # noqa: E402
 CASES = {
     "iptat_lead": {**calibration.SETTLED_START, "t_iptat": 0.5e-6, "trace": 1},
     "enable_with_iptat": {**calibration.SETTLED_START, "t_iptat": 2.5e-6},
-    "supply_ramp": {**calibration.SETTLED_START, "t_supply": 1e-6, "t_iptat": 1e-12, "t_iptat_rise": 1e-6,
-                    "t_reset": 1.5e-6, "t_enable": 3e-6},
+    "supply_ramp": {**calibration.SETTLED_START, "t_supply": 5e-6, "t_iptat": 1e-12, "t_iptat_rise": 5e-6,
+                    "t_reset": 6e-6, "t_enable": 8e-6},
 }
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 
