@@ -92,8 +92,7 @@ module cal_sar_tb;
     int checked [CHECKS];
     int failed [CHECKS];
 
-    function automatic string check_name(input check_t which);
-        string name = which.name();
+    function automatic string lower(input string name);
         for (int index = 0; index < name.len(); index++)
             if (name[index] >= "A" && name[index] <= "Z") name[index] = name[index] + 8'd32;
         return name;
@@ -105,7 +104,7 @@ module cal_sar_tb;
             failed[which]++;
             failures++;
             case_failures++;
-            $display("FAIL %s, case %0d (%s): %s", check_name(which), case_index, case_label, detail);
+            $display("FAIL %s, case %0d (%s): %s", lower(which.name()), case_index, case_label, detail);
         end
     endfunction
 
@@ -256,7 +255,7 @@ module cal_sar_tb;
             target_error[stage] = uniform(-0.2, 0.18);
             offset[stage] = uniform(-5e-3, 5e-3);
         end
-        case_label = $sformatf("%s, %0.1f C", kind.name(), temperature);
+        case_label = $sformatf("%s, %0.1f C", lower(kind.name()), temperature);
         case_failures = 0;
 
         iptat_on = 1'b0;
@@ -314,7 +313,7 @@ module cal_sar_tb;
             run_case(sequence_t'(case_index % SEQUENCES));
 
         for (check_t which = which.first(); ; which = which.next()) begin
-            $display("check %-24s %6d run %6d failed", check_name(which), checked[which], failed[which]);
+            $display("check %-24s %6d run %6d failed", lower(which.name()), checked[which], failed[which]);
             if (which == which.last()) break;
         end
         $display("failures = %0d", failures);
