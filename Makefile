@@ -3,7 +3,7 @@ export PDK_ROOT
 CELLS := hbt_core match_in interstage interstage2 match_out bias_ref bias_dac strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout layout-plot venv test check tt blocks clean
+.PHONY: all netlist rtl layout layout-plot venv test check tt blocks logic-sweep clean
 
 all: netlist rtl layout
 
@@ -103,6 +103,17 @@ blocks: all
 	  (cd $$run && SPICE_USERINIT_DIR=$$PWD ngspice -b $$bench.sp > $$bench.log 2>&1) || { echo "$$bench failed, see $$run/$$bench.log"; exit 1; }; \
 	  echo "$$bench at $(CORNER):"; grep -E '^\w+ += ' $$run/$$bench.log | sed 's/^/  /'; \
 	done
+
+# the search over gaussian comparator offsets, targets and temperatures, outside CI
+SWEEP_SEED ?= 1
+SWEEP_CASES ?= 4000
+SWEEP_RUN ?= build/logic_sweep/seed$(SWEEP_SEED)
+
+logic-sweep:
+	@mkdir -p $(SWEEP_RUN)
+	iverilog -g2012 -s cal_sar_tb -o $(SWEEP_RUN)/cal_sar_tb.vvp model/luaten_params.sv model/luaten_model.sv rtl/cal_sar.sv rtl/cal_sar_tb.sv
+	cd $(SWEEP_RUN) && vvp -n cal_sar_tb.vvp +sweep +seed=$(SWEEP_SEED) +cases=$(SWEEP_CASES) > sweep.log 2>&1; status=$$?; \
+	cat sweep.log; test $$status -eq 0 && grep -q '^failed_cases = ' sweep.log
 
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@ module cal_sar_tb;
     localparam int DONE_LIMIT = 120;
     localparam int DESIGN_CYCLES = 97;
     localparam int STROBES = 6;
+    localparam int SYNC_AND_WAIT = 2 + 64;
     localparam real SETTLE_NS = 4 * CLOCK_NS;
 
     // state encoding of cal_sar, read only to confirm that a sequence hit its state
@@ -69,6 +70,7 @@ module cal_sar_tb;
         CODES_MID_BEFORE_SEARCH,
         DONE_LATENCY,
         DONE_CYCLES,
+        FIRST_STROBE,
         STROBE_COUNT,
         CODE_ACCURACY,
         CODES_FROZEN,
@@ -83,7 +85,7 @@ module cal_sar_tb;
         SECOND_ENABLE_IGNORED
     } check_t;
 
-    localparam int CHECKS = 16;
+    localparam int CHECKS = SECOND_ENABLE_IGNORED + 1;
 
     int failures = 0;
     int case_index = 0;
@@ -186,6 +188,7 @@ module cal_sar_tb;
     // raise enable and follow one calibration to done; the cycle count runs from the enable edge
     task automatic calibrate(input string attempt);
         int start_cycle, start_strobes, latency;
+        int first_strobe = -1;
         bit finished = 1'b0;
         enable = 1'b1;
         start_cycle = cycle;
@@ -194,8 +197,12 @@ module cal_sar_tb;
             @(negedge clk);
             if (strobes == start_strobes)
                 check(CODES_MID_BEFORE_SEARCH, all_mid() && !done, codes_text());
+            else if (strobes == start_strobes + 1 && first_strobe < 0)
+                first_strobe = cycle - start_cycle;
             finished = done;
         end
+        check(FIRST_STROBE, first_strobe >= SYNC_AND_WAIT,
+              $sformatf("%s: first strobe %0d cycles after enable", attempt, first_strobe));
         latency = cycle - start_cycle;
         check(DONE_LATENCY, finished && latency <= DONE_LIMIT,
               finished ? $sformatf("%s: done %0d cycles after enable", attempt, latency)
@@ -301,16 +308,87 @@ module cal_sar_tb;
         endcase
     endtask
 
+    // sweep record: code against the ideal code, and replica current against its target
+    localparam real BIN_PCT = 0.25;
+    localparam int BINS = 24;
+
+    int code_errors [-3:3];
+    int code_errors_beyond = 0;
+    int replica_bins [0:BINS + 1];
+    int failed_cases = 0;
+    real replica_sum = 0.0, replica_square_sum = 0.0, replica_low = 1e9, replica_high = -1e9;
+
+    function automatic real replica_error_pct(input int stage);
+        real target_ua = VB_RATIO * lsb_ua(temperature) * TARGET_LSB * (1.0 + target_error[stage]);
+        return 100.0 * (replica_ua(code_of(stage), temperature) / target_ua - 1.0);
+    endfunction
+
+    task automatic sweep_case();
+        temperature = uniform(-40.0, 105.0);
+        for (int stage = 1; stage <= 3; stage++) begin
+            target_error[stage] = uniform(-0.15, 0.12);
+            offset[stage] = gaussian(1e-3);
+        end
+        case_label = $sformatf("sweep, %0.1f C", temperature);
+        case_failures = 0;
+
+        reset_part();
+        calibrate("sweep");
+        for (int stage = 1; stage <= 3; stage++) begin
+            int error = code_of(stage) - ideal_code(temperature, target_error[stage], offset[stage]);
+            real replica = replica_error_pct(stage);
+            int bin = int'($floor(replica / BIN_PCT)) + BINS / 2 + 1;
+            if (error < -3 || error > 3) code_errors_beyond++;
+            else code_errors[error]++;
+            replica_bins[bin < 0 ? 0 : bin > BINS + 1 ? BINS + 1 : bin]++;
+            replica_sum += replica;
+            replica_square_sum += replica * replica;
+            if (replica < replica_low) replica_low = replica;
+            if (replica > replica_high) replica_high = replica;
+        end
+        cycles(5);
+        enable = 1'b0;
+        if (case_failures > 0) failed_cases++;
+    endtask
+
+    task automatic sweep_report();
+        real mean = replica_sum / (3 * cases);
+        $display("code against ideal code, %0d stage calibrations:", 3 * cases);
+        for (int error = -3; error <= 3; error++)
+            $display("  %+0d lsb %8d", error, code_errors[error]);
+        $display("  beyond %6d", code_errors_beyond);
+        $display("replica current against target (%%):");
+        $display("  below %+5.2f %8d", -BIN_PCT * BINS / 2, replica_bins[0]);
+        for (int bin = 1; bin <= BINS; bin++)
+            $display("  %+5.2f to %+5.2f %8d", BIN_PCT * (bin - 1 - BINS / 2), BIN_PCT * (bin - BINS / 2), replica_bins[bin]);
+        $display("  above %+5.2f %8d", BIN_PCT * BINS / 2, replica_bins[BINS + 1]);
+        $display("replica_error_mean_pct = %0.3f", mean);
+        $display("replica_error_sigma_pct = %0.3f", $sqrt(replica_square_sum / (3 * cases) - mean * mean));
+        $display("replica_error_low_pct = %0.3f", replica_low);
+        $display("replica_error_high_pct = %0.3f", replica_high);
+        $display("failed_cases = %0d", failed_cases);
+    endtask
+
     initial begin
         void'($value$plusargs("seed=%d", seed));
+        sweep = $test$plusargs("sweep");
+        if (sweep) cases = 4000;
         void'($value$plusargs("cases=%d", cases));
-        $display("seed %0d, %0d cases", seed, cases);
+        $display("seed %0d, %0d cases%s", seed, cases, sweep ? ", sweep" : "");
 
         // the first draws after seeding are small
         repeat (4) void'($urandom(seed));
 
-        for (case_index = 0; case_index < cases; case_index++)
-            run_case(sequence_t'(case_index % SEQUENCES));
+        if (sweep) begin
+            iptat_on = 1'b1;
+            cycles(110);
+            for (case_index = 0; case_index < cases; case_index++)
+                sweep_case();
+            sweep_report();
+        end else begin
+            for (case_index = 0; case_index < cases; case_index++)
+                run_case(sequence_t'(case_index % SEQUENCES));
+        end
 
         for (check_t which = which.first(); ; which = which.next()) begin
             $display("check %-24s %6d run %6d failed", lower(which.name()), checked[which], failed[which]);
