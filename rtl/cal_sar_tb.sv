@@ -374,7 +374,8 @@ module cal_sar_tb;
         sweep = $test$plusargs("sweep");
         if (sweep) cases = 4000;
         void'($value$plusargs("cases=%d", cases));
-        $display("seed %0d, %0d cases%s", seed, cases, sweep ? ", sweep" : "");
+        if (sweep) $display("seed %0d, %0d sweep cases", seed, cases);
+        else $display("seed %0d, %0d cases", seed, cases);
 
         // the first draws after seeding are small
         repeat (4) void'($urandom(seed));
