@@ -623,3 +623,160 @@ Temperature in the bench
 
 Pad capacitance of the first drawing
    The first drawing ran the collector stack and the emitter Metal2 pad over the whole 14.8 um width of the device and put the emitter via field below it, with 5 um stacks at the base. The extracted core then had 9.3 fF from e1, 8.3 fF from c1 and 5.8 fF from b1 to ground, and the rf bench at slow_hot, with the interstage and output networks that add the feed decoupling, gave a lowest S21 of 14.96 dB against 17.85 dB on the schematic. The via field now sits on the emitter strap, the collector stack is 7 um wide and the base stacks 3 um, which gives 6.4, 6.0 and 3.5 fF, and the same run gave 15.91 dB.
+
+Search logic verification
+-------------------------
+
+cal_sar is verified in Icarus around the real-number model of the bias chain (``model/luaten_model.sv``, with the design values of ``model/luaten_params.sv``). The model gives each stage a sense and a target voltage that both hang from vgn, so vgn settles after iptat with its own time constant and the sense node settles after every trial code. Each comparator decides on the rising strobe with its offset in volts and holds its output between strobes. The bench compares each final code with ``luaten_bias_law::ideal_code``, the highest code whose sense voltage plus offset is at or below the target.
+
+Testbench
+~~~~~~~~~
+
+``rtl/cal_sar_tb.sv`` runs with a 50 MHz clock. The plusarg ``+seed`` (default 1) seeds ``$urandom`` and ``+cases`` (default 135, 15 of each sequence, about 11 s) sets the number of cases. The sequences take turns case by case. Every case begins with iptat off and a reset, and draws for each stage a target error between -0.20 and +0.18, which puts the ideal code from about 7 below code 0 to about 8 above code 63, and a comparator offset between -5 mV and +5 mV. The temperature is drawn between -40 and 105 C, with every seventh case at -40 C and the next at 105 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequence
+     - Stimulus
+   * - normal
+     - iptat on 100 to 119 cycles (2.0 to 2.4 us) before enable, enable falls 1 to 20 cycles after done
+   * - held
+     - as normal, with enable held high until 150 cycles after done
+   * - second_enable
+     - enable falls after done and rises again 5 to 14 cycles later, and stays high for 150 cycles
+   * - early_enable
+     - iptat and enable rise together, so vgn is still settling during the wait
+   * - reset_wait, reset_search
+     - reset asserted 3 to 62 or 66 to 95 cycles after enable, enable low before reset is released, then a new calibration
+   * - drop_wait, drop_search
+     - enable falls 1 to 63 or 64 to 93 cycles after enable, then a new calibration
+   * - drop_finish
+     - enable falls 94 cycles after enable, so the sequencer sees it in FINISH one cycle before done would rise, then a new calibration
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Passes when
+   * - reset_state
+     - codes at mid-scale (100000), done and cmp_clk low, 1 ns into reset and 3 cycles after its release
+   * - codes_mid_before_search
+     - codes at mid-scale and done low at every clock from enable to the first strobe
+   * - done_latency
+     - done rises within 120 cycles of enable
+   * - done_cycles
+     - done rises exactly 97 cycles after enable
+   * - first_strobe
+     - the first strobe comes at least 66 cycles (synchroniser and wait) after enable
+   * - strobe_count
+     - exactly six strobes between enable and done
+   * - strobe_settle
+     - the codes have not changed for at least 80 ns when cmp_clk rises
+   * - strobe_width
+     - cmp_clk is high for one clock period
+   * - code_accuracy
+     - each code within one LSB of its ideal code
+   * - codes_frozen, done_held, cmp_clk_low_after_done
+     - while done is high, at every clock, the codes equal those at the rise of done, done stays high without reset and cmp_clk stays low, and no strobe rises
+   * - reset_mid_calibration
+     - 1 ns after reset is asserted in the wait or the search, codes at mid-scale and done and cmp_clk low
+   * - enable_fall_mid_scale
+     - 5 cycles after enable falls in the wait, the search or FINISH, codes at mid-scale and done and cmp_clk low
+   * - sequence_reached
+     - the interrupt met the state that the sequence aims at, read from the state register of cal_sar
+   * - idle_after_interrupt
+     - after an interrupt the codes stay at mid-scale with no strobe and done low for 10 cycles
+   * - second_enable_ignored
+     - after the second rising edge done stays high and no strobe comes
+
+The testbench prints each failing check with its case, sequence, temperature, stage, code, ideal code, target error and offset, then a count of the checks run and failed by name, and ``failures = N``.
+
+Reset test
+~~~~~~~~~~
+
+``rtl/cal_sar_reset_tb.sv`` holds reset low from time zero, so no falling edge reaches the asynchronous reset and the first clock applies it. The comparator outputs are driven unknown until their first strobe, as a latch powers up. From the first falling clock edge after the first rising one, every output (code1 to code3, cmp_clk and done) is sampled at each falling clock edge through reset, 110 cycles with iptat on, the first enable and done, and 10 cycles after done. Each sample with an X or Z bit counts towards ``unknown_outputs``. The test stops with an error if done does not rise within 200 cycles of enable.
+
+Sign-off bench
+~~~~~~~~~~~~~~
+
+The command bench ``logic`` (``benches/logic.py``, with ``no_corners``) compiles both testbenches from ``model/luaten_params.sv``, ``model/luaten_model.sv`` and ``rtl/cal_sar.sv`` into the run folder, runs them with their default plusargs and prints ``failures`` and ``unknown_outputs``. It exits non-zero when iverilog or vvp fails or a figure is printed other than once. It never uses ``build/cal_sar.vvp``, so a fault applied to a copy of ``rtl/cal_sar.sv`` is what runs. The last run, ``signoff sim signoff/luaten.toml logic --corner tt``, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - logic.failures (cal_sar_tb, seed 1, 135 cases, 29849 checks)
+     - 0
+     - at most 0
+   * - logic.unknown_outputs (cal_sar_reset_tb, 220 samples of 5 outputs)
+     - 0
+     - at most 0
+
+The planted fault ``tests/faults/stage3_comparator_index.patch`` makes stage 3 latch its bits from the comparator of stage 2, so the third stage takes the code of the second. On a patched copy the same command gave ``failures = 131``, all of them code_accuracy on stage 3. In the other 4 of the 135 cases the ideal codes of stages 2 and 3 happened to lie within one LSB of each other. The reset test still gave 0, as expected for this fault.
+
+Enable with iptat
+~~~~~~~~~~~~~~~~~
+
+In the early_enable cases iptat rises with enable, so vgn starts from zero at the enable edge. The codes were all within one LSB of ideal. With the model's vgn time constant of 170 ns, vgn has reached 0.99972 of its final value by the first strobe, 70 cycles after enable. The decision compares vs with vt, and both scale with vgn, so only the comparator offset, which is fixed in volts, gains weight (by 1/vgn) while vgn is low. To see the margin, a scratch copy of the testbench that raised iptat 60 cycles after enable (vgn 0.673 at the first strobe) over 60 cases gave 2 codes of 180 two LSB above ideal, both with offsets near -4 mV. The transistor circuit may settle vgn more slowly than the model's design value (1 to 3 us was estimated in the review before the diode was resized), so the early case on transistors still needs its own run.
+
+Calibration sweep
+~~~~~~~~~~~~~~~~~
+
+``make logic-sweep`` (``SWEEP_SEED``, default 1, ``SWEEP_CASES``, default 4000) runs the testbench with ``+sweep``. Every case keeps iptat on, resets, draws a temperature between -40 and 105 C and, for each stage, a target error between -0.15 and +0.12 (ideal code about 4 to 59) and a Gaussian comparator offset of 1 mV sigma, then calibrates with every check of the normal sequence active. The replica error is ``replica_ua`` of the final code against the replica current at which the sense voltage equals the target exactly. Each run takes about 3 min. Two runs gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Seed 1
+     - Seed 2
+   * - cases (stage calibrations)
+     - 4000 (12000)
+     - 4000 (12000)
+   * - code one LSB below ideal
+     - 133
+     - 130
+   * - code at ideal
+     - 11732
+     - 11747
+   * - code one LSB above ideal
+     - 135
+     - 123
+   * - code further from ideal
+     - 0
+     - 0
+   * - replica error, mean
+     - -0.253%
+     - -0.252%
+   * - replica error, sigma
+     - 0.377%
+     - 0.373%
+   * - replica error, lowest and highest
+     - -1.912%, +1.314%
+     - -1.742%, +1.328%
+   * - failed cases
+     - 0
+     - 0
+
+The mean of -0.25% is half an LSB, because the search keeps the highest code at or below the target. The sigma is that of a uniform quantisation of one LSB (0.14%) and of a 1 mV offset on about 300 mV of sense voltage (0.33%) together. The codes one LSB off ideal come from decisions within a fraction of an LSB of the threshold, where the sense node still carries 0.8% of the last trial step after 80 ns (4.8 time constants of 16.5 ns).
+
+Failures and fixes in the logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No check of the testbench or of the reset test failed on ``rtl/cal_sar.sv``, so cal_sar is unchanged, and the transistor benches and the flow run the same logic as before.
+
+Reset check of the first case
+   The first version of the testbench started with reset already low, and its first reset_state check saw every output unknown. The flip-flops of cal_sar take reset on the falling edge of rst_n or at the next clock, and a reset that is low from time zero has no falling edge in simulation. The testbench now starts with reset high, so each case's reset has an edge. The reset test holds reset low from time zero on purpose and samples from the first clock on.
+
+Not covered
+~~~~~~~~~~~
+
+- Enable held high through a reset. The synchroniser is reset with the rest, so the held level is taken as a new edge when reset is released, and a scratch run showed a full calibration with done 97 cycles after the release. The architecture does not say whether this is intended, so no check holds it either way.
+- Enable pulses shorter than a clock period, and metastability of the synchroniser, which Icarus does not model.
+- Unknown levels on enable or on cmp after the first strobe.
+- The fitted parameters of the model, which will replace the design values, and any settling of vs and vt slower than the model's 16.5 ns.
+- The gate-level netlist of the stock flow, which has not been run yet.
+- The early enable on transistors, which stays on ``signoff/pending``.

@@ -41,7 +41,7 @@ All figures are from the whole sign-off run `signoff run signoff/luaten.toml` on
 
 The rows at 105 C and 1.575 V (slow_hot models) give a replica error of 1.28%, a lowest S21 of 18.96 dB and a replica cascode collector-emitter voltage of 0.487 V. A part calibrated at one end of the temperature range and run at the other, with its codes frozen (hold bench, ss at 1.425 V and ff at 1.575 V, both ways), keeps its replica within 1.63% of the target, a lowest S21 of at least 17.43 dB, and S21 at 32 GHz between 21.01 and 23.63 dB, within 1.79 dB of tt.
 
-The gain of the 32 GHz tone over the 16 mismatch samples lies between 20.8 and 23.4 dB, which includes the 10% area sigma that the kit gives every npn13G2 and that no replica loop can see. The drawn core passes its own configuration (`signoff run signoff/hbt_core.toml`): zero DRC errors, an LVS match, and S21 at 32 GHz around the extracted core with PTAT replica feeds of 22.77 dB (tt), 23.27 dB (slow_hot) and 20.98 dB (fast_cold). The model, logic bench, reset test and flow rows are not built yet and stand in `signoff/pending`, with the other open items.
+The gain of the 32 GHz tone over the 16 mismatch samples lies between 20.8 and 23.4 dB, which includes the 10% area sigma that the kit gives every npn13G2 and that no replica loop can see. The drawn core passes its own configuration (`signoff run signoff/hbt_core.toml`): zero DRC errors, an LVS match, and S21 at 32 GHz around the extracted core with PTAT replica feeds of 22.77 dB (tt), 23.27 dB (slow_hot) and 20.98 dB (fast_cold). The model and flow rows are not built yet and stand in `signoff/pending`, with the other open items. The logic bench and the reset test (`signoff sim signoff/luaten.toml logic --corner tt`, in Icarus around the real-number bias model) gave 0 failed checks and 0 unknown outputs.
 
 ![S21, S11 and noise figure at the six corners](doc/plots/rf_curves.png)
 
@@ -66,7 +66,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 
 It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivlng`), Icarus Verilog, xschem, Magic, netgen and KLayout (layout, DRC and LVS), GNU make, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are numpy and scikit-rf (S-parameter and noise-figure reduction), matplotlib (plots) and pytest (tests), listed in `requirements.txt`.
 
-Block testbenches that are not part of sign-off run from make at one corner, for example `make blocks CORNER=slow_hot BLOCKS="lna_ac bias_dc"`. The comparator offset runs with the kit's mismatch models: `make blocks BLOCKS=strongarm_offset CORNER=fast_cold MISMATCH=_mismatch`.
+`make logic-sweep` runs the search over 4000 cases of Gaussian comparator offset, target and temperature around the model (about 3 min) and prints the spread of the codes and of the replica error. Block testbenches that are not part of sign-off run from make at one corner, for example `make blocks CORNER=slow_hot BLOCKS="lna_ac bias_dc"`. The comparator offset runs with the kit's mismatch models: `make blocks BLOCKS=strongarm_offset CORNER=fast_cold MISMATCH=_mismatch`.
 
 ## Layout of the project
 
@@ -75,7 +75,7 @@ Block testbenches that are not part of sign-off run from make at one corner, for
 | `xschem/` | leaf cells: hbt_core, match_in, interstage, interstage2, match_out, bias_ref, bias_dac, strongarm |
 | `layout/` | the drawn hbt_core: a Magic script and the KLayout script that writes the kit's PCells it places |
 | `spice/` | coil and transformer models, the RF level lna_rf, the analog top luaten_analog, the d_cosim wrapper of the logic |
-| `rtl/cal_sar.sv` | the calibration search |
+| `rtl/` | the calibration search cal_sar, its self-checking testbench and its reset test |
 | `benches/` | sign-off benches (cal, rf, p1db, hold, loop and their decks) and block testbenches |
 | `luaten/` | tone, S-parameter and noise-figure reduction, calibration pass handling |
 | `tests/` | pytest tests, test cases and planted faults |
