@@ -11,13 +11,12 @@ SOURCES = ["model/luaten_params.sv", "model/luaten_model.sv", "rtl/cal_sar.sv"]
 TESTBENCHES = {"cal_sar_tb": "failures", "cal_sar_reset_tb": "unknown_outputs"}
 
 
-def run_testbench(folder, top, figure):
+def run_testbench(folder, top, figure, sources):
     """Compile one testbench from source into the run folder, run it and return its figure."""
     image = folder / f"{top}.vvp"
     log = folder / f"{top}.log"
-    sources = [str(sim.ROOT / path) for path in [*SOURCES, f"rtl/{top}.sv"]]
     with open(log, "w") as out:
-        built = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *sources],
+        built = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, sources)],
                                stdout=out, stderr=subprocess.STDOUT)
         if built.returncode != 0:
             raise sim.SimulationError(f"iverilog failed on {top}; see {log}")
@@ -42,7 +41,11 @@ def main():
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     except KeyError:
         raise sim.SimulationError("SIGNOFF_DIR is not set; run the bench through signoff") from None
-    return {figure: run_testbench(folder, top, figure) for top, figure in TESTBENCHES.items()}
+    figures = {}
+    for top, figure in TESTBENCHES.items():
+        sources = [sim.ROOT / path for path in [*SOURCES, f"rtl/{top}.sv"]]
+        figures[figure] = run_testbench(folder, top, figure, sources)
+    return figures
 
 
 if __name__ == "__main__":
