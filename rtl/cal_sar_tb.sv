@@ -21,7 +21,7 @@ module cal_sar_tb;
         RESET_WAIT, RESET_SEARCH, DROP_WAIT, DROP_SEARCH, DROP_FINISH
     } sequence_t;
 
-    localparam int SEQUENCES = 9;
+    localparam int SEQUENCES = DROP_FINISH + 1;
 
     // clock and stimulus
     logic clk = 1'b0;
@@ -268,12 +268,9 @@ module cal_sar_tb;
         iptat_on = 1'b0;
         reset_part();
 
-        if (kind == EARLY_ENABLE) begin
-            iptat_on = 1'b1;
-        end else begin
-            iptat_on = 1'b1;
-            cycles(100 + $urandom(seed) % 20);
-        end
+        // iptat leads enable by at least 2 us, except in the early case where both rise together
+        iptat_on = 1'b1;
+        if (kind != EARLY_ENABLE) cycles(100 + $urandom(seed) % 20);
 
         case (kind)
             NORMAL, EARLY_ENABLE: begin
