@@ -659,38 +659,54 @@ Testbench
 
    * - Check
      - Passes when
+     - Checks in the last run
    * - reset_state
      - codes at mid-scale (100000), done and cmp_clk low, 1 ns into reset and 3 cycles after its release
+     - 270
    * - codes_mid_before_search
      - codes at mid-scale and done low at every clock from enable to the first strobe
+     - 9315
    * - done_latency
      - done rises within 120 cycles of enable
+     - 135
    * - done_cycles
      - done rises exactly 97 cycles after enable
+     - 135
    * - first_strobe
      - the first strobe comes at least 66 cycles (synchroniser and wait) after enable
+     - 135
    * - strobe_count
      - exactly six strobes between enable and done
+     - 135
    * - strobe_settle
      - the codes have not changed for at least 80 ns when cmp_clk rises
+     - 975
    * - strobe_width
      - cmp_clk is high for one clock period
+     - 971
    * - code_accuracy
      - each code within one LSB of its ideal code
+     - 405
    * - codes_frozen, done_held, cmp_clk_low_after_done
      - while done is high, at every clock, the codes equal those at the rise of done, done stays high without reset and cmp_clk stays low, and no strobe rises
+     - 5386 + 5386 + 6361
    * - reset_mid_calibration
      - 1 ns after reset is asserted in the wait or the search, codes at mid-scale and done and cmp_clk low
+     - 30
    * - enable_fall_mid_scale
      - 5 cycles after enable falls in the wait, the search or FINISH, codes at mid-scale and done and cmp_clk low
+     - 45
    * - sequence_reached
      - the interrupt met the state that the sequence aims at, read from the state register of cal_sar
+     - 75
    * - idle_after_interrupt
      - after an interrupt the codes stay at mid-scale with no strobe and done low for 10 cycles
+     - 75
    * - second_enable_ignored
      - after the second rising edge done stays high and no strobe comes
+     - 15
 
-The testbench prints each failing check with its case, sequence, temperature, stage, code, ideal code, target error and offset, then a count of the checks run and failed by name, and ``failures = N``.
+The last column is from the last run of the logic bench (seed 1, 135 cases). The testbench prints each failing check with its case, sequence, temperature, stage, code, ideal code, target error and offset, then a count of the checks run and failed by name, and ``failures = N``.
 
 Reset test
 ~~~~~~~~~~
@@ -715,7 +731,9 @@ The command bench ``logic`` (``benches/logic.py``, with ``no_corners``) compiles
      - 0
      - at most 0
 
-The planted fault ``tests/faults/stage3_comparator_index.patch`` makes stage 3 latch its bits from the comparator of stage 2, so the third stage takes the code of the second. On a patched copy the same command gave ``failures = 131``, all of them code_accuracy on stage 3. In the other 4 of the 135 cases the ideal codes of stages 2 and 3 happened to lie within one LSB of each other. The reset test still gave 0, as expected for this fault.
+The same testbench run by hand with ``+cases=540`` and ``+seed=2`` or ``+seed=3`` also gave ``failures = 0``, over 119472 and 119284 checks.
+
+The planted fault ``tests/faults/stage3_comparator_index.patch`` makes stage 3 latch its bits from the comparator of stage 2, so the third stage takes the code of the second. On a patched copy the same command gave ``failures = 131``, all of them code_accuracy on stage 3. In the other 4 of the 135 cases the code of stage 2 happened to lie within one LSB of the ideal code of stage 3. The reset test still gave 0, as expected for this fault.
 
 Enable with iptat
 ~~~~~~~~~~~~~~~~~
