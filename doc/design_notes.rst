@@ -733,7 +733,7 @@ The command bench ``logic`` (``benches/logic.py``, with ``no_corners``) compiles
 
 The same testbench run by hand with ``+cases=540`` and ``+seed=2`` or ``+seed=3`` also gave ``failures = 0``, over 119472 and 119284 checks.
 
-The planted fault ``tests/faults/stage3_comparator_index.patch`` makes stage 3 latch its bits from the comparator of stage 2, so the third stage takes the code of the second. On a patched copy the same command gave ``failures = 131``, all of them code_accuracy on stage 3. In the other 4 of the 135 cases the code of stage 2 happened to lie within one LSB of the ideal code of stage 3. The reset test still gave 0, as expected for this fault.
+The planted fault ``tests/faults/stage3_comparator_index.patch`` makes stage 3 latch its bits from the comparator of stage 2, so the third stage takes the code of the second. On a patched copy the same command gave ``failures = 131``, all of them code_accuracy on stage 3. In the other 4 of the 135 cases the code of stage 2 happened to lie within one LSB of the ideal code of stage 3. The reset test still gave 0, as expected for this fault. In ``signoff run signoff/luaten.toml --only faults -j 2`` the patched pass reported logic_bench at 131 again, but the check as a whole ran into signoff's 60 min time-out, because its clean pass reruns the calibration rows at every corner on two cores. The faults check is therefore judged only by the whole sign-off run.
 
 Enable with iptat
 ~~~~~~~~~~~~~~~~~
