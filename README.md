@@ -66,7 +66,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 
 It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivlng`), Icarus Verilog, xschem, Magic, netgen and KLayout (layout, DRC and LVS), OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD (the search logic's layout), GNU make, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are numpy and scikit-rf (S-parameter and noise-figure reduction), matplotlib (plots) and pytest (tests), listed in `requirements.txt`.
 
-Block testbenches that are not part of sign-off run from make at one corner, for example `make blocks CORNER=slow_hot BLOCKS="lna_ac bias_dc"`. The comparator offset runs with the kit's mismatch models: `make blocks BLOCKS=strongarm_offset CORNER=fast_cold MISMATCH=_mismatch`.
+`make logic-sweep` runs the search over 4000 cases of Gaussian comparator offset, target and temperature around the model (about 3 min) and prints the spread of the codes and of the replica error. Block testbenches that are not part of sign-off run from make at one corner, for example `make blocks CORNER=slow_hot BLOCKS="lna_ac bias_dc"`. The comparator offset runs with the kit's mismatch models: `make blocks BLOCKS=strongarm_offset CORNER=fast_cold MISMATCH=_mismatch`.
 
 `make flow` takes cal_sar through the stock OpenROAD flow into `build/flow`, from scratch each time. It is not part of `make all` or `make test`, and `signoff run` runs the same script in the flow bench.
 
@@ -77,7 +77,7 @@ Block testbenches that are not part of sign-off run from make at one corner, for
 | `xschem/` | leaf cells: hbt_core, match_in, interstage, interstage2, match_out, bias_ref, bias_dac, strongarm |
 | `layout/` | the drawn hbt_core: a Magic script and the KLayout script that writes the kit's PCells it places |
 | `spice/` | coil and transformer models, the RF level lna_rf, the analog top luaten_analog, the d_cosim wrapper of the logic |
-| `rtl/cal_sar.sv` | the calibration search |
+| `rtl/` | the calibration search cal_sar, its self-checking testbench and its reset test |
 | `flow/` | the stock OpenROAD flow for cal_sar: its configuration, SDC, hooks and `run.sh` |
 | `benches/` | sign-off benches (cal, rf, p1db, hold, loop and their decks) and block testbenches |
 | `luaten/` | tone, S-parameter and noise-figure reduction, calibration pass handling |
