@@ -496,7 +496,7 @@ The second case is the enable 2 us early against iptat, which the architecture f
      - 97 cycles, codes 34 34 34, 1.38%
      - 97 cycles, codes 34 34 34, 1.40%
 
-With enable at the iptat edge, the first strobe comes 70 cycles (1.4 us) after enable, when vgn is already within 0.1% of its final value (1.09 to 1.25 us on bias_settle). The decisions are ratiometric as well, because vs and vt both hang from vgn, so the 2 us lead is a margin of about 0.6 us rather than a bound. The plot of the calibration trace in the datasheet is the iptat_lead case at tt.
+With enable at the iptat edge, the first strobe comes 70 cycles (1.4 us) after enable, when vgn is already within 0.1% of its final value (1.09 to 1.25 us on bias_settle). The decisions are ratiometric as well, because vs and vt both hang from vgn. Even with no lead at all, vgn has settled about 0.15 us before the first strobe, so the 2 us that iptat must lead enable is margin rather than a bound. The plot of the calibration trace in the datasheet is the iptat_lead case at tt.
 
 Failures and fixes
 ------------------
@@ -519,7 +519,7 @@ Calibration transient stalled during the supply ramp
    The start-up runs above then ramped vcc and vlogic linearly over 1 us with iptat rising alongside, so the HBTs carry current while the supply rises. tt and slow_hot started and calibrated, but slow_cold stopped at the end of the ramp on the replica cascode of stage 1 (QRC1, "timestep too small", 1.25e-21 s). The corner of the linear ramp was suspected, so the supplies were made to rise exponentially with a 0.2 us time constant. tt, slow_hot and fast_cold started and calibrated that way, and slow_cold still stopped on QRC1, now at 0.34 us with vcc near 1.16 V. Adding ``rshunt=1e9``, and then relaxing reltol from 1e-4 to 1e-3, stopped it at the same instant on the same device. With a time constant of 1 us, iptat rising over 5 us and enable at 8 us, all four locked corners start and calibrate, so the stall belongs to the solver on a cold HBT under a fast supply edge rather than to the circuit. The supply_ramp case uses the slower rise.
 
 Replica cascode saturated hot at high supply
-   With its base on a line fed from vcc, the replica cascode has a collector-emitter voltage of about 2 VBE - vcc. In the lna_rf operating point (ss models, 105 C, vcc = 1.575 V) it was 0.126 V, its base-collector junction was forward biased by 0.70 V, and 2.8 uA of the 5.2 uA it drew from its base line went to the collector, that is into the replica, where the loop does not see it. Each replica cascode now has its own base line, held one PMOS |VGS| (0.5 to 0.6 V) above vb by a sg13_hv PMOS follower fed from vcc through 7 kohm of rppd. At the same point the cascode then has 0.22 V across it, 0.58 V base-collector bias, and a base current of 2.49 uA, which is its normal value. When cold the follower turns off and the line rises towards vcc, so the replica collector-emitter voltage then matches the CE device again. The cost is up to 1% of RF-to-replica ratio at tt and fast_cold (1.016 and 1.023) and 26 uA of supply current.
+   With its base on a line fed from vcc, the replica cascode has a collector-emitter voltage of about 2 VBE - vcc. In the lna_rf operating point (ss models, 105 C, vcc = 1.575 V) it was 0.126 V, its base-collector junction was forward biased by 0.70 V, and 2.8 uA of the 5.2 uA it drew from its base line went to the collector, that is into the replica, where the loop does not see it. Each replica cascode now has its own base line, held one PMOS source-gate voltage (0.5 to 0.6 V) above vb by a sg13_hv PMOS follower fed from vcc through 7 kohm of rppd. At the same point the cascode then has 0.22 V across it, 0.58 V base-collector bias, and a base current of 2.49 uA, which is its normal value. When cold the follower turns off and the line rises towards vcc, so the replica collector-emitter voltage then matches the CE device again. The cost is up to 1% of RF-to-replica ratio at tt and fast_cold (1.016 and 1.023) and 26 uA of supply current.
 
 Replica cascode below the range of the HBT card
    With the follower above, the replica cascode still ran at 0.22 to 0.39 V collector-emitter with its base-collector junction forward by 0.5 to 0.6 V, below the 0.4 V where the npn13G2 card is valid. Its collector was the trim node vb, which sits one VBE above ground, so the replica and its cascode had to share a single VBE (0.84 to 0.91 V). A replica at 0.4 V would have raised the RF-to-replica ratio to 1.045 at fast_cold in a sweep of the shift, because the RF device runs at 0.6 to 0.75 V and heats more per emitter. The trim node was moved above the base line by a follower pair (see the section on the replica bias loop). With ``benches/lna_ac.sp`` the replica cascode now has 0.488 V at slow_hot with 1.575 V and at least 0.53 V at the six sign-off corners, and the replica keeps 0.51 to 0.57 V.
@@ -686,7 +686,7 @@ Pad capacitance of the first drawing
 Search logic verification
 -------------------------
 
-cal_sar is verified in Icarus around the real-number model of the bias chain (``model/luaten_model.sv``, with the design values of ``model/luaten_params.sv``). The model gives each stage a sense and a target voltage that both hang from vgn, so vgn settles after iptat with its own time constant and the sense node settles after every trial code. Each comparator decides on the rising strobe with its offset in volts and holds its output between strobes. The bench compares each final code with ``luaten_bias_law::ideal_code``, the highest code whose sense voltage plus offset is at or below the target.
+cal_sar is simulated in Icarus around the real-number model of the bias chain (``model/luaten_model.sv``, with the package fitted at tt in ``model/luaten_params.sv``). The model gives each stage a sense and a target voltage that both hang from vgn, so vgn settles after iptat with its own time constant and the sense node settles after every trial code. Each comparator decides on the rising strobe with its offset in volts and holds its output between strobes. The bench compares each final code with ``luaten_bias_law::ideal_code``, the highest code whose sense voltage plus offset is at or below the target.
 
 Testbench
 ~~~~~~~~~
@@ -792,7 +792,7 @@ The command bench ``logic`` (``benches/logic.py``, with ``no_corners``) compiles
 
 The same testbench run by hand with ``+cases=540`` and ``+seed=2`` or ``+seed=3`` also gave ``failures = 0``, over 119472 and 119284 checks.
 
-The planted fault ``tests/faults/stage3_comparator_index.patch`` makes stage 3 latch its bits from the comparator of stage 2, so the third stage takes the code of the second. On a patched copy the same command gave ``failures = 131``, all of them code_accuracy on stage 3. In the other 4 of the 135 cases the code of stage 2 happened to lie within one LSB of the ideal code of stage 3. The reset test still gave 0, as expected for this fault. In ``signoff run signoff/luaten.toml --only faults -j 2`` the patched pass reported logic_bench at 131 again, but the check as a whole ran into signoff's 60 min time-out, because its clean pass reruns the calibration rows at every corner on two cores. The faults check is therefore judged only by the whole sign-off run.
+The planted fault ``tests/faults/stage3_comparator_index.patch`` makes stage 3 latch its bits from the comparator of stage 2, so the third stage takes the code of the second. On a patched copy with the design values of the model the same command gave ``failures = 131``, all of them code_accuracy on stage 3. In the other 4 of the 135 cases the code of stage 2 happened to lie within one LSB of the ideal code of stage 3. The reset test still gave 0, as expected for this fault. In ``signoff run signoff/luaten.toml --only faults -j 2`` the patched pass reported logic_bench at 131 again, but the check as a whole ran into signoff's 60 min time-out, because its clean pass reruns the calibration rows at every corner on two cores. In the whole sign-off run of ``.ci/run`` on commit 4a9b125, with the package fitted at tt, the fault was caught with ``failures = 130``.
 
 Enable with iptat
 ~~~~~~~~~~~~~~~~~
@@ -814,26 +814,26 @@ Calibration sweep
      - 4000 (12000)
      - 4000 (12000)
    * - code one LSB below ideal
-     - 133
-     - 130
+     - 122
+     - 139
    * - code at ideal
-     - 11732
-     - 11747
+     - 11765
+     - 11740
    * - code one LSB above ideal
-     - 135
-     - 123
+     - 113
+     - 121
    * - code further from ideal
      - 0
      - 0
    * - replica error, mean
-     - -0.253%
-     - -0.252%
+     - -0.247%
+     - -0.249%
    * - replica error, sigma
-     - 0.377%
-     - 0.373%
+     - 0.393%
+     - 0.393%
    * - replica error, lowest and highest
-     - -1.912%, +1.314%
-     - -1.742%, +1.328%
+     - -2.228%, +1.432%
+     - -2.192%, +1.658%
    * - failed cases
      - 0
      - 0
@@ -854,9 +854,9 @@ Not covered
 - Enable held high through a reset. The synchroniser is reset with the rest, so the held level is taken as a new edge when reset is released, and a scratch run showed a full calibration with done 97 cycles after the release. The architecture does not say whether this is intended, so no check holds it either way.
 - Enable pulses shorter than a clock period, and metastability of the synchroniser, which Icarus does not model.
 - Unknown levels on enable or on cmp after the first strobe.
-- The fitted parameters of the model, which will replace the design values, and any settling of vs and vt slower than the model's 16.5 ns.
-- The gate-level netlist of the stock flow, which has not been run yet.
-- The early enable on transistors, which stays on ``signoff/pending``.
+- The fitted parameters of corners other than tt, and any settling of vs and vt slower than the model's 16.5 ns.
+- The gate-level netlist of the stock flow, which has not been simulated.
+- The early enable on transistors, which is covered by ``make startup`` (section Start-up on transistors) and not by this bench.
 
 Search logic layout
 -------------------

@@ -18,7 +18,7 @@ Luaten is a 24 to 40 GHz low-noise amplifier for IHP SG13G2 that sets its own bi
 
 ## Results
 
-All figures are from the whole sign-off run `signoff run signoff/luaten.toml` on commit 25d0900. The RF core (hbt_core) is the extracted layout, with the emitter path that capacitance-only extraction leaves out estimated in the RF level. Every other block is simulated from its schematic. The calibration figures come from the whole circuit on transistors after its own calibration, and the RF figures from the S-parameter and noise pass with the codes that calibration found. crossed_slow_hot (ss MOS, hbt wcs, res and cap bcs, 1.425 V, 105 C) and crossed_fast_cold (ff MOS, hbt bcs, res and cap wcs, 1.575 V, -40 C) are corners of the project's own, where every row that holds at every corner is judged too.
+Both sign-off configurations end SIGNOFF PASS, and `signoff/pending` is empty. All figures below are from the whole sign-off run in `.ci/run` on commit 4a9b125. The RF core (hbt_core) is the extracted layout, with the emitter path that capacitance-only extraction leaves out estimated in the RF level. Every other block is simulated from its schematic. The calibration figures come from the whole circuit on transistors after its own calibration, and the RF figures from the S-parameter and noise pass with the codes that calibration found. The model rows compare the real-number model, fitted at each corner, with the same circuit. crossed_slow_hot (ss MOS, hbt wcs, res and cap bcs, 1.425 V, 105 C) and crossed_fast_cold (ff MOS, hbt bcs, res and cap wcs, 1.575 V, -40 C) are corners of the project's own, where every row that holds at every corner is judged too. The reference manual is [doc/datasheet.rst](doc/datasheet.rst), and the design notes ([doc/design_notes.rst](doc/design_notes.rst)) keep the block measurements and every failure met.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | crossed_slow_hot | crossed_fast_cold | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -37,15 +37,23 @@ All figures are from the whole sign-off run `signoff run signoff/luaten.toml` on
 | replica loop phase margin, codes 0, 32, 63 (degrees) | at least 45 | 67.4 | 68.2 | 73.4 | 63.2 | 72.5 | 63.2 | met |
 | RF current against 8 times the replica, worst stage (%) | within 5 | 1.30 | 0.08 | 1.33 | 1.83 | 0.76 | 2.09 | met |
 | replica cascode collector-emitter, lowest (V) | at least 0.4 | 0.580 | 0.654 | 0.564 | 0.667 | 0.530 | 0.684 | met |
+| model against transistors, S21 at 32 GHz (dB) | at most 1 | 0.005 | 0.001 | 0.066 | 0.002 | 0.075 | 0.006 | met |
+| trim DAC bit-weight error, largest (LSB) | at most 0.5 | 0.026 | 0.036 | 0.028 | 0.029 | 0.028 | 0.029 | met |
+| failed checks of the logic bench | 0 | 0 | | | | | | met, Icarus |
+| unknown outputs after reset | 0 | 0 | | | | | | met, Icarus |
+| routing and DRC violations of the routed logic | 0 | 0 | | | | | | met, stock flow |
+| worst slack of the routed logic, slow / fast corner (ns) | at least 0 | 0.323 / 0.103 | | | | | | met, stock flow, 5% derate |
 | input P1dB at 32 GHz (dBm, stretch) | above -22 | -21.7 | | | | | | met, gates nothing |
 
 The rows at 105 C and 1.575 V (slow_hot models) give a replica error of 1.28%, a lowest S21 of 18.96 dB and a replica cascode collector-emitter voltage of 0.487 V. A part calibrated at one end of the temperature range and run at the other, with its codes frozen (hold bench, ss at 1.425 V and ff at 1.575 V, both ways), keeps its replica within 1.63% of the target, a lowest S21 of at least 17.43 dB, and S21 at 32 GHz between 21.01 and 23.63 dB, within 1.79 dB of tt.
 
-The gain of the 32 GHz tone over the 16 mismatch samples lies between 20.8 and 23.4 dB, which includes the 10% area sigma that the kit gives every npn13G2 and that no replica loop can see. The drawn core passes its own configuration (`signoff run signoff/hbt_core.toml`): zero DRC errors, an LVS match, and S21 at 32 GHz around the extracted core with PTAT replica feeds of 22.77 dB (tt), 23.27 dB (slow_hot) and 20.98 dB (fast_cold). The model, logic bench and reset test rows are not built yet and stand in `signoff/pending`, with the other open items. The search logic goes through the stock OpenROAD flow on sg13g2_stdcell (`make flow`, and the bench flow of `signoff/luaten.toml`), outside that run: the routed block has 266 cells in a core of 9435 um2, no router, antenna or DRC violation, and a worst slack of 0.323 ns at the slow corner and 0.103 ns at the fast one, both hold, with a 5% derate (`make flow` on commit 7598659, from the routed layout). The flow's DRC deck also flags the global density rules over the block, which are left to the chip after its fill (design notes, Search logic layout).
+The gain of the 32 GHz tone over the 16 mismatch samples lies between 20.8 and 23.4 dB, which includes the 10% area sigma that the kit gives every npn13G2 and that no replica loop can see. The drawn core passes its own configuration (`signoff run signoff/hbt_core.toml`): zero DRC errors, an LVS match, and S21 at 32 GHz around the extracted core with PTAT replica feeds of 22.77 dB (tt), 23.27 dB (slow_hot) and 20.98 dB (fast_cold). The search logic routes in the stock OpenROAD flow on sg13g2_stdcell to 266 cells in a core of 9435 um2. The flow's DRC deck also flags the global density rules over the block, which are left to the chip after its fill (design notes, Search logic layout). The four planted faults (an emitter coil entered tenfold, a DAC bit drawn at half its width, a replica drawn with two emitters, and stage 3 latching the comparator of stage 2) are each caught by their row.
+
+Start-up and calibration from a supply ramp (vcc and vlogic rising with a 1 us time constant, iptat from zero), and with enable at the same time as iptat, were run once on the schematic at the four locked corners outside CI (`make startup`). Every run ended at codes 34 after 97 cycles. The design notes give the figures and the solver stall that a faster supply edge meets at slow_cold.
 
 ![S21, S11 and noise figure at the six corners](doc/plots/rf_curves.png)
 
-The plot is written by `doc/plots/rf_curves.py` from the rf bench folders of that run. The layout of hbt_core is drawn by `doc/plots/hbt_core_layout.py` from the built GDS (`make layout-plot`).
+The plot is written by `doc/plots/rf_curves.py` from the rf bench folders of the sign-off run on commit 25d0900, whose figures the run on 4a9b125 repeats. The layout of hbt_core is drawn by `doc/plots/hbt_core_layout.py` from the built GDS (`make layout-plot`).
 
 ![hbt_core layout](doc/plots/hbt_core_layout.png)
 
@@ -70,6 +78,8 @@ It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivl
 
 `make flow` takes cal_sar through the stock OpenROAD flow into `build/flow`, from scratch each time. It is not part of `make all` or `make test`, and `signoff run` runs the same script in the flow bench.
 
+`make startup CORNER=...` runs the calibration pass three times on the schematic: with iptat 2 us ahead of enable, with enable at the iptat edge, and from a supply ramp. `make model-params` fits the model at tt again and writes `model/luaten_params.sv`, and `make records` runs the model from -40 to 105 C with the codes frozen, with the packages of tt, slow_cold, slow_hot and fast_cold (`make records-plot` draws `doc/plots/gain_vs_temperature.png`).
+
 ## Layout of the project
 
 | Path | Contents |
@@ -79,11 +89,12 @@ It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivl
 | `spice/` | coil and transformer models, the RF level lna_rf, the analog top luaten_analog, the d_cosim wrapper of the logic |
 | `rtl/` | the calibration search cal_sar, its self-checking testbench and its reset test |
 | `flow/` | the stock OpenROAD flow for cal_sar: its configuration, SDC, hooks and `run.sh` |
-| `benches/` | sign-off benches (cal, rf, p1db, hold, loop and their decks) and block testbenches |
-| `luaten/` | tone, S-parameter and noise-figure reduction, calibration pass handling |
+| `model/` | the real-number SystemVerilog model of the bias chain and the RF path, its fitted parameters at tt, its check top and its records |
+| `benches/` | sign-off benches (cal, rf, p1db, hold, loop, model, logic, flow and their decks), the start-up passes and block testbenches |
+| `luaten/` | tone, S-parameter and noise-figure reduction, calibration pass handling, the model fit and the flow report reader |
 | `tests/` | pytest tests, test cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design review and design notes |
+| `doc/` | the datasheet, the design review, the design notes and the plots with their scripts |
 
 ## Ports
 
@@ -109,4 +120,4 @@ The calibration bench runs in two passes. The first is the whole circuit on tran
 
 ## Run time
 
-One calibration pass (the whole circuit on transistors with the logic co-simulated, 121 cycles after enable) took 3 min at tt with the extracted core in the whole sign-off run, beside seven other passes on 8 cores, and the frozen 2 ns tone pass 38 s. The whole sign-off run of `signoff/luaten.toml`, with 23 calibration passes for cal, 7 for rf, 4 for hold and 1 for p1db, the loop bench at six corners and the planted fault, took 20 min 23 s on 8 cores and 117 CPU minutes. `signoff run signoff/hbt_core.toml` (DRC, LVS, extraction, the core bench at three corners and the layout fault) takes under a minute. The flow bench, which was not part of that run, adds one flow run: `make flow` took 2 min 31 s to 4 min 27 s of wall time and 375 to 510 s of CPU on 8 threads, with the machine shared. The whole of `.ci/run` in a fresh clone with an empty HOME on commit a2cc96b, from the Python package install to the printed open items, took 26 min 45 s on 8 cores and 148 CPU minutes, close to the 30 minutes that CI aims at.
+One calibration pass (the whole circuit on transistors with the logic co-simulated, 121 cycles after enable) took 3 min at tt with the extracted core in a whole sign-off run, beside seven other passes on 8 cores, and the frozen 2 ns tone pass 38 s. The model bench takes 26 to 54 s of CPU a corner, the logic bench about 11 s, and the flow bench 2.5 to 4.5 min of wall time on 8 threads. In `.ci/run` on commit 4a9b125 the spec check of `signoff/luaten.toml` took 22 min 54 s and its three faults 3 min 22 s, and `signoff/hbt_core.toml` took under a minute. The whole of `.ci/run` in a fresh clone with an empty HOME, from the Python package install to the printed open items, took 27 min 35 s on 8 cores and 162 CPU minutes, inside the 30 minutes that CI aims at.
