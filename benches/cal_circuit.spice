@@ -3,7 +3,7 @@
 .param iptat_level={10u*(celsius + 273.15)/300.15}
 
 * supplies settled from the operating point, or rising from zero with a time constant of a fifth
-* of t_supply; a linear ramp's corner stalled the solver on a cold replica cascode
+* of t_supply; a rise faster than about 1 us stalls the solver on a cold replica cascode at slow_cold
 .param supply_start={t_supply > 0 ? 0 : 1}
 vvcc vcc_src 0 exp({supply_start*vdd} {vdd} 0 {max(t_supply, 1n)/5} 1 1)
 vvlogic vlogic_src 0 exp({supply_start*vlogic} {vlogic} 0 {max(t_supply, 1n)/5} 1 1)
