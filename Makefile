@@ -3,7 +3,7 @@ export PDK_ROOT
 CELLS := hbt_core match_in interstage interstage2 match_out bias_ref bias_dac strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout layout-plot venv test check tt blocks startup flow model-params records records-plot logic-sweep clean
+.PHONY: all netlist rtl layout layout-plot venv test check tt blocks startup flow model-params records frozen-points records-plot logic-sweep clean
 
 all: netlist rtl layout
 
@@ -144,8 +144,18 @@ build/records/%.csv: $$(call record_params,$$*) $(RECORD_SOURCES)
 	iverilog -g2012 -s luaten_records -o build/records/$*.vvp $< $(RECORD_SOURCES)
 	vvp -n build/records/$*.vvp +out=$@
 
+# the transistors at frozen codes across the range, from the netlists of the model bench at each corner
+FROZEN_CORNERS := tt slow_cold fast_cold
+
+frozen-points: all venv
+	$(MAKE) blocks BLOCKS= RUN=build/frozen/init
+	@set -e; for corner in $(FROZEN_CORNERS); do \
+	  signoff sim signoff/luaten.toml model --corner $$corner > build/frozen/model_$$corner.log 2>&1 || { cat build/frozen/model_$$corner.log; exit 1; }; \
+	  SPICE_USERINIT_DIR=$(CURDIR)/build/frozen/init $(PYTHON) benches/frozen_temperatures.py $(MODEL_RUN)/$$corner build/frozen/$$corner; \
+	done
+
 records-plot: records
-	$(PYTHON) doc/plots/gain_vs_temperature.py build/records doc/plots/gain_vs_temperature.png
+	$(PYTHON) doc/plots/gain_vs_temperature.py build/records build/frozen doc/plots/gain_vs_temperature.png
 
 # the search over gaussian comparator offsets, targets and temperatures, outside CI
 SWEEP_SEED ?= 1

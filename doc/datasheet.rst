@@ -463,7 +463,7 @@ The largest DAC bit-weight error from the same fits (row dac_dnl, at most 0.5 LS
 
 .. figure:: plots/gain_vs_temperature.png
 
-   S21 at 32 GHz against temperature with the codes frozen, from the model (``make records-plot``) with the packages of tt, ss and ff, and from the hold bench on transistors with the extracted core, calibrated at the other end of the range.
+   S21 at 32 GHz against temperature with the codes frozen, from the model (``make records-plot``) with the packages of tt, ss and ff, from the hold bench on transistors with the extracted core, calibrated at the other end of the range (filled), and from the transistors with every code tied at 34 at five temperatures (open, ``make frozen-points``). The model stays within 0.06 dB of every transistor point.
 
 The records of the model (``make records`` with the packages of the model bench on commit cd5a629, whose fit the run on 4a9b125 repeats) give the following at 32 GHz with the codes frozen at 34, which ``ideal_code`` keeps at both -40 and 105 C at every corner. The P1dB and IIP3 law has been compared with a transistor run only at its anchor (tt, 27 C).
 

@@ -1323,7 +1323,37 @@ The hold bench, run for this comparison on commit cd5a629 (``signoff sim signoff
      - 17.431 dB
      - 17.450 dB
 
-These transistor points sit at the fit temperatures of their packages, so they check the bias law and the ideal code rather than the temperature law. ``doc/plots/gain_vs_temperature.py`` draws them with the records (``make records-plot``).
+These transistor points sit at the fit temperatures of their packages, so they check the bias law and the ideal code rather than the temperature law. ``make frozen-points`` runs the model bench at tt, slow_cold and fast_cold and then, from the netlists of each run (extracted hbt_core, other blocks from their schematics), the noise pass of the model bench with every code tied at 34 at five temperatures (``benches/frozen_temperatures.py``). Two of them, -6.5 and 66 C, are no fit temperature of any package.
+
+.. list-table:: S21 at 32 GHz with every code at 34, transistors against the model (``make frozen-points`` and ``make records``)
+   :header-rows: 1
+
+   * - Package
+     - -40 C
+     - -6.5 C
+     - 27 C
+     - 66 C
+     - 105 C
+   * - tt
+     - 21.596 / 21.656 dB
+     - 22.240 / 22.277 dB
+     - 22.794 / 22.811 dB
+     - 23.344 / 23.345 dB
+     - 23.808 / 23.800 dB
+   * - slow_cold
+     - 21.766 / 21.798 dB
+     - 22.288 / 22.325 dB
+     - 22.702 / 22.731 dB
+     - 23.065 / 23.073 dB
+     - 23.303 / 23.289 dB
+   * - fast_cold
+     - 21.007 / 21.028 dB
+     - 21.726 / 21.752 dB
+     - 22.368 / 22.390 dB
+     - 23.034 / 23.044 dB
+     - 23.630 / 23.615 dB
+
+The model stays within 0.06 dB of the transistors at every point, and the largest differences are at -40 C at tt, at the edge of the temperature law. ``doc/plots/gain_vs_temperature.py`` draws both sets of transistor points with the records (``make records-plot``).
 
 .. image:: plots/gain_vs_temperature.png
 

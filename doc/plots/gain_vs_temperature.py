@@ -1,11 +1,13 @@
 """Writes doc/plots/gain_vs_temperature.png: S21 at 32 GHz with frozen codes, model against transistors.
 
-The model curves come from the records of `make records` (build/records/CORNER.csv). The transistor points are
-typed in from the hold bench, which calibrates the whole circuit at one end of the temperature range and runs the
+The model curves come from the records of `make records` (build/records/CORNER.csv). The filled transistor points
+are typed in from the hold bench, which calibrates the whole circuit at one end of the temperature range and runs the
 S-parameter pass at the other with the extracted core:
 signoff sim signoff/luaten.toml hold --corner slow_cold --at temp=-40,105 (and --corner fast_cold) on commit cd5a629.
+The open points are the frozen runs of `make frozen-points` (build/frozen/CORNER/frozen.csv), every code at 34 and
+the extracted core, at five temperatures.
 
-Run: .venv/bin/python doc/plots/gain_vs_temperature.py build/records doc/plots/gain_vs_temperature.png
+Run: .venv/bin/python doc/plots/gain_vs_temperature.py build/records build/frozen doc/plots/gain_vs_temperature.png
 """
 import csv
 import pathlib
@@ -32,8 +34,8 @@ def read_records(path):
     return {name: [float(row[name]) for row in rows] for name in rows[0]}
 
 
-def main(records, output):
-    figure, axis = plt.subplots(figsize=(5.5, 3.4))
+def main(records, frozen, output):
+    figure, axis = plt.subplots(figsize=(7.6, 3.4))
     for corner, (label, transistors) in CURVES.items():
         table = read_records(records / f"{corner}.csv")
         line, = axis.plot(table["celsius"], table["s21_32g_cold_db"],
@@ -43,13 +45,16 @@ def main(records, output):
         if transistors:
             axis.plot(list(transistors), list(transistors.values()), "o", color=line.get_color(),
                       label=f"hold bench {label}, calibrated at the other end")
+        points = read_records(frozen / corner / "frozen.csv")
+        axis.plot(points["celsius"], points["s21_32g_db"], "o", mfc="none", ms=7, color=line.get_color(),
+                  label=f"transistors {label}, codes tied at 34")
 
     axis.set(xlabel="temperature (C)", ylabel="S21 at 32 GHz (dB)", title="frozen codes over temperature")
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=6)
+    axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.02, 1))
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 
 
 if __name__ == "__main__":
-    main(pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2]))
+    main(*(pathlib.Path(argument) for argument in sys.argv[1:4]))
