@@ -1,4 +1,3 @@
-import os
 import pathlib
 import subprocess
 import sys
@@ -7,19 +6,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from luaten import flow, sim  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-
 
 def main():
-    try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except KeyError:
-        raise sim.SimulationError("SIGNOFF_DIR is not set; run the bench through signoff") from None
-
+    folder = sim.run_folder()
     work = folder / "flow"
     log = folder / "flow.log"
     with open(log, "w") as out:
-        done = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work)], stdout=out, stderr=subprocess.STDOUT)
+        done = subprocess.run([str(sim.ROOT / "flow" / "run.sh"), str(work)], stdout=out, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise sim.SimulationError(f"the flow stopped with exit code {done.returncode}; see {log}")
 

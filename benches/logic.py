@@ -1,4 +1,3 @@
-import os
 import pathlib
 import subprocess
 import sys
@@ -37,10 +36,7 @@ def run_testbench(folder, top, figure, sources):
 
 
 def main():
-    try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except KeyError:
-        raise sim.SimulationError("SIGNOFF_DIR is not set; run the bench through signoff") from None
+    folder = sim.run_folder()
     figures = {}
     for top, figure in TESTBENCHES.items():
         sources = [sim.ROOT / path for path in [*SOURCES, f"rtl/{top}.sv"]]

@@ -7,7 +7,7 @@ BITS = range(6)
 SETTLED_START = {"t_reset": 0.5e-6, "t_enable": 2.5e-6, "t_supply": 0, "t_iptat": 0, "t_iptat_rise": 50e-9, "trace": 0}
 
 
-def calibrate(folder, corner, start=SETTLED_START, name="cal_pass.sp", options=()):
+def calibrate(folder, corner, start=SETTLED_START, name="cal_pass.sp"):
     """The calibration pass: the whole circuit with the search logic, up to done plus a few cycles."""
     logic = sim.ROOT / "build" / "cal_sar.vvp"
     if not logic.is_file():
@@ -15,7 +15,7 @@ def calibrate(folder, corner, start=SETTLED_START, name="cal_pass.sp", options=(
     link = folder / "cal_sar.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(logic)
-    lines = [f".param celsius={corner['temp']}", *(f".param {key}={value:g}" for key, value in start.items()), *options]
+    lines = [f".param celsius={corner['temp']}", *(f".param {key}={value:g}" for key, value in start.items())]
     path = sim.deck("cal_pass.sp", folder, name, lines)
     figures = sim.run(path)
     cycles, iptat, power = sim.need(figures, "cycles", "iptat_in", "power_mw")

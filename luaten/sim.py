@@ -16,10 +16,18 @@ class SimulationError(RuntimeError):
     pass
 
 
+def run_folder():
+    """The folder that the sign-off tool gives a command bench to work in."""
+    try:
+        return pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        raise SimulationError("SIGNOFF_DIR is not set; run the bench through signoff") from None
+
+
 def environment():
     """The run folder, the corner and the netlists that the sign-off tool hands to a command bench."""
+    folder = run_folder()
     try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         corner = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("corner", "vdd", "temp", "vlogic")}
         header, netlist = pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     except KeyError as missing:
