@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-CELLS := hbt_core match_in interstage interstage2 match_out bias_ref bias_dac strongarm
+STAGES := hbt_stage1 hbt_stage2 hbt_stage3
+CELLS := $(STAGES) match_in interstage interstage2 match_out bias_ref bias_dac strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist rtl layout layout-plot venv test check tt blocks startup flow model-params records frozen-points records-plot logic-sweep clean
@@ -15,20 +16,35 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
+# the three stages of the core come from one schematic and differ only in the replica emitter rsil,
+# eight times their own emitter coil and path less the drawn wiring
+replica_rsil_l_1 := 1.1u
+replica_rsil_l_2 := 3.51u
+replica_rsil_l_3 := 2.425u
+
+build/netlist/hbt_stage%.spice: xschem/hbt_stage.sch xschem/xschemrc
+	@mkdir -p $(@D)/stage$* $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory; set replica_rsil_l $(replica_rsil_l_$*)' -o $(abspath $(@D))/stage$* $<
+	sed 's/^\.subckt hbt_stage /.subckt hbt_stage$* /' $(@D)/stage$*/hbt_stage.spice > $@
+	@grep -q '^\.subckt hbt_stage$* ' $@ || { echo "xschem wrote no subcircuit hbt_stage into $(@D)/stage$*"; rm -f $@; exit 1; }
+
 rtl: build/cal_sar.vvp
 
 build/cal_sar.vvp: rtl/cal_sar.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s cal_sar -o $@ $<
 
-# the drawn core; magic exits 0 after a script error, so the GDS is removed first and looked for after
-layout: build/layout/hbt_core.gds
+# the drawn core, a cell for each stage and their assembly; magic exits 0 after a script error,
+# so the GDS files are removed first and looked for after
+LAYOUTS := $(STAGES:%=build/layout/%.gds) build/layout/hbt_core.gds
 
-build/layout/hbt_core.gds: layout/hbt_core.tcl layout/devices.py
-	@mkdir -p $(@D)
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/hbt_core.tcl > $(@D)/magic.log 2>&1
-	@test -s $@ || { echo "magic wrote no $@, see $(@D)/magic.log"; exit 1; }
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/hbt_stage.tcl layout/devices.py
+	@mkdir -p build/layout
+	@rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/hbt_stage.tcl > build/layout/magic.log 2>&1
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "magic wrote no $$gds, see build/layout/magic.log"; exit 1; }; done
 
 layout-plot: doc/plots/hbt_core_layout.png
 

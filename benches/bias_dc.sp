@@ -4,13 +4,15 @@ bias chain dc, code sweep of the trim dacs into the rf path and its replicas
 .include cells.spice
 .include spice/lna_rf.spice
 .include spice/luaten_analog.spice
+.include benches/package.spice
 .options method=gear reltol=1e-4
 
 .csparam vlogic_level={vlogic}
 
-* supplies and ptat reference
-vvcc vcc 0 {vdd}
-vvlogic vlogic 0 {vlogic}
+* supplies through their wires, ground pins on their bumps, ptat reference
+vvcc vcc_src 0 {vdd}
+vvlogic vlogic_src 0 {vlogic}
+xpackage vcc_src vcc vlogic_src vlogic vss vss_in vss1 vss2 vss3 vss_out package
 iptat_src 0 ptat_src {10u*(celsius + 273.15)/300.15}
 vipt ptat_src iptat 0
 
@@ -27,15 +29,15 @@ bd4 d4 0 v = {vlogic}*(floor(v(code)/16 + 0.000625) - 2*floor(v(code)/32 + 0.000
 bd5 d5 0 v = {vlogic}*floor(v(code)/32 + 0.0003125)
 vstrobe cmp_clk 0 0
 
-rin rf_in 0 50
-rout rf_out 0 50
+rin rf_in vss_in 50
+rout rf_out vss_out 50
 
-xana rf_in rf_out vcc vlogic 0 iptat
+xana rf_in rf_out vcc vlogic vss vss_in vss1 vss2 vss3 vss_out iptat
 + d0 d1 d2 d3 d4 d5 d0 d1 d2 d3 d4 d5 d0 d1 d2 d3 d4 d5
 + cmp_clk cmp1 cmp2 cmp3 luaten_analog
 
 .save v(code) v(xana.vs1) v(xana.vt1) v(xana.vb1) v(xana.vgn) v(xana.xdac1.sum) v(xana.xref.tgate1) i(vipt)
-.save @q.xana.xlna.xcore.xqr1.qnpn13g2[ic] @q.xana.xlna.xcore.xqr2.qnpn13g2[ic] @q.xana.xlna.xcore.xqr3.qnpn13g2[ic]
+.save @q.xana.xlna.xstage1.xqr.qnpn13g2[ic] @q.xana.xlna.xstage2.xqr.qnpn13g2[ic] @q.xana.xlna.xstage3.xqr.qnpn13g2[ic]
 .save @n.xana.xdac1.xmmaster.nsg13_hv_pmos[ids] @n.xana.xdac1.xmsense.nsg13_hv_pmos[ids] @n.xana.xdac1.xmvb.nsg13_hv_pmos[ids]
 .save @n.xana.xref.xmtarget1.nsg13_hv_nmos[ids] @n.xana.xref.xmvt1.nsg13_hv_pmos[ids]
 .save @n.xana.xdac1.xmvb.nsg13_hv_pmos[vds] @n.xana.xdac1.xmvb.nsg13_hv_pmos[vdss]
@@ -56,7 +58,7 @@ dc vcode 0 63 1
 
 let code = v(code)
 let iptat = i(vipt)
-let irep = @q.xana.xlna.xcore.xqr1.qnpn13g2[ic]
+let irep = @q.xana.xlna.xstage1.xqr.qnpn13g2[ic]
 let diff = v(xana.vs1) - v(xana.vt1)
 let idac = @n.xana.xdac1.xmmaster.nsg13_hv_pmos[ids]
 let isense = @n.xana.xdac1.xmsense.nsg13_hv_pmos[ids]
@@ -130,8 +132,8 @@ meas dc itarget find @n.xana.xref.xmtarget1.nsg13_hv_nmos[ids] at=32
 meas dc code_cross when diff=0 cross=1
 let code_found = floor(code_cross)
 meas dc irep_found find irep at=$&code_found
-meas dc irep2_found find @q.xana.xlna.xcore.xqr2.qnpn13g2[ic] at=$&code_found
-meas dc irep3_found find @q.xana.xlna.xcore.xqr3.qnpn13g2[ic] at=$&code_found
+meas dc irep2_found find @q.xana.xlna.xstage2.xqr.qnpn13g2[ic] at=$&code_found
+meas dc irep3_found find @q.xana.xlna.xstage3.xqr.qnpn13g2[ic] at=$&code_found
 meas dc iptat_found find iptat at=$&code_found
 meas dc idac_found find idac at=$&code_found
 meas dc isense_found find isense at=$&code_found

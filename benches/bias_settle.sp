@@ -4,6 +4,7 @@ bias chain settling, iptat start-up, code steps and comparator kickback
 .include cells.spice
 .include spice/lna_rf.spice
 .include spice/luaten_analog.spice
+.include benches/package.spice
 .options method=gear reltol=1e-4
 
 .param tclk=20n t_iptat=0.2u t_first=3u t_gap=0.4u t_early=60n t_strobe=80n
@@ -15,9 +16,10 @@ bias chain settling, iptat start-up, code steps and comparator kickback
 .csparam t_strobe={t_strobe}
 .csparam t_stop={t_stop}
 
-* supplies, ptat reference switched on with a 50 ns edge
-vvcc vcc 0 {vdd}
-vvlogic vlogic 0 {vlogic}
+* supplies through their wires, ground pins on their bumps, ptat reference switched on with a 50 ns edge
+vvcc vcc_src 0 {vdd}
+vvlogic vlogic_src 0 {vlogic}
+xpackage vcc_src vcc vlogic_src vlogic vss vss_in vss1 vss2 vss3 vss_out package
 iptat_src 0 ptat_src pwl(0 0 {t_iptat} 0 {t_iptat + 50n} {10u*(celsius + 273.15)/300.15})
 vipt ptat_src iptat 0
 
@@ -33,15 +35,15 @@ vd0 d0 0 0
 * and once more with code 34 settled, for the kickback alone
 vstrobe cmp_clk 0 pulse(0 {vlogic} {t_first - t_gap + t_strobe} 100p 100p {tclk - 100p} {t_gap})
 
-rin rf_in 0 50
-rout rf_out 0 50
+rin rf_in vss_in 50
+rout rf_out vss_out 50
 
-xana rf_in rf_out vcc vlogic 0 iptat
+xana rf_in rf_out vcc vlogic vss vss_in vss1 vss2 vss3 vss_out iptat
 + d0 d1 d0 d0 d4 d5 d0 d1 d0 d0 d4 d5 d0 d1 d0 d0 d4 d5
 + cmp_clk cmp1 cmp2 cmp3 luaten_analog
 
 .save v(xana.vgn) v(xana.vs1) v(xana.vt1) v(xana.vs2) v(xana.vt2) v(xana.vs3) v(xana.vt3) v(cmp_clk)
-.save @q.xana.xlna.xcore.xqr1.qnpn13g2[ic]
+.save @q.xana.xlna.xstage1.xqr.qnpn13g2[ic]
 
 .control
 tran 0.2n $&t_stop 0 1n

@@ -15,11 +15,13 @@ luaten calibration pass, whole circuit with the search logic co-simulated
 .csparam vlogic_level={vlogic}
 .csparam trace={trace}
 
+.include benches/package.spice
 .include benches/cal_circuit.spice
+.param package_scale=1
 
 .control
 save v(done) v(enable) i(vvcc) i(vvlogic) i(vipt) v(xana.vb1) v(xana.vb2) v(xana.vb3)
-+ @q.xana.xlna.xcore.xqr1.qnpn13g2[ic] @q.xana.xlna.xcore.xqr2.qnpn13g2[ic] @q.xana.xlna.xcore.xqr3.qnpn13g2[ic]
++ @q.xana.xlna.xstage1.xqr.qnpn13g2[ic] @q.xana.xlna.xstage2.xqr.qnpn13g2[ic] @q.xana.xlna.xstage3.xqr.qnpn13g2[ic]
 + v(code1_0) v(code1_1) v(code1_2) v(code1_3) v(code1_4) v(code1_5)
 + v(code2_0) v(code2_1) v(code2_2) v(code2_3) v(code2_4) v(code2_5)
 + v(code3_0) v(code3_1) v(code3_2) v(code3_3) v(code3_4) v(code3_5)
@@ -43,9 +45,9 @@ let cycles = floor((t_done - first_edge)/tclk) - floor((t_enable_edge - first_ed
 print cycles
 
 meas tran iptat_in avg i(vipt) from=$&t_window to=$&t_end
-meas tran replica1 avg @q.xana.xlna.xcore.xqr1.qnpn13g2[ic] from=$&t_window to=$&t_end
-meas tran replica2 avg @q.xana.xlna.xcore.xqr2.qnpn13g2[ic] from=$&t_window to=$&t_end
-meas tran replica3 avg @q.xana.xlna.xcore.xqr3.qnpn13g2[ic] from=$&t_window to=$&t_end
+meas tran replica1 avg @q.xana.xlna.xstage1.xqr.qnpn13g2[ic] from=$&t_window to=$&t_end
+meas tran replica2 avg @q.xana.xlna.xstage2.xqr.qnpn13g2[ic] from=$&t_window to=$&t_end
+meas tran replica3 avg @q.xana.xlna.xstage3.xqr.qnpn13g2[ic] from=$&t_window to=$&t_end
 meas tran supply_rf avg i(vvcc) from=$&t_window to=$&t_end
 meas tran supply_logic avg i(vvlogic) from=$&t_window to=$&t_end
 let power_mw = -1000*(supply_rf*vdd_level + supply_logic*vlogic_level)

@@ -4,11 +4,8 @@
 vvcc vcc_src 0 {vdd}
 vvlogic vlogic_src 0 {vlogic}
 
-* supply wires to the pads, 0.5 nH and 0.2 ohm each
-rwire_vcc vcc_src vcc_wire 0.2
-lwire_vcc vcc_wire vcc 0.5n
-rwire_vlogic vlogic_src vlogic_wire 0.2
-lwire_vlogic vlogic_wire vlogic 0.5n
+* supply wires and ground bumps, with their inductances scaled by package_scale
+xpackage vcc_src vcc vlogic_src vlogic vss vss_in vss1 vss2 vss3 vss_out package lscale={package_scale}
 iptat_src 0 ptat_src {10u*(celsius + 273.15)/300.15}
 rptat_leak ptat_src 0 10meg
 vipt ptat_src iptat 0
@@ -34,8 +31,8 @@ vcode3_4 code3_4 0 {vlogic*c3_4}
 vcode3_5 code3_5 0 {vlogic*c3_5}
 vstrobe cmp_clk 0 0
 
-xana rf_in rf_out vcc vlogic 0 iptat
+xana rf_in rf_out vcc vlogic vss vss_in vss1 vss2 vss3 vss_out iptat
 + code1_0 code1_1 code1_2 code1_3 code1_4 code1_5
 + code2_0 code2_1 code2_2 code2_3 code2_4 code2_5
 + code3_0 code3_1 code3_2 code3_3 code3_4 code3_5
-+ cmp_clk cmp1 cmp2 cmp3 luaten_analog
++ cmp_clk cmp1 cmp2 cmp3 luaten_analog lscale={package_scale}

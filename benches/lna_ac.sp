@@ -4,48 +4,51 @@ lna_rf small-signal testbench: s-parameters, stability and noise figure
 .include cells.spice
 
 .include spice/lna_rf.spice
+.include benches/package.spice
 
-* supply through its wire to the pad, 0.5 nH and 0.2 ohm
+* supply through its wire to the pin, ground pins on their bumps; package_scale multiplies
+* every inductance of both and of the plane and vcc bus of the rf path
+.param package_scale=1
 vcc vcc_src 0 {vdd}
-rwire vcc_src vcc_wire 0.2
-lwire vcc_wire vcc 0.5n
-xlna in out vcc 0 vb1 vb2 vb3 lna_rf
+xwire vcc_src vcc supply_wire lscale={package_scale}
+xground vss_in vss1 vss2 vss3 vss_out rf_ground lscale={package_scale}
+xlna in out vcc vss_in vss1 vss2 vss3 vss_out vb1 vb2 vb3 lna_rf lscale={package_scale}
 
 * ptat replica feeds, 500 uA at 27 C
 ib1 vcc vb1 {500u*(celsius+273.15)/300.15}
 ib2 vcc vb2 {500u*(celsius+273.15)/300.15}
 ib3 vcc vb3 {500u*(celsius+273.15)/300.15}
 
-* 50 ohm ports
-vs1 src1 0 dc 0 ac 1
+* 50 ohm ports, each referenced at the ground pins beside it
+vs1 src1 vss_in dc 0 ac 1
 rs1 src1 in 50 noisy=0
-vs2 src2 0 dc 0 ac 0
+vs2 src2 vss_out dc 0 ac 0
 rs2 src2 out 50 noisy=0
 
 .options method=gear reltol=1e-4 sparse
 .control
 set noaskquit
 op
-let iq1 = @q.xlna.xcore.xq1.qnpn13g2[ic]
-let iq3 = @q.xlna.xcore.xq3.qnpn13g2[ic]
-let iq5 = @q.xlna.xcore.xq5.qnpn13g2[ic]
-let ratio1 = iq1/(8*@q.xlna.xcore.xqr1.qnpn13g2[ic])
-let ratio2 = iq3/(8*@q.xlna.xcore.xqr2.qnpn13g2[ic])
-let ratio3 = iq5/(8*@q.xlna.xcore.xqr3.qnpn13g2[ic])
-let vce1 = v(xlna.xcore.mid1) - v(xlna.e1)
-let vce2 = v(xlna.xcore.mid2) - v(xlna.e2)
-let vce3 = v(xlna.xcore.mid3) - v(xlna.e3)
+let iq1 = @q.xlna.xstage1.xqce.qnpn13g2[ic]
+let iq3 = @q.xlna.xstage2.xqce.qnpn13g2[ic]
+let iq5 = @q.xlna.xstage3.xqce.qnpn13g2[ic]
+let ratio1 = iq1/(8*@q.xlna.xstage1.xqr.qnpn13g2[ic])
+let ratio2 = iq3/(8*@q.xlna.xstage2.xqr.qnpn13g2[ic])
+let ratio3 = iq5/(8*@q.xlna.xstage3.xqr.qnpn13g2[ic])
+let vce1 = v(xlna.xstage1.mid) - v(xlna.e1)
+let vce2 = v(xlna.xstage2.mid) - v(xlna.e2)
+let vce3 = v(xlna.xstage3.mid) - v(xlna.e3)
 let icc = -i(vcc)
 print iq1 iq3 iq5 ratio1 ratio2 ratio3 vce1 vce2 vce3 icc
 
 * replicas and their cascodes
-let vce_qrc1 = v(vb1) - v(xlna.xcore.rep1)
-let vce_qrc2 = v(vb2) - v(xlna.xcore.rep2)
-let vce_qrc3 = v(vb3) - v(xlna.xcore.rep3)
-let vce_qr1 = v(xlna.xcore.rep1) - v(xlna.xcore.repe1)
-let vce_qr2 = v(xlna.xcore.rep2) - v(xlna.xcore.repe2)
-let vce_qr3 = v(xlna.xcore.rep3) - v(xlna.xcore.repe3)
-let vbc_qrc1 = v(xlna.xcore.rcb1) - v(vb1)
+let vce_qrc1 = v(vb1) - v(xlna.xstage1.rep)
+let vce_qrc2 = v(vb2) - v(xlna.xstage2.rep)
+let vce_qrc3 = v(vb3) - v(xlna.xstage3.rep)
+let vce_qr1 = v(xlna.xstage1.rep) - v(xlna.xstage1.repe)
+let vce_qr2 = v(xlna.xstage2.rep) - v(xlna.xstage2.repe)
+let vce_qr3 = v(xlna.xstage3.rep) - v(xlna.xstage3.repe)
+let vbc_qrc1 = v(xlna.xstage1.rcb) - v(vb1)
 
 print vce_qrc1 vce_qrc2 vce_qrc3 vce_qr1 vce_qr2 vce_qr3 vbc_qrc1
 
@@ -58,10 +61,10 @@ ac lin 60 1g 60g
 alter @vs1[acmag] = 1
 alter @vs2[acmag] = 0
 
-let s11 = 2*ac1.v(in) - 1
-let s21 = 2*ac1.v(out)
-let s12 = 2*ac2.v(in)
-let s22 = 2*ac2.v(out) - 1
+let s11 = 2*(ac1.v(in) - ac1.v(vss_in)) - 1
+let s21 = 2*(ac1.v(out) - ac1.v(vss_out))
+let s12 = 2*(ac2.v(in) - ac2.v(vss_in))
+let s22 = 2*(ac2.v(out) - ac2.v(vss_out)) - 1
 let delta = s11*s22 - s12*s21
 let kroll = (1 - mag(s11)^2 - mag(s22)^2 + mag(delta)^2)/(2*mag(s12*s21))
 let dmag = mag(delta)
@@ -78,7 +81,7 @@ meas ac delta_max max dmag
 
 * noise figure against a 50 ohm source at 290 K, sparse solver (klu breaks .noise)
 * the port resistors are noiseless, so inoise holds the amplifier alone
-noise v(out) vs1 lin 17 24g 40g
+noise v(out, vss_out) vs1 lin 17 24g 40g
 * the spectrum is the plot before the integrated one
 setplot previous
 let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))

@@ -3,8 +3,13 @@ replica bias loop gain, tian probe in each replica base feed
 .options method=gear reltol=1e-4
 .csparam vlogic_level={vlogic}
 
-* supplies and ptat reference
-vvcc vcc 0 {vdd}
+.include benches/package.spice
+
+* supply through its wire, ground pins on their bumps, ptat reference
+vvcc vcc_src 0 {vdd}
+xwire vcc_src vcc supply_wire
+xground vss_in vss1 vss2 vss3 vss_out rf_ground
+xbias_ground vss bump
 * ptat reference from the simulator temperature, which signoff sets
 biptat 0 ptat_src i = 10u*(temper + 273.15)/300.15
 vipt ptat_src iptat 0
@@ -18,56 +23,55 @@ vd3 d3 0 0
 vd4 d4 0 0
 vd5 d5 0 {vlogic}
 
-xref vcc 0 iptat vgn vt1 vt2 vt3 bias_ref
-xdac1 vcc 0 vgn d0 d1 d2 d3 d4 d5 vb1 vs1 bias_dac
-xdac2 vcc 0 vgn d0 d1 d2 d3 d4 d5 vb2 vs2 bias_dac
-xdac3 vcc 0 vgn d0 d1 d2 d3 d4 d5 vb3 vs3 bias_dac
+xref vcc vss iptat vgn vt1 vt2 vt3 bias_ref
+xdac1 vcc vss vgn d0 d1 d2 d3 d4 d5 vb1 vs1 bias_dac
+xdac2 vcc vss vgn d0 d1 d2 d3 d4 d5 vb2 vs2 bias_dac
+xdac3 vcc vss vgn d0 d1 d2 d3 d4 d5 vb3 vs3 bias_dac
 
-* the loop of each stage is broken in the replica base resistor RBR of hbt_core, which it can't reach:
+* the loop of each stage is broken in the replica base resistor RBR of its stage cell, which it can't reach:
 * a copy of RBR, held at the voltages of RBR's two ends, gives RBR's end currents, which are taken
 * back out of its ends, and the loop runs instead through a second copy with a Tian probe on its replica
-* side, so every impedance around the loop is kept; both copies must follow RBR's size in hbt_core
-ecopy_a1 copy_a1 0 xcore.base1 0 1
-ecopy_b1 copy_b1 0 xcore.repb1 0 1
+* side, so every impedance around the loop is kept; both copies must follow RBR's size in hbt_stage
+ecopy_a1 copy_a1 0 xstage1.base 0 1
+ecopy_b1 copy_b1 0 xstage1.repb 0 1
 vend_a1 copy_a1 copy_ra1 0
 vend_b1 copy_rb1 copy_b1 0
 xrcopy1 copy_ra1 copy_rb1 0 rppd w=1u l=61.5u m=1 b=0
-fcancel_a1 0 xcore.base1 vend_a1 1
-fcancel_b1 xcore.repb1 0 vend_b1 1
-xrloop1 xcore.base1 probe1 0 rppd w=1u l=61.5u m=1 b=0
-vz1 xcore.repb1 probe1 dc 0 ac 0
-iz1 0 xcore.repb1 dc 0 ac 0
+fcancel_a1 0 xstage1.base vend_a1 1
+fcancel_b1 xstage1.repb 0 vend_b1 1
+xrloop1 xstage1.base probe1 0 rppd w=1u l=61.5u m=1 b=0
+vz1 xstage1.repb probe1 dc 0 ac 0
+iz1 0 xstage1.repb dc 0 ac 0
 
-ecopy_a2 copy_a2 0 xcore.base2 0 1
-ecopy_b2 copy_b2 0 xcore.repb2 0 1
+ecopy_a2 copy_a2 0 xstage2.base 0 1
+ecopy_b2 copy_b2 0 xstage2.repb 0 1
 vend_a2 copy_a2 copy_ra2 0
 vend_b2 copy_rb2 copy_b2 0
 xrcopy2 copy_ra2 copy_rb2 0 rppd w=1u l=61.5u m=1 b=0
-fcancel_a2 0 xcore.base2 vend_a2 1
-fcancel_b2 xcore.repb2 0 vend_b2 1
-xrloop2 xcore.base2 probe2 0 rppd w=1u l=61.5u m=1 b=0
-vz2 xcore.repb2 probe2 dc 0 ac 0
-iz2 0 xcore.repb2 dc 0 ac 0
+fcancel_a2 0 xstage2.base vend_a2 1
+fcancel_b2 xstage2.repb 0 vend_b2 1
+xrloop2 xstage2.base probe2 0 rppd w=1u l=61.5u m=1 b=0
+vz2 xstage2.repb probe2 dc 0 ac 0
+iz2 0 xstage2.repb dc 0 ac 0
 
-ecopy_a3 copy_a3 0 xcore.base3 0 1
-ecopy_b3 copy_b3 0 xcore.repb3 0 1
+ecopy_a3 copy_a3 0 xstage3.base 0 1
+ecopy_b3 copy_b3 0 xstage3.repb 0 1
 vend_a3 copy_a3 copy_ra3 0
 vend_b3 copy_rb3 copy_b3 0
 xrcopy3 copy_ra3 copy_rb3 0 rppd w=1u l=61.5u m=1 b=0
-fcancel_a3 0 xcore.base3 vend_a3 1
-fcancel_b3 xcore.repb3 0 vend_b3 1
-xrloop3 xcore.base3 probe3 0 rppd w=1u l=61.5u m=1 b=0
-vz3 xcore.repb3 probe3 dc 0 ac 0
-iz3 0 xcore.repb3 dc 0 ac 0
+fcancel_a3 0 xstage3.base vend_a3 1
+fcancel_b3 xstage3.repb 0 vend_b3 1
+xrloop3 xstage3.base probe3 0 rppd w=1u l=61.5u m=1 b=0
+vz3 xstage3.repb probe3 dc 0 ac 0
+iz3 0 xstage3.repb dc 0 ac 0
 
-* rf path around the core; the emitter coils are shorts at the loop's frequencies
-xcore vcc 0 b1 0 c1 vb1 b2 0 c2 vb2 b3 0 c3 vb3 hbt_core
-xin rf_in b1 0 match_in
-xis1 c1 b2 vcc 0 interstage
-xis2 c2 b3 vcc 0 interstage2
-xout c3 rf_out vcc 0 match_out
-rin rf_in 0 50
-rout rf_out 0 50
+* the three stages in their rf path, ports terminated at the ground pins beside them
+xstage1 vcc1 vss1 b1 e1 c1 vb1 hbt_stage1
+xstage2 vcc2 vss2 b2 e2 c2 vb2 hbt_stage2
+xstage3 vcc3 vss3 b3 e3 c3 vb3 hbt_stage3
+xnet rf_in rf_out vcc vss_in vss1 vss2 vss3 vss_out vcc1 vcc2 vcc3 b1 e1 c1 b2 e2 c2 b3 e3 c3 lna_networks
+rin rf_in vss_in 50
+rout rf_out vss_out 50
 
 .control
 let margins = vector(9)
@@ -85,7 +89,7 @@ foreach code 0 32 63
   * the replica base current must all pass the probe, or the copies no longer match RBR
   op
   foreach stage 1 2 3
-    let base_current = @q.xcore.xqr{$stage}.qnpn13g2[ib]
+    let base_current = @q.xstage{$stage}.xqr.qnpn13g2[ib]
     let copy_error_pct = 100*abs(base_current + i(vz$stage))/base_current
     echo "copy_error_stage{$stage}_code{$code}_pct = $&copy_error_pct"
     if copy_error_pct > 1
@@ -99,7 +103,7 @@ foreach code 0 32 63
     alter vz$stage acmag = 1
     alter iz$stage acmag = 0
     ac dec 40 10k 10g
-    let tv = -v(probe$stage)/v(xcore.repb$stage)
+    let tv = -v(probe$stage)/v(xstage{$stage}.repb)
     set voltage_plot = "$curplot"
 
     * current injection
@@ -131,7 +135,7 @@ end
 
 let phase_margin_deg = vecmin(margins)
 if $?copy_broken
-  echo "the copies of RBR no longer match hbt_core, so no phase margin is given"
+  echo "the copies of RBR no longer match hbt_stage, so no phase margin is given"
 else
   print phase_margin_deg
 end

@@ -24,8 +24,8 @@ CURRENTS = {
     "isense": "@n.xana.xdac{stage}.xmsense.nsg13_hv_pmos[ids]",
     "ivb": "@n.xana.xdac{stage}.xmvb.nsg13_hv_pmos[ids]",
     "itarget": "@n.xana.xref.xmtarget{stage}.nsg13_hv_nmos[ids]",
-    "irep": "@q.xana.xlna.xcore.xqr{stage}.qnpn13g2[ic]",
-    "irf": "@q.xana.xlna.xcore.xq{device}.qnpn13g2[ic]",
+    "irep": "@q.xana.xlna.xstage{stage}.xqr.qnpn13g2[ic]",
+    "irf": "@q.xana.xlna.xstage{stage}.xqce.qnpn13g2[ic]",
 }
 VOLTAGES = {"vs": "v(xana.vs{stage})", "vt": "v(xana.vt{stage})"}
 
@@ -40,9 +40,9 @@ def control(points):
         for stage, code in zip(calibration.STAGES, codes):
             for bit, level in enumerate(model.bit_levels(code)):
                 lines.append(f"alter vcode{stage}_{bit} dc={'$&vlogic_level' if level else 0}")
-        lines.append(f"noise v(rf_out) vp1 {FREQUENCY_SWEEP}" if radio else "op")
+        lines.append(f"noise v(rf_out, vss_out) vp1 {FREQUENCY_SWEEP}" if radio else "op")
         vectors = {"iptat": "i(vipt)"} if not radio else {}
-        vectors.update({f"{name}{stage}": vector.format(stage=stage, device=2 * stage - 1)
+        vectors.update({f"{name}{stage}": vector.format(stage=stage)
                         for stage in calibration.STAGES
                         for name, vector in (CURRENTS if radio else {**CURRENTS, **VOLTAGES}).items()})
         lines += [f"let {name}_{index} = {vector}" for name, vector in vectors.items()]

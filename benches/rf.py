@@ -17,6 +17,8 @@ def main():
 
     results = calibration.frozen_figures(first, figures)
     results.update(rf.figures(network, *rf.noise_figure_db(folder / "noise.txt")))
+    margin = rf.stability_figures(rf.two_port(folder / "margin_forward.txt", folder / "margin_reverse.txt"))
+    results.update({f"ground_margin_{name}": value for name, value in margin.items()})
     return results
 
 

@@ -5,15 +5,18 @@ luaten s-parameters and noise with the codes frozen
 .include spice/lna_rf.spice
 .include spice/luaten_analog.spice
 .include codes.spice
+.include benches/package.spice
 .include benches/frozen_circuit.spice
+.param package_scale=1
 
 * the noise analysis is wrong under KLU
 .options sparse
 
-* ports of 50 ohm; their resistors are noiseless so that the noise figure counts the amplifier alone
-vp1 src1 0 dc 0 ac 2
+* ports of 50 ohm, each referenced at the ground pins beside it; their resistors are noiseless
+* so that the noise figure counts the amplifier alone
+vp1 src1 vss_in dc 0 ac 2
 rp1 src1 rf_in 50 noisy=0
-vp2 src2 0 dc 0 ac 0
+vp2 src2 vss_out dc 0 ac 0
 rp2 src2 rf_out 50 noisy=0
 
 .control
@@ -21,44 +24,63 @@ set wr_singlescale
 set wr_vecnames
 
 op
-let replica1_op = @q.xana.xlna.xcore.xqr1.qnpn13g2[ic]
-let replica2_op = @q.xana.xlna.xcore.xqr2.qnpn13g2[ic]
-let replica3_op = @q.xana.xlna.xcore.xqr3.qnpn13g2[ic]
-let rf1_op = @q.xana.xlna.xcore.xq1.qnpn13g2[ic]
-let rf2_op = @q.xana.xlna.xcore.xq3.qnpn13g2[ic]
-let rf3_op = @q.xana.xlna.xcore.xq5.qnpn13g2[ic]
-let replica_cascode1_vce = v(xana.vb1) - v(xana.xlna.xcore.rep1)
-let replica_cascode2_vce = v(xana.vb2) - v(xana.xlna.xcore.rep2)
-let replica_cascode3_vce = v(xana.vb3) - v(xana.xlna.xcore.rep3)
-let replica1_vce = v(xana.xlna.xcore.rep1) - v(xana.xlna.xcore.repe1)
-let replica2_vce = v(xana.xlna.xcore.rep2) - v(xana.xlna.xcore.repe2)
-let replica3_vce = v(xana.xlna.xcore.rep3) - v(xana.xlna.xcore.repe3)
-let rf1_vce = v(xana.xlna.xcore.mid1) - v(xana.xlna.e1)
-let rf2_vce = v(xana.xlna.xcore.mid2) - v(xana.xlna.e2)
-let rf3_vce = v(xana.xlna.xcore.mid3) - v(xana.xlna.e3)
+let replica1_op = @q.xana.xlna.xstage1.xqr.qnpn13g2[ic]
+let replica2_op = @q.xana.xlna.xstage2.xqr.qnpn13g2[ic]
+let replica3_op = @q.xana.xlna.xstage3.xqr.qnpn13g2[ic]
+let rf1_op = @q.xana.xlna.xstage1.xqce.qnpn13g2[ic]
+let rf2_op = @q.xana.xlna.xstage2.xqce.qnpn13g2[ic]
+let rf3_op = @q.xana.xlna.xstage3.xqce.qnpn13g2[ic]
+let replica_cascode1_vce = v(xana.vb1) - v(xana.xlna.xstage1.rep)
+let replica_cascode2_vce = v(xana.vb2) - v(xana.xlna.xstage2.rep)
+let replica_cascode3_vce = v(xana.vb3) - v(xana.xlna.xstage3.rep)
+let replica1_vce = v(xana.xlna.xstage1.rep) - v(xana.xlna.xstage1.repe)
+let replica2_vce = v(xana.xlna.xstage2.rep) - v(xana.xlna.xstage2.repe)
+let replica3_vce = v(xana.xlna.xstage3.rep) - v(xana.xlna.xstage3.repe)
+let rf1_vce = v(xana.xlna.xstage1.mid) - v(xana.xlna.e1)
+let rf2_vce = v(xana.xlna.xstage2.mid) - v(xana.xlna.e2)
+let rf3_vce = v(xana.xlna.xstage3.mid) - v(xana.xlna.e3)
 
 * port 1 driven, then port 2
 ac lin 119 1g 60g
-let v1_re = real(v(rf_in))
-let v1_im = imag(v(rf_in))
-let v2_re = real(v(rf_out))
-let v2_im = imag(v(rf_out))
+let v1_re = real(v(rf_in) - v(vss_in))
+let v1_im = imag(v(rf_in) - v(vss_in))
+let v2_re = real(v(rf_out) - v(vss_out))
+let v2_im = imag(v(rf_out) - v(vss_out))
 wrdata forward.txt v1_re v1_im v2_re v2_im
 
 alter vp1 acmag=0
 alter vp2 acmag=2
 ac lin 119 1g 60g
-let v1_re = real(v(rf_in))
-let v1_im = imag(v(rf_in))
-let v2_re = real(v(rf_out))
-let v2_im = imag(v(rf_out))
+let v1_re = real(v(rf_in) - v(vss_in))
+let v1_im = imag(v(rf_in) - v(vss_in))
+let v2_re = real(v(rf_out) - v(vss_out))
+let v2_im = imag(v(rf_out) - v(vss_out))
 wrdata reverse.txt v1_re v1_im v2_re v2_im
 
 alter vp1 acmag=2
 alter vp2 acmag=0
-noise v(rf_out) vp1 lin 33 24g 40g
+noise v(rf_out, vss_out) vp1 lin 33 24g 40g
 setplot previous
 wrdata noise.txt inoise_spectrum
+
+* both ports again with every inductance of the package and of the ip's plane and vcc bus doubled
+alterparam package_scale=2
+reset
+ac lin 119 1g 60g
+let v1_re = real(v(rf_in) - v(vss_in))
+let v1_im = imag(v(rf_in) - v(vss_in))
+let v2_re = real(v(rf_out) - v(vss_out))
+let v2_im = imag(v(rf_out) - v(vss_out))
+wrdata margin_forward.txt v1_re v1_im v2_re v2_im
+
+alter vp1 acmag=0
+alter vp2 acmag=2
+ac lin 119 1g 60g
+let v1_re = real(v(rf_in) - v(vss_in))
+let v1_im = imag(v(rf_in) - v(vss_in))
+let v2_re = real(v(rf_out) - v(vss_out))
+let v2_im = imag(v(rf_out) - v(vss_out))
+wrdata margin_reverse.txt v1_re v1_im v2_re v2_im
 
 * operating points printed last, so that no solver note from a later analysis
 * lands inside a buffered line of the log

@@ -4,6 +4,7 @@ strongarm offset by an input ramp under repeated strobes, then decision time and
 .param vcm=0.3
 .include header.spice
 .include cells.spice
+.include benches/package.spice
 
 .param tclk=20n span=8m strobes=80
 .param t_ramp={strobes*tclk} step={2*span/strobes} overdrive=10m
@@ -18,11 +19,13 @@ strongarm offset by an input ramp under repeated strobes, then decision time and
 
 .options method=gear reltol=1e-4
 
+* logic ground of the comparator on its bump
 vvlogic vlogic 0 {vlogic}
+xground vss bump
 
 * strobe through the kit buffer, first rising edge at half a period
 vclk clk_src 0 pulse(0 {vlogic} {tclk/2} 100p 100p {tclk/2 - 100p} {tclk})
-xbuf clk clk_src vlogic 0 sg13g2_buf_2
+xbuf clk clk_src vlogic vss sg13g2_buf_2
 
 * ramp across inn, then a fixed overdrive of each sign for the decision time
 * both inputs see the 1.5 kohm of their rsil loads, which is what turns kickback into input error
@@ -34,7 +37,7 @@ vinp inp_source 0 pwl(0 {vcm - span} {t_ramp} {vcm + span}
 
 rinp inp_source inp 1.5k
 
-xdut vlogic 0 clk inp inn out strongarm
+xdut vlogic vss clk inp inn out strongarm
 
 .control
 save clk inp inn inp_source out i(vvlogic)

@@ -88,6 +88,14 @@ def delta(network):
     return np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
 
 
+def stability_figures(network, stability=(1e9, 60e9)):
+    f = network.f
+    return {
+        "k_min": float(in_band(f, network.stability, *stability).min()),
+        "delta_max": float(in_band(f, delta(network), *stability).max()),
+    }
+
+
 def figures(network, noise_frequency, noise_db, band=(24e9, 40e9), stability=(1e9, 60e9), tone=32e9):
     f = network.f
     s21_db, s11_db = network.s_db[:, 1, 0], network.s_db[:, 0, 0]
@@ -96,8 +104,7 @@ def figures(network, noise_frequency, noise_db, band=(24e9, 40e9), stability=(1e
         "s21_max_db": float(in_band(f, s21_db, *band).max()),
         "s11_max_db": float(in_band(f, s11_db, *band).max()),
         "nf_max_db": float(in_band(noise_frequency, noise_db, *band).max()),
-        "k_min": float(in_band(f, network.stability, *stability).min()),
-        "delta_max": float(in_band(f, delta(network), *stability).max()),
+        **stability_figures(network, stability),
         "s21_32g_db": at(f, s21_db, tone),
         "nf_32g_db": at(noise_frequency, noise_db, tone),
     }

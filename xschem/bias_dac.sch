@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vcc}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=gnd}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=vgn}
 C {ipin.sym} -200 120 0 0 {name=p4 lab=d0}
 C {ipin.sym} -200 160 0 0 {name=p5 lab=d1}
@@ -25,8 +25,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 180 0 0 0 {name=l1 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 220 -30 2 0 {name=l2 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 220 30 2 0 {name=l3 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 220 0 2 0 {name=l4 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 220 30 2 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 0 2 0 {name=l4 sig_type=std_logic lab=vss}
 T {42 units of 4 lsb, sources on gnd like the diode and the target sink} 180 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=Moffset_a
 l=3.675u
@@ -39,7 +39,7 @@ spiceprefix=X
 C {lab_pin.sym} 580 0 0 0 {name=l5 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 620 -30 2 0 {name=l6 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 620 30 2 0 {name=l7 sig_type=std_logic lab=offset_mid}
-C {lab_pin.sym} 620 0 2 0 {name=l8 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 620 0 2 0 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=Moffset_b
 l=3.675u
 w=2u
@@ -50,8 +50,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 980 0 0 0 {name=l9 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1020 -30 2 0 {name=l10 sig_type=std_logic lab=offset_mid}
-C {lab_pin.sym} 1020 30 2 0 {name=l11 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 0 2 0 {name=l12 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1020 30 2 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 0 2 0 {name=l12 sig_type=std_logic lab=vss}
 T {two units in series add the last 2 lsb} 980 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=Mbit0_a
 l=3.675u
@@ -64,7 +64,7 @@ spiceprefix=X
 C {lab_pin.sym} 180 300 0 0 {name=l17 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 220 270 2 0 {name=l18 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 220 330 2 0 {name=l19 sig_type=std_logic lab=b0_1}
-C {lab_pin.sym} 220 300 2 0 {name=l20 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 220 300 2 0 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=Mbit0_b
 l=3.675u
 w=2u
@@ -76,7 +76,7 @@ spiceprefix=X
 C {lab_pin.sym} 580 300 0 0 {name=l21 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 620 270 2 0 {name=l22 sig_type=std_logic lab=b0_1}
 C {lab_pin.sym} 620 330 2 0 {name=l23 sig_type=std_logic lab=b0_2}
-C {lab_pin.sym} 620 300 2 0 {name=l24 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 620 300 2 0 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=Mbit0_c
 l=3.675u
 w=2u
@@ -88,7 +88,7 @@ spiceprefix=X
 C {lab_pin.sym} 980 300 0 0 {name=l25 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1020 270 2 0 {name=l26 sig_type=std_logic lab=b0_2}
 C {lab_pin.sym} 1020 330 2 0 {name=l27 sig_type=std_logic lab=b0_3}
-C {lab_pin.sym} 1020 300 2 0 {name=l28 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1020 300 2 0 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 300 0 0 {name=Mbit0_d
 l=3.675u
 w=2u
@@ -100,7 +100,7 @@ spiceprefix=X
 C {lab_pin.sym} 1380 300 0 0 {name=l29 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1420 270 2 0 {name=l30 sig_type=std_logic lab=b0_3}
 C {lab_pin.sym} 1420 330 2 0 {name=l31 sig_type=std_logic lab=s0}
-C {lab_pin.sym} 1420 300 2 0 {name=l32 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1420 300 2 0 {name=l32 sig_type=std_logic lab=vss}
 T {4 units in series for 1 lsb} 1380 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=Mswitch0
 l=0.45u
@@ -112,8 +112,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1780 300 0 0 {name=l33 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 1820 270 2 0 {name=l34 sig_type=std_logic lab=s0}
-C {lab_pin.sym} 1820 330 2 0 {name=l35 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1820 300 2 0 {name=l36 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1820 330 2 0 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 300 2 0 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=Mbit1_a
 l=3.675u
 w=2u
@@ -125,7 +125,7 @@ spiceprefix=X
 C {lab_pin.sym} 180 600 0 0 {name=l37 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 220 570 2 0 {name=l38 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 220 630 2 0 {name=l39 sig_type=std_logic lab=b1_1}
-C {lab_pin.sym} 220 600 2 0 {name=l40 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 220 600 2 0 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=Mbit1_b
 l=3.675u
 w=2u
@@ -137,7 +137,7 @@ spiceprefix=X
 C {lab_pin.sym} 580 600 0 0 {name=l41 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 620 570 2 0 {name=l42 sig_type=std_logic lab=b1_1}
 C {lab_pin.sym} 620 630 2 0 {name=l43 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 620 600 2 0 {name=l44 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 620 600 2 0 {name=l44 sig_type=std_logic lab=vss}
 T {2 units in series for 2 lsb} 580 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 600 0 0 {name=Mswitch1
 l=0.45u
@@ -149,8 +149,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1780 600 0 0 {name=l45 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1820 570 2 0 {name=l46 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1820 630 2 0 {name=l47 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1820 600 2 0 {name=l48 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1820 630 2 0 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 600 2 0 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 900 0 0 {name=Mbit2
 l=3.675u
 w=2u
@@ -162,7 +162,7 @@ spiceprefix=X
 C {lab_pin.sym} 180 900 0 0 {name=l49 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 220 870 2 0 {name=l50 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 220 930 2 0 {name=l51 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 220 900 2 0 {name=l52 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 220 900 2 0 {name=l52 sig_type=std_logic lab=vss}
 T {unit W/L 2/3.675 sets 4 lsb} 180 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 900 0 0 {name=Mswitch2
 l=0.45u
@@ -174,8 +174,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1780 900 0 0 {name=l53 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1820 870 2 0 {name=l54 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1820 930 2 0 {name=l55 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1820 900 2 0 {name=l56 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1820 930 2 0 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 900 2 0 {name=l56 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=Mbit3
 l=3.675u
 w=4u
@@ -187,7 +187,7 @@ spiceprefix=X
 C {lab_pin.sym} 180 1200 0 0 {name=l57 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 220 1170 2 0 {name=l58 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 220 1230 2 0 {name=l59 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 220 1200 2 0 {name=l60 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 220 1200 2 0 {name=l60 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1200 0 0 {name=Mswitch3
 l=0.45u
 w=16u
@@ -198,8 +198,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1780 1200 0 0 {name=l61 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 1820 1170 2 0 {name=l62 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 1820 1230 2 0 {name=l63 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1820 1200 2 0 {name=l64 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1820 1230 2 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 1200 2 0 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1500 0 0 {name=Mbit4
 l=3.675u
 w=8u
@@ -211,7 +211,7 @@ spiceprefix=X
 C {lab_pin.sym} 180 1500 0 0 {name=l65 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 220 1470 2 0 {name=l66 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 220 1530 2 0 {name=l67 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 220 1500 2 0 {name=l68 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 220 1500 2 0 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1500 0 0 {name=Mswitch4
 l=0.45u
 w=32u
@@ -222,8 +222,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1780 1500 0 0 {name=l69 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 1820 1470 2 0 {name=l70 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 1820 1530 2 0 {name=l71 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1820 1500 2 0 {name=l72 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1820 1530 2 0 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 1500 2 0 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1800 0 0 {name=Mbit5
 l=3.675u
 w=16u
@@ -235,7 +235,7 @@ spiceprefix=X
 C {lab_pin.sym} 180 1800 0 0 {name=l73 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 220 1770 2 0 {name=l74 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 220 1830 2 0 {name=l75 sig_type=std_logic lab=s5}
-C {lab_pin.sym} 220 1800 2 0 {name=l76 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 220 1800 2 0 {name=l76 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1800 0 0 {name=Mswitch5
 l=0.45u
 w=64u
@@ -246,8 +246,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1780 1800 0 0 {name=l77 sig_type=std_logic lab=d5}
 C {lab_pin.sym} 1820 1770 2 0 {name=l78 sig_type=std_logic lab=s5}
-C {lab_pin.sym} 1820 1830 2 0 {name=l79 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1820 1800 2 0 {name=l80 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1820 1830 2 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 1800 2 0 {name=l80 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2200 300 0 0 {name=Ckick0
 model=cap_cmim
 w=1.15u
@@ -350,11 +350,11 @@ C {sg13g2_pr/rsil.sym} 1400 2500 0 0 {name=Rsense
 w=1u
 l=215u
 model=rsil
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
 }
 C {lab_pin.sym} 1400 2470 3 0 {name=l105 sig_type=std_logic lab=vs}
-C {lab_pin.sym} 1400 2530 1 0 {name=l106 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1400 2530 1 0 {name=l106 sig_type=std_logic lab=vss}
 T {matched to the vt resistors} 1380 2550 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vcc}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=gnd}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=iptat}
 C {opin.sym} -200 120 0 0 {name=p4 lab=vgn}
 C {opin.sym} -200 160 0 0 {name=p5 lab=vt1}
@@ -21,14 +21,14 @@ spiceprefix=X
 }
 C {lab_pin.sym} 180 0 0 0 {name=l1 sig_type=std_logic lab=iptat}
 C {lab_pin.sym} 220 -30 2 0 {name=l2 sig_type=std_logic lab=iptat}
-C {lab_pin.sym} 220 30 2 0 {name=l3 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 220 0 2 0 {name=l4 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 220 30 2 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 0 2 0 {name=l4 sig_type=std_logic lab=vss}
 T {4 dac units, 2u/3.675u each, 2.5 uA a unit} 180 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 200 -300 0 0 {name=Rvgn
 w=1u
 l=28u
 model=rsil
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -46,8 +46,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 580 0 0 0 {name=l7 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 620 -30 2 0 {name=l8 sig_type=std_logic lab=tgate1}
-C {lab_pin.sym} 620 30 2 0 {name=l9 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 620 0 2 0 {name=l10 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 620 30 2 0 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 0 2 0 {name=l10 sig_type=std_logic lab=vss}
 T {51 dac units, one above 12.5 x iptat for the diode's higher vds and the vb mirror's lower vds} 580 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=Mmaster1
 l=2u
@@ -92,13 +92,13 @@ C {sg13g2_pr/rsil.sym} 600 1200 0 0 {name=Rvt1
 w=1u
 l=215u
 model=rsil
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
 }
 C {lab_pin.sym} 600 1170 3 0 {name=l23 sig_type=std_logic lab=vt1}
-C {lab_pin.sym} 600 1230 1 0 {name=l24 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 600 1230 1 0 {name=l24 sig_type=std_logic lab=vss}
 T {1.5 kohm, same shape as the dac sense resistor} 580 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=Mtarget2
 l=3.675u
@@ -110,8 +110,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1380 0 0 0 {name=l25 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1420 -30 2 0 {name=l26 sig_type=std_logic lab=tgate2}
-C {lab_pin.sym} 1420 30 2 0 {name=l27 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1420 0 2 0 {name=l28 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1420 30 2 0 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 0 2 0 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=Mmaster2
 l=2u
 w=304u
@@ -152,13 +152,13 @@ C {sg13g2_pr/rsil.sym} 1400 1200 0 0 {name=Rvt2
 w=1u
 l=215u
 model=rsil
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
 }
 C {lab_pin.sym} 1400 1170 3 0 {name=l41 sig_type=std_logic lab=vt2}
-C {lab_pin.sym} 1400 1230 1 0 {name=l42 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1400 1230 1 0 {name=l42 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 0 0 0 {name=Mtarget3
 l=3.675u
 w=102u
@@ -169,8 +169,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2180 0 0 0 {name=l43 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 2220 -30 2 0 {name=l44 sig_type=std_logic lab=tgate3}
-C {lab_pin.sym} 2220 30 2 0 {name=l45 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2220 0 2 0 {name=l46 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2220 30 2 0 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 0 2 0 {name=l46 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 300 0 0 {name=Mmaster3
 l=2u
 w=304u
@@ -211,11 +211,11 @@ C {sg13g2_pr/rsil.sym} 2200 1200 0 0 {name=Rvt3
 w=1u
 l=215u
 model=rsil
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
 }
 C {lab_pin.sym} 2200 1170 3 0 {name=l59 sig_type=std_logic lab=vt3}
-C {lab_pin.sym} 2200 1230 1 0 {name=l60 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2200 1230 1 0 {name=l60 sig_type=std_logic lab=vss}
 T {one target path a stage, so the three comparators do not kick each other's target} 600 1400 0 0 0.2 0.2 {}

@@ -7,13 +7,14 @@ E {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=c}
 C {opin.sym} -300 40 0 0 {name=p2 lab=b}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=vcc}
-C {iopin.sym} -300 120 0 0 {name=p4 lab=gnd}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=vss}
 C {xschem/xfmr.sym} 0 0 0 0 {name=T1
 spiceprefix=X
 l1=378.3p
 l2=470.7p
 k=0.658
 }
+C {lab_pin.sym} 0 40 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 -30 0 0 {name=l1 sig_type=std_logic lab=c}
 C {lab_pin.sym} -20 30 0 0 {name=l2 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 -30 2 0 {name=l3 sig_type=std_logic lab=c}
@@ -23,7 +24,7 @@ C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RQ
 w=4u
 l=2.8u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -34,7 +35,7 @@ C {sg13g2_pr/rsil.sym} -200 150 0 0 {name=RQS
 w=1u
 l=39.39u
 model=rsil
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -59,5 +60,5 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 450 -30 0 0 {name=l20 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 450 30 0 0 {name=l21 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 450 30 0 0 {name=l21 sig_type=std_logic lab=vss}
 T {2 pF at the cold end of Lp} 480 40 0 0 0.2 0.2 {}

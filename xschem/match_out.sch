@@ -7,11 +7,12 @@ E {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=c}
 C {opin.sym} -300 40 0 0 {name=p2 lab=rf_out}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=vcc}
-C {iopin.sym} -300 120 0 0 {name=p4 lab=gnd}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=vss}
 C {xschem/coil.sym} 0 0 0 0 {name=L1
 spiceprefix=X
 l=471.4p
 }
+C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=c}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vcc}
 T {shunt feed} 30 40 0 0 0.2 0.2 {}
@@ -19,7 +20,7 @@ C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RD
 w=4u
 l=1.275u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -30,7 +31,7 @@ C {sg13g2_pr/rsil.sym} -200 150 0 0 {name=RDS
 w=2u
 l=19.895u
 model=rsil
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -55,5 +56,5 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 450 -30 0 0 {name=l20 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 450 30 0 0 {name=l21 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 450 30 0 0 {name=l21 sig_type=std_logic lab=vss}
 T {2 pF at the cold end of the feed coil} 480 40 0 0 0.2 0.2 {}

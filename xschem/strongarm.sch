@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vlogic}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=gnd}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=clk}
 C {ipin.sym} -200 120 0 0 {name=p4 lab=inp}
 C {ipin.sym} -200 160 0 0 {name=p5 lab=inn}
@@ -33,8 +33,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 580 0 0 0 {name=l5 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 620 -30 2 0 {name=l6 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 620 30 2 0 {name=l7 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 620 0 2 0 {name=l8 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 620 30 2 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 0 2 0 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mtail
 l=1u
 w=4u
@@ -84,8 +84,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 180 200 0 0 {name=l21 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 220 170 2 0 {name=l22 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 220 230 2 0 {name=l23 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 220 200 2 0 {name=l24 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 220 230 2 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 200 2 0 {name=l24 sig_type=std_logic lab=vss}
 T {small resets to gnd, so fa and fb reach the latch threshold while the pair is still saturated at 0.16 V in} 180 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=Mrfb
 l=0.13u
@@ -97,8 +97,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 580 200 0 0 {name=l25 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 620 170 2 0 {name=l26 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 620 230 2 0 {name=l27 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 620 200 2 0 {name=l28 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 620 230 2 0 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 200 2 0 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=Mna
 l=1u
 w=16u
@@ -109,8 +109,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 980 200 0 0 {name=l29 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 1020 170 2 0 {name=l30 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 1020 230 2 0 {name=l31 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 200 2 0 {name=l32 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1020 230 2 0 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 200 2 0 {name=l32 sig_type=std_logic lab=vss}
 T {latch inputs 16 um2, their offset is divided by the preamp gain of about 4.5} 980 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=Mnb
 l=1u
@@ -122,8 +122,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1380 200 0 0 {name=l33 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1420 170 2 0 {name=l34 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1420 230 2 0 {name=l35 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1420 200 2 0 {name=l36 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1420 230 2 0 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 200 2 0 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=Mlna
 l=0.5u
 w=2u
@@ -135,7 +135,7 @@ spiceprefix=X
 C {lab_pin.sym} 1780 200 0 0 {name=l37 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 1820 170 2 0 {name=l38 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 1820 230 2 0 {name=l39 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 1820 200 2 0 {name=l40 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1820 200 2 0 {name=l40 sig_type=std_logic lab=vss}
 T {cross-coupled pair is divided by both gains, so it is sized for speed} 1780 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=Mlnb
 l=0.5u
@@ -148,7 +148,7 @@ spiceprefix=X
 C {lab_pin.sym} 180 400 0 0 {name=l41 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 220 370 2 0 {name=l42 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 220 430 2 0 {name=l43 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 220 400 2 0 {name=l44 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 220 400 2 0 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=Mlpa
 l=0.5u
 w=2u
@@ -245,8 +245,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1380 600 0 0 {name=l73 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 1420 570 2 0 {name=l74 sig_type=std_logic lab=sa}
-C {lab_pin.sym} 1420 630 2 0 {name=l75 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1420 600 2 0 {name=l76 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1420 630 2 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 600 2 0 {name=l76 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=Mbbp
 l=0.13u
 w=1u
@@ -269,8 +269,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 180 800 0 0 {name=l81 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 220 770 2 0 {name=l82 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 220 830 2 0 {name=l83 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 220 800 2 0 {name=l84 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 220 830 2 0 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 800 2 0 {name=l84 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=Mrsp
 l=0.13u
 w=1u
@@ -293,8 +293,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 980 800 0 0 {name=l89 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1020 770 2 0 {name=l90 sig_type=std_logic lab=reset_n}
-C {lab_pin.sym} 1020 830 2 0 {name=l91 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 800 2 0 {name=l92 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1020 830 2 0 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 800 2 0 {name=l92 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=Mssp
 l=0.13u
 w=1u
@@ -317,8 +317,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1780 800 0 0 {name=l97 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1820 770 2 0 {name=l98 sig_type=std_logic lab=set_n}
-C {lab_pin.sym} 1820 830 2 0 {name=l99 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1820 800 2 0 {name=l100 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1820 830 2 0 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 800 2 0 {name=l100 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=Msp1
 l=0.13u
 w=1u
@@ -355,7 +355,7 @@ spiceprefix=X
 C {lab_pin.sym} 980 1000 0 0 {name=l109 sig_type=std_logic lab=set_n}
 C {lab_pin.sym} 1020 970 2 0 {name=l110 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1020 1030 2 0 {name=l111 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 1020 1000 2 0 {name=l112 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1020 1000 2 0 {name=l112 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=Msn2
 l=0.13u
 w=1u
@@ -366,8 +366,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1380 1000 0 0 {name=l113 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1420 970 2 0 {name=l114 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 1420 1030 2 0 {name=l115 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1420 1000 2 0 {name=l116 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1420 1030 2 0 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 1000 2 0 {name=l116 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=Mrp1
 l=0.13u
 w=1u
@@ -403,7 +403,7 @@ spiceprefix=X
 C {lab_pin.sym} 580 1200 0 0 {name=l125 sig_type=std_logic lab=reset_n}
 C {lab_pin.sym} 620 1170 2 0 {name=l126 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 620 1230 2 0 {name=l127 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 620 1200 2 0 {name=l128 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 620 1200 2 0 {name=l128 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Mrn2
 l=0.13u
 w=1u
@@ -414,8 +414,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 980 1200 0 0 {name=l129 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1020 1170 2 0 {name=l130 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 1020 1230 2 0 {name=l131 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 1200 2 0 {name=l132 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1020 1230 2 0 {name=l131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1200 2 0 {name=l132 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 200 1600 0 0 {name=Cfp
 model=cap_cmim
 w=45u
@@ -424,7 +424,7 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 200 1570 0 0 {name=l133 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 200 1630 0 0 {name=l134 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 200 1630 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {3 pF on each input holds the kickback of the pair to about 0.7 mV of differential error at fast_cold, which comes from the unequal source impedances of vs and vt} 180 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=Cfn
 model=cap_cmim
@@ -434,4 +434,4 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 600 1570 0 0 {name=l135 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 600 1630 0 0 {name=l136 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 600 1630 0 0 {name=l136 sig_type=std_logic lab=vss}

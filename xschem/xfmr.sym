@@ -30,5 +30,7 @@ B 5 -22.5 -32.5 -17.5 -27.5 {name=p1 dir=inout}
 B 5 -22.5 27.5 -17.5 32.5 {name=n1 dir=inout}
 B 5 17.5 -32.5 22.5 -27.5 {name=p2 dir=inout}
 B 5 17.5 27.5 22.5 32.5 {name=n2 dir=inout}
+L 4 0 20 0 40 {}
+B 5 -2.5 37.5 2.5 42.5 {name=sub dir=inout}
 T {@name} 30 -30 0 0 0.2 0.2 {}
 T {l1=@l1 l2=@l2 k=@k} 30 35 0 0 0.2 0.2 {}
