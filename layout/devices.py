@@ -1,4 +1,4 @@
-# writes the kit's PCells that hbt_core.tcl places, one flat cell each
+# writes the kit's PCells that hbt_stage.tcl places, one flat cell each
 # run as: klayout -zz -n sg13g2 -rd devices="NAME PCELL KEY=VALUE ... [R90];..." -rd out=FILE -r devices.py
 import pya
 

@@ -3,6 +3,7 @@ import os
 import pya
 
 layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+width = 1400
 
 view = pya.LayoutView()
 view.load_layout(gds, False)
@@ -12,4 +13,6 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(png, 1400, 460)
+
+extent = view.cellview(0).cell.dbbox()
+view.save_image(png, width, round(width * extent.height() / extent.width()) + 20)
