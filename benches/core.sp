@@ -8,10 +8,11 @@ xwire vcc_src vcc supply_wire
 xground vss_in vss1 vss2 vss3 vss_out rf_ground
 
 * the three drawn stages and the rest of the rf path
-xstage1 vcc1 vss1 b1 e1 c1 vb1 hbt_stage1
-xstage2 vcc2 vss2 b2 e2 c2 vb2 hbt_stage2
-xstage3 vcc3 vss3 b3 e3 c3 vb3 hbt_stage3
-xnet in out vcc vss_in vss1 vss2 vss3 vss_out vcc1 vcc2 vcc3 b1 e1 c1 b2 e2 c2 b3 e3 c3 lna_networks
+xstage1 vcc1 vss1 b1 e1 c1 vb1 rcas1 rdec1 hbt_stage1
+xstage2 vcc2 vss2 b2 e2 c2 vb2 rcas2 rdec2 hbt_stage2
+xstage3 vcc3 vss3 b3 e3 c3 vb3 rcas3 rdec3 hbt_stage3
+xnet in out vcc vss_in vss1 vss2 vss3 vss_out vcc1 vcc2 vcc3 b1 e1 c1 b2 e2 c2 b3 e3 c3
++ rcas1 rdec1 rcas2 rdec2 rcas3 rdec3 lna_networks
 
 * ptat replica feeds, 500 uA at 27 C
 bfeed1 vcc vb1 i=500u*(temper+273.15)/300.15

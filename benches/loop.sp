@@ -66,10 +66,11 @@ vz3 xstage3.repb probe3 dc 0 ac 0
 iz3 0 xstage3.repb dc 0 ac 0
 
 * the three stages in their rf path, ports terminated at the ground pins beside them
-xstage1 vcc1 vss1 b1 e1 c1 vb1 hbt_stage1
-xstage2 vcc2 vss2 b2 e2 c2 vb2 hbt_stage2
-xstage3 vcc3 vss3 b3 e3 c3 vb3 hbt_stage3
-xnet rf_in rf_out vcc vss_in vss1 vss2 vss3 vss_out vcc1 vcc2 vcc3 b1 e1 c1 b2 e2 c2 b3 e3 c3 lna_networks
+xstage1 vcc1 vss1 b1 e1 c1 vb1 rcas1 rdec1 hbt_stage1
+xstage2 vcc2 vss2 b2 e2 c2 vb2 rcas2 rdec2 hbt_stage2
+xstage3 vcc3 vss3 b3 e3 c3 vb3 rcas3 rdec3 hbt_stage3
+xnet rf_in rf_out vcc vss_in vss1 vss2 vss3 vss_out vcc1 vcc2 vcc3 b1 e1 c1 b2 e2 c2 b3 e3 c3
++ rcas1 rdec1 rcas2 rdec2 rcas3 rdec3 lna_networks
 rin rf_in vss_in 50
 rout rf_out vss_out 50
 

@@ -9,8 +9,8 @@ from luaten import calibration, sim  # noqa: E402
 
 # iptat 2 us ahead of enable, enable together with iptat, and everything from a supply ramp
 CASES = {
-    "iptat_lead": {**calibration.SETTLED_START, "t_iptat": 0.5e-6, "trace": 1},
-    "enable_with_iptat": {**calibration.SETTLED_START, "t_iptat": 2.5e-6},
+    "iptat_lead": {**calibration.SETTLED_START, "t_reset": 0.5e-6, "t_enable": 2.5e-6, "t_iptat": 0.5e-6, "trace": 1},
+    "enable_with_iptat": {**calibration.SETTLED_START, "t_reset": 0.5e-6, "t_enable": 2.5e-6, "t_iptat": 2.5e-6},
     "supply_ramp": {**calibration.SETTLED_START, "t_supply": 5e-6, "t_iptat": 1e-12, "t_iptat_rise": 5e-6,
                     "t_reset": 6e-6, "t_enable": 8e-6},
 }

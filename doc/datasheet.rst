@@ -64,10 +64,14 @@ Ports
      - supply
      - 1.2 V
      - comparators, DAC switch buffers, logic
-   * - gnd
+   * - vss_in, vss1, vss2, vss3, vss_out
      - ground
      -
-     - also ties the substrate
+     - ground pins of the RF path, two beside rf_in, two on each stage and two beside rf_out, joined on chip by the ground plane under the core, each of which also ties the substrate
+   * - vss
+     - ground
+     -
+     - ground pin of the bias blocks, comparators and logic buffers
    * - iptat
      - in
      - 10 uA at 27 C, PTAT

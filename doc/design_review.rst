@@ -150,3 +150,33 @@ After the first whole-circuit landing the circuit was read again from its netlis
      - moderate
      - The follower pair feeds the base line from vcc, so the base-current term fell to +0.03 to +0.38%, and the target path per stage replaced the sense-ratio correction.
      - rows cal_error and cal_error_mismatch.
+
+Review of the drawn core
+------------------------
+
+After the core was drawn, a fresh clone's sign-off run was read together with the layout script, the extracted netlists and the run folders, and the RF pass was rerun from those folders with ground and return models put in by hand. Each case below was rerun before it was recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ngspice takes a node named gnd as node 0, even a subcircuit's port, so no bench could put an impedance between the IP's ground and the ports' ground. With 10 pH and 0.05 ohm there the tt RF pass gave K -0.25, \|delta\| 1.017, S11 +3.4 dB and a 29 dB gain peak. With the ground split into input pins, core and output pins, each on a 20 pH bump, 20 pH of plane between the core and the output pins alone took K to -0.13.
+     - serious
+     - The ground port is vss in every cell and level, and node 0 appears only in benches. The core became three stage cells, each with its own ground and vcc pins, so the RF level can join the stage grounds through the plane's estimated inductance. Every bench reaches the IP's ground through ``benches/package.spice``: two bumps of 20 pH and 0.02 ohm beside rf_in, two on each stage, two beside rf_out and one under the bias blocks, with each RF port referenced at the pins beside it. Each network returns to the plane where it sits.
+     - rows rollett_k, delta and s11 at every corner with the package model in the rf bench, and the own rows ground_margin_k and ground_margin_delta with every inductance of the package, plane and vcc bus doubled.
+   * - D2
+     - Each cascode-base bypass returned through a 4 um Metal4 strip onto one 3 um Metal4 ground bus about 516 um long with a single gnd pin, and the base and cascode-base lines were 0.24 um Metal1. Returns estimated from that drawing (15 to 415 pH, 2.9 to 13 ohm) in series with each bypass gave K -25 and S22 +4.9 dB at tt.
+     - serious
+     - Each stage cell is drawn on a Metal1 and Metal2 ground plane on which every bypass, tap and return lands beside its device, with short wide base, cascode-base and collector straps. Wire resistance is extracted (parasitics rc), and the inductances that the extraction leaves out at the cell's pins are estimated in ``spice/lna_rf.spice``.
+     - rows rollett_k, delta, s11 and core_s21_32g on the redrawn stages, extracted with wire resistance.
+   * - D3
+     - The decoupling of all three stages hung on a 2 um Metal4 vcc bus with one vcc pin at stage 1, about 19 ohm and 0.5 nH from stage 3's 9.6 pF, and the extraction made vcc one node.
+     - moderate
+     - Each stage cell has its own vcc pin with its decoupling beside it. A TopMetal2 bus joins the three pins, and its estimated resistance and inductance from the IP's vcc pin to each stage are in the RF level.
+     - rows rollett_k, delta, ground_margin_k and ground_margin_delta.

@@ -3,8 +3,10 @@ from luaten import sim
 STAGES = (1, 2, 3)
 BITS = range(6)
 
-# supplies and iptat settled from the operating point, enable 2 us after reset
-SETTLED_START = {"t_reset": 0.5e-6, "t_enable": 2.5e-6, "t_supply": 0, "t_iptat": 0, "t_iptat_rise": 50e-9, "trace": 0}
+# supplies and iptat settled from the operating point, so iptat leads enable from the start and
+# enable follows the end of reset by ten clock cycles; the search's own 64-cycle wait covers the
+# settling from the reset code
+SETTLED_START = {"t_reset": 0.1e-6, "t_enable": 0.3e-6, "t_supply": 0, "t_iptat": 0, "t_iptat_rise": 50e-9, "trace": 0}
 
 
 def calibrate(folder, corner, start=SETTLED_START, name="cal_pass.sp"):

@@ -124,3 +124,14 @@ def test_missing_file_fails(tmp_path):
 def test_sweep_short_of_the_band_fails():
     with pytest.raises(ValueError, match="does not cover"):
         rf.figures(network(np.full(20, 2.0), stop=30e9), np.linspace(1e9, 30e9, 20), np.zeros(20))
+
+
+def test_stability_alone_of_the_pad(pad):
+    figures = rf.stability_figures(rf.two_port(*pad[:2]))
+    assert figures["delta_max"] == pytest.approx(0.1, rel=0.01)
+    assert figures["k_min"] == pytest.approx((1 + 0.1**2) / (2 * 0.1), rel=0.01)
+
+
+def test_stability_short_of_60_ghz_fails():
+    with pytest.raises(ValueError, match="does not cover"):
+        rf.stability_figures(network(np.full(20, 2.0), stop=50e9))

@@ -10,6 +10,8 @@ C {iopin.sym} -300 80 0 0 {name=p3 lab=b}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=e}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=c}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vb}
+C {iopin.sym} -300 240 0 0 {name=p7 lab=vss_cas}
+C {iopin.sym} -300 280 0 0 {name=p8 lab=vss_dec}
 C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QCE
 model=npn13G2
 spiceprefix=X
@@ -174,7 +176,7 @@ m=1
 }
 C {lab_pin.sym} 300 590 0 0 {name=l43 sig_type=std_logic lab=repe}
 C {lab_pin.sym} 300 650 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {8 times the stage's emitter coil and path, less 0.7 ohm of drawn wiring; its length is set per stage when netlisted} 330 660 0 0 0.2 0.2 {}
+T {8 times the stage's emitter coil and path, less 0.7 ohm counted for its wiring; its length is set per stage when netlisted} 330 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 450 620 0 0 {name=CVB
 model=cap_cmim
 w=40u
@@ -205,8 +207,8 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 450 170 0 0 {name=l49 sig_type=std_logic lab=cas}
-C {lab_pin.sym} 450 230 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {2 pF} 480 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 450 230 0 0 {name=l50 sig_type=std_logic lab=vss_cas}
+T {2 pF, returned on its own pin so that the rf level carries the return's inductance} 480 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1050 620 0 0 {name=RD
 w=30u
 l=1u
@@ -227,5 +229,5 @@ m=4
 spiceprefix=X
 }
 C {lab_pin.sym} 1050 770 0 0 {name=l53 sig_type=std_logic lab=dec}
-C {lab_pin.sym} 1050 830 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {9.6 pF supply decoupling of the stage} 1080 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1050 830 0 0 {name=l54 sig_type=std_logic lab=vss_dec}
+T {9.6 pF supply decoupling of the stage, returned on its own pin} 1080 840 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 30 2 0 {name=l4 sig_type=std_logic lab=series}
 T {series branch 26.5 GHz, shunt branch 40.4 GHz uncoupled, Lp with the collector, Ls with C1 and the next base} 30 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RQ
 w=4u
-l=2.8u
+l=3.414u
 model=rppd
 body=vss
 spiceprefix=X
@@ -33,7 +33,7 @@ C {lab_pin.sym} -200 -30 0 0 {name=l30 sig_type=std_logic lab=c}
 C {lab_pin.sym} -200 30 0 0 {name=l31 sig_type=std_logic lab=q}
 C {sg13g2_pr/rsil.sym} -200 150 0 0 {name=RQS
 w=1u
-l=39.39u
+l=46.2u
 model=rsil
 body=vss
 spiceprefix=X
@@ -42,7 +42,7 @@ m=1
 }
 C {lab_pin.sym} -200 120 0 0 {name=l32 sig_type=std_logic lab=q}
 C {lab_pin.sym} -200 180 0 0 {name=l33 sig_type=std_logic lab=vcc}
-T {198 ohm of rppd and 284 ohm of rsil across Lp. The rsil rises 24% at 105 C and falls 21% at -40 C, against the fT of the HBTs} -170 190 0 0 0.2 0.2 {}
+T {241 ohm of rppd and 333 ohm of rsil across Lp. The rsil rises 24% at 105 C and falls 21% at -40 C, against the fT of the HBTs} -170 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 0 0 0 {name=C1
 model=cap_cmim
 w=42.17u

@@ -18,7 +18,7 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vcc}
 T {shunt feed} 30 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RD
 w=4u
-l=1.275u
+l=1.538u
 model=rppd
 body=vss
 spiceprefix=X
@@ -29,7 +29,7 @@ C {lab_pin.sym} -200 -30 0 0 {name=l30 sig_type=std_logic lab=c}
 C {lab_pin.sym} -200 30 0 0 {name=l31 sig_type=std_logic lab=q}
 C {sg13g2_pr/rsil.sym} -200 150 0 0 {name=RDS
 w=2u
-l=19.895u
+l=23.335u
 model=rsil
 body=vss
 spiceprefix=X
@@ -38,7 +38,7 @@ m=1
 }
 C {lab_pin.sym} -200 120 0 0 {name=l32 sig_type=std_logic lab=q}
 C {lab_pin.sym} -200 180 0 0 {name=l33 sig_type=std_logic lab=vcc}
-T {damping, 100 ohm of rppd and 74 ohm of rsil, sets the output level near 50 ohm} -170 190 0 0 0.2 0.2 {}
+T {damping, 121 ohm of rppd and 87 ohm of rsil, sets the output level near 50 ohm} -170 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 0 0 0 {name=C1
 model=cap_cmim
 w=36.72u

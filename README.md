@@ -57,9 +57,11 @@ The plot is written by `doc/plots/rf_curves.py` from the rf bench folders of the
 
 ![hbt_core layout](doc/plots/hbt_core_layout.png)
 
-## Supply model
+## Package and ground model
 
-The rf, cal, hold, core and lna_ac benches feed vcc and vlogic from their sources through a wire of 0.5 nH and 0.2 ohm each, so the stability rows see the supply loop. The IP carries its own cap_cmim decoupling at the cold end of every feed (9.6 pF behind 11 ohm of rppd per stage in hbt_core, 2 pF in each interstage and in match_out). gnd is ideal in every bench.
+The IP's ground is never node 0. Its ground pins are vss_in (two pins beside rf_in), vss1 to vss3 (two on each stage), vss_out (two beside rf_out) and vss (one under the bias blocks and the logic buffers). Inside the RF level the stage grounds are joined by the estimated inductance and resistance of the ground plane drawn under the core, and so are the pins beside rf_in and rf_out to the nearest stage. Every bench reaches the IP through `benches/package.spice`, the bench's model of the package: a flip-chip bump of 20 pH and 0.02 ohm from every ground pin to the board ground, and a wire of 0.5 nH and 0.2 ohm from each supply source to its pin. Each RF port of a bench is referenced at the ground pins beside it. The rows ground_margin_k and ground_margin_delta judge K and |delta| with every inductance of the package, the plane and the vcc bus doubled.
+
+Each stage has its own vcc pin with its decoupling beside it (9.6 pF behind 11 ohm of rppd), and a TopMetal2 bus joins the three. Each interstage and match_out carry 2 pF at the cold end of their feed coil.
 
 ## Set-up
 
@@ -84,13 +86,13 @@ It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivl
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: hbt_core, match_in, interstage, interstage2, match_out, bias_ref, bias_dac, strongarm |
-| `layout/` | the drawn hbt_core: a Magic script and the KLayout script that writes the kit's PCells it places |
+| `xschem/` | leaf cells: hbt_stage (netlisted as hbt_stage1 to hbt_stage3), match_in, interstage, interstage2, match_out, bias_ref, bias_dac, strongarm |
+| `layout/` | the drawn core: a Magic script for the three stage cells and their assembly on the ground plane, and the KLayout script that writes the kit's PCells it places |
 | `spice/` | coil and transformer models, the RF level lna_rf, the analog top luaten_analog, the d_cosim wrapper of the logic |
 | `rtl/` | the calibration search cal_sar, its self-checking testbench and its reset test |
 | `flow/` | the stock OpenROAD flow for cal_sar: its configuration, SDC, hooks and `run.sh` |
 | `model/` | the real-number SystemVerilog model of the bias chain and the RF path, its fitted parameters at tt, its check top and its records |
-| `benches/` | sign-off benches (cal, rf, p1db, hold, loop, model, logic, flow and their decks), the start-up passes and block testbenches |
+| `benches/` | sign-off benches (cal, rf, p1db, hold, loop, model, logic, flow and their decks), the package model, the start-up passes and block testbenches |
 | `luaten/` | tone, S-parameter and noise-figure reduction, calibration pass handling, the model fit and the flow report reader |
 | `tests/` | pytest tests, test cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
@@ -104,7 +106,8 @@ It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivl
 | rf_out | out | 50 ohm | AC-coupled |
 | vcc | supply | 1.5 V (1.425 to 1.575 V) | RF path, replicas, DACs, references |
 | vlogic | supply | 1.2 V (1.08 to 1.32 V) | comparators, buffers, logic |
-| gnd | ground | | |
+| vss_in, vss1, vss2, vss3, vss_out | ground | | the RF path's ground pins: two beside rf_in, two on each stage, two beside rf_out |
+| vss | ground | | bias blocks, comparators and logic buffers |
 | iptat | in | 10 uA at 27 C, PTAT | must be present 2 us before enable |
 | clk | in | 50 MHz | |
 | rst_n | in | active low | codes to mid-scale (100000), done low |
