@@ -30,8 +30,8 @@ array set size {
     shift_nf     2
 }
 
-# the cell is one tile of the ground mesh: lines on an 8.6 um pitch, centred on the cell's
-# edges, so that abutted stages share their edge lines
+# ground mesh of the assembly: lines on an 8.6 um pitch, centred on the edges of each stage's
+# tile, so that a line runs along every boundary between two stages
 array set mesh {
     pitch   8.6
     width   3.0
@@ -85,7 +85,7 @@ proc at {x1 y1 x2 y2} {
         [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
 }
 
-# signal metal on the first two levels opens the ground mesh around it
+# signal metal on the first two levels opens the assembly's ground mesh around it
 proc keep {level x1 y1 x2 y2} {
     global keepout mesh
     set margin $mesh(margin)
@@ -103,10 +103,19 @@ proc rect {layer x1 y1 x2 y2} {
     }
 }
 
-# ground metal joins the mesh
+# ground metal, which the mesh may overlap
 proc tie {layer x1 y1 x2 y2} {
+    global ground_via1
     at $x1 $y1 $x2 $y2
     paint $layer
+    if {$layer eq "via1"} { lappend ground_via1 [list $x1 $y1 $x2 $y2] }
+}
+
+# a labelled Metal2 landing for the assembly's mesh
+proc landing {name x1 y1 x2 y2} {
+    tie metal2 $x1 $y1 $x2 $y2
+    at $x1 $y1 $x2 $y2
+    label $name c metal2
 }
 
 proc place {cell x y} {
@@ -151,17 +160,20 @@ proc split_metal2 {x1 y1 x2 y2} {
 proc line_x {k} { global mesh; return [expr {$mesh(left) + $k * $mesh(pitch)}] }
 proc line_y {k} { global mesh; return [expr {$mesh(bottom) + $k * $mesh(pitch)}] }
 
-# a via stack from Metal2 to a capacitor's Metal5 plate on a mesh junction
-proc return_stack {x y} {
+# a via stack from a capacitor's Metal5 plate down to a Metal2 landing along a mesh line,
+# over columns first to last, cut to the plate's extent in y
+proc return_stack {first last line {low -1e9} {high 1e9}} {
     global mesh
     set half [expr {$mesh(width) / 2}]
-    stack [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] 2 5 tie
+    set y [line_y $line]
+    stack [expr {[line_x $first] - $half}] [expr {max($y - $half, $low)}] \
+        [expr {[line_x $last] + $half}] [expr {min($y + $half, $high)}] 2 5 tie
 }
 
-# a row of capacitors between two mesh lines, with Metal5 bottom plates drawn over both lines
-# and joined, TopMetal1 top plates bridged, and a return stack on every junction of both lines
+# a row of capacitors between two mesh lines, with Metal5 bottom plates joined from low to
+# high, TopMetal1 top plates bridged, and a return stack on every junction of the lines given
 # along each capacitor but those in skip
-proc capacitor_row {cell side count first_column bottom_line skip} {
+proc capacitor_row {cell side count first_column bottom_line lines low high skip} {
     global mesh
     set half [expr {$mesh(width) / 2}]
     set y [expr {[line_y $bottom_line] + $half}]
@@ -172,14 +184,14 @@ proc capacitor_row {cell side count first_column bottom_line skip} {
         if {$index > 0} {
             rect metal6 [expr {$x - 4}] [expr {$y + 10}] [expr {$x + 1}] [expr {$y + $side - 10}]
         }
-        foreach line [list $bottom_line [expr {$bottom_line + 5}]] {
+        foreach line $lines {
             for {set k [expr {$column + 1}]} {$k < $column + 5} {incr k} {
-                if {[lsearch $skip $k] < 0} { return_stack [line_x $k] [line_y $line] }
+                if {[lsearch $skip $k] < 0} { return_stack $k $k $line $low $high }
             }
         }
     }
-    tie metal5 [expr {[line_x $first_column] + $half - 0.6}] [expr {[line_y $bottom_line] - $half}] \
-        [expr {[line_x [expr {$first_column + 5 * $count}]] - $half + 0.6}] [expr {[line_y [expr {$bottom_line + 5}]] + $half}]
+    tie metal5 [expr {[line_x $first_column] + $half - 0.6}] $low \
+        [expr {[line_x [expr {$first_column + 5 * $count}]] - $half + 0.6}] $high
 }
 
 # npn13G2 terminals: emitter strap on Metal2, base and collector strips on Metal1
@@ -275,12 +287,13 @@ proc join_nodes {a b} {
     set parent([find $a]) [find $b]
 }
 
-# Metal1 and Metal2 lines less the keep-outs, Via1 on every junction that both hold;
-# pieces cut off from the main mesh are dropped
-proc ground_mesh {} {
+# Metal1 and Metal2 lines from the left edge to right less the keep-outs, Via1 on every
+# junction that both hold but near the Via1 boxes in taken; pieces cut off from the main
+# mesh are dropped
+proc ground_mesh {right taken} {
     global mesh keepout parent
     set half [expr {$mesh(width) / 2}]
-    set columns [expr {round(($mesh(right) - $mesh(left)) / $mesh(pitch))}]
+    set columns [expr {round(($right - $mesh(left)) / $mesh(pitch))}]
     set rows [expr {round(($mesh(top) - $mesh(bottom)) / $mesh(pitch))}]
     array unset parent
     array unset piece
@@ -295,7 +308,7 @@ proc ground_mesh {} {
         }
         for {set k 0} {$k <= $columns} {incr k} {
             set low [expr {max($mesh(left), [line_x $k] - $half)}]
-            set high [expr {min($mesh(right), [line_x $k] + $half)}]
+            set high [expr {min($right, [line_x $k] + $half)}]
             set pieces [list [list $mesh(bottom) $mesh(top)]]
             foreach box $boxes {
                 lassign $box x1 y1 x2 y2
@@ -306,7 +319,7 @@ proc ground_mesh {} {
         for {set j 0} {$j <= $rows} {incr j} {
             set low [expr {max($mesh(bottom), [line_y $j] - $half)}]
             set high [expr {min($mesh(top), [line_y $j] + $half)}]
-            set pieces [list [list $mesh(left) $mesh(right)]]
+            set pieces [list [list $mesh(left) $right]]
             foreach box $boxes {
                 lassign $box x1 y1 x2 y2
                 if {$y1 < $high && $y2 > $low} { set pieces [subtract $pieces $x1 $x2] }
@@ -327,7 +340,7 @@ proc ground_mesh {} {
     set vias {}
     for {set k 0} {$k <= $columns} {incr k} {
         set x1 [expr {max($mesh(left), [line_x $k] - $half)}]
-        set x2 [expr {min($mesh(right), [line_x $k] + $half)}]
+        set x2 [expr {min($right, [line_x $k] + $half)}]
         for {set j 0} {$j <= $rows} {incr j} {
             set y1 [expr {max($mesh(bottom), [line_y $j] - $half)}]
             set y2 [expr {min($mesh(top), [line_y $j] + $half)}]
@@ -379,7 +392,7 @@ proc ground_mesh {} {
                 lassign $span start end
                 if {$direction eq "v"} {
                     tie metal$level [expr {max($mesh(left), [line_x $k] - $half)}] $start \
-                        [expr {min($mesh(right), [line_x $k] + $half)}] $end
+                        [expr {min($right, [line_x $k] + $half)}] $end
                 } else {
                     tie metal$level $start [expr {max($mesh(bottom), [line_y $k] - $half)}] \
                         $end [expr {min($mesh(top), [line_y $k] + $half)}]
@@ -388,10 +401,17 @@ proc ground_mesh {} {
             incr index
         }
     }
+    # Magic cuts a stage's Via1 and the assembly's on grids of their own, so a junction near
+    # a stage's own ground Via1 gets none.
     set count 0
     foreach via $vias {
         lassign $via node x1 y1 x2 y2
-        if {[find $node] eq $plane} {
+        set free 1
+        foreach box $taken {
+            lassign $box u1 v1 u2 v2
+            if {$u1 < $x2 + 0.3 && $u2 > $x1 - 0.3 && $v1 < $y2 + 0.3 && $v2 > $y1 - 0.3} { set free 0 }
+        }
+        if {$free && [find $node] eq $plane} {
             tie via1 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
             incr count
         }
@@ -400,9 +420,10 @@ proc ground_mesh {} {
 }
 
 proc stage {n} {
-    global size mesh keepout follower_cell shift_cell
+    global size mesh keepout stage_keepout ground_via1 stage_via1 follower_cell shift_cell
     set keepout(1) {}
     set keepout(2) {}
+    set ground_via1 {}
     set half [expr {$mesh(width) / 2}]
     set rf_right [npn_right $size(rf_nx)]
     set rf_mid [expr {$rf_right / 2 - 0.46}]
@@ -415,7 +436,7 @@ proc stage {n} {
     device hc_replica 24 9
     device hc_replica 24 18
     foreach y {-2.5 7.5 16.5} { place hc_ptap 17.7 $y }
-    tie metal1 17.4 -16.5 19.1 17.6
+    tie metal1 17.4 [expr {[line_y 15] - $half}] 19.1 17.6
 
     # CE collector to CB emitter (mid), Metal2 in two halves so that no wide line runs
     # more than 10 um beside the emitter straps (M2.f)
@@ -452,10 +473,11 @@ proc stage {n} {
     set ccas_right [expr {$ccas_x + $size(ccas_side)}]
     rect metal6 [expr {$ccas_right - 1}] 2.4 -1.2 9.36
     tie metal5 [expr {$ccas_x - 0.6}] [expr {[line_y 17] - $half}] [expr {$ccas_right + 0.6}] [expr {[line_y 22] + $half}]
-    foreach k {2 3 4 5} {
-        return_stack [line_x $k] [line_y 17]
-        return_stack [line_x $k] [line_y 22]
-    }
+    # its own return: a stack along each of lines 17 and 22, labelled at the end nearest the
+    # first ground pin
+    return_stack 2 5 17
+    return_stack 2 5 22
+    landing vss_cas [expr {[line_x 5] - $half}] [expr {[line_y 17] - $half}] [expr {[line_x 5] + $half}] [expr {[line_y 17] + $half}]
     set rcas_y 9.54
     place hc_rcas -5 $rcas_y
     set rcas_top [expr {$rcas_y + $size(rcas_l) + 0.13}]
@@ -497,16 +519,15 @@ proc stage {n} {
     set rbr_bottom [expr {$rbr_y - 0.43}]
     keep 1 31.02 $rbr_bottom 31.98 [expr {$rbr_y - 0.13}]
     stack 28.2 [expr {$rbr_bottom - 0.2}] 31.98 [expr {$rbr_bottom + 0.3}] 1 3
-    rect metal3 28.2 [expr {$rbr_bottom - 0.2}] 29.5 20.155
 
-    # replica emitter rsil below the replica, its far end on the mesh
+    # replica emitter rsil below the replica, its far end down to the tap bar
     set re_l [grid $size(re_l,$n)]
     set re_y [expr {-6.33 - $re_l}]
     place hc_re$n 20 $re_y
     rect metal2 23.075 -6.33 24.925 0.77
     rect metal2 20.5 -6.33 29.5 -5.9
     rect via1 20.6 -6.24 29.4 -6.02
-    tie metal1 20.02 -16.5 29.98 [expr {$re_y - 0.07}]
+    tie metal1 20.02 [expr {[line_y 15] - $half}] 29.98 [expr {$re_y - 0.07}]
 
     # vb: replica cascode collector to the follower base, down to the bypass caps
     rect via1 23.4 10.04 24.6 10.24
@@ -529,24 +550,40 @@ proc stage {n} {
     place hc_rsh 33 $rsh_y
     keep 1 33.02 17.3 33.98 17.6
     rect via1 33.1 17.33 33.9 17.57
-    rect metal2 32.9 17.3 33.9 21.805
-    tie metal1 33.02 -16.5 33.98 [expr {$rsh_y - 0.13}]
+    tie metal1 33.02 [expr {[line_y 15] - $half}] 33.98 [expr {$rsh_y - 0.13}]
 
-    # level shift pmos: gate on sh, source and body on the base line, drain to the mesh
+    # tap bar: the substrate taps, the rsil's and RSH's far ends on one landing along line 15,
+    # its Metal2 over the RBR body
+    set bar_y1 [expr {[line_y 15] - $half}]
+    set bar_y2 [expr {[line_y 15] + $half}]
+    tie metal1 17.4 $bar_y1 29.98 $bar_y2
+    tie via1 17.5 [expr {$bar_y1 + 0.1}] 29.88 [expr {$bar_y2 - 0.1}]
+    tie via1 33.08 [expr {$bar_y1 + 0.1}] 33.92 [expr {$bar_y2 - 0.1}]
+    landing vss 17.4 $bar_y1 33.98 $bar_y2
+
+    # level shift pmos: gate on sh, source and body on the base line, drain to a landing.
+    # Its well sits 3.3 um above the follower's, since the two wells (base and rcb) must have
+    # 3.2 um of PWell between their buried layers (NBL.c).
     set mx 37
-    lassign [pmos $shift_cell $mx 17.5 $size(shift_w) $size(shift_l) $size(shift_nf)] first last top bottom
+    lassign [pmos $shift_cell $mx 18.5 $size(shift_w) $size(shift_l) $size(shift_nf)] first last top bottom
+    set shift_top $top
+    rect metal2 32.9 17.3 33.9 [expr {$top + 1.4}]
     rect metal2 32.9 [expr {$top + 0.6}] [expr {$mx + 0.65}] [expr {$top + 1.4}]
+    rect metal3 28.2 [expr {$rbr_bottom - 0.2}] 29.5 [expr {$top - 0.25}]
     rect metal3 28.2 [expr {$top - 1.05}] [expr {$mx + 0.6}] [expr {$top - 0.25}]
     rect via2 [expr {$mx - 0.5}] [expr {$top - 0.95}] [expr {$mx + 0.5}] [expr {$top - 0.35}]
-    tie metal2 [expr {$last + 0.13}] [expr {$bottom + 0.25}] 44.5 [expr {$bottom + 1.05}]
+    tie metal2 [expr {$last + 0.13}] [expr {$bottom + 0.25}] [expr {[line_x 12] + $half}] [expr {$bottom + 1.05}]
+    landing vss [expr {[line_x 12] - $half}] [expr {$bottom + 0.25}] [expr {[line_x 12] + $half}] [expr {[line_y 19] + $half}]
 
-    # follower pmos: gate on the base line, source and body on rcb, drain to the mesh
+    # follower pmos: gate on the base line, source and body on rcb, drain down two mesh
+    # columns to a landing on line 16
     set fx 45
     set fy 6
     lassign [pmos $follower_cell $fx $fy $size(follower_w) $size(follower_l) $size(follower_nf)] first last top bottom
     foreach x [list [line_x 12] [line_x 13]] {
-        tie metal2 [expr {$x - $half}] -3 [expr {$x + $half}] [expr {$bottom + 1.05}]
+        tie metal2 [expr {$x - $half}] [expr {[line_y 16] - $half}] [expr {$x + $half}] [expr {$bottom + 1.05}]
     }
+    landing vss [expr {[line_x 12] - $half}] [expr {[line_y 16] - $half}] [expr {[line_x 12] + $half}] [expr {[line_y 16] + $half}]
     rect metal2 28.2 [expr {$top + 0.6}] [expr {$fx + 0.65}] [expr {$top + 1.4}]
     stack 28.2 [expr {$top + 0.6}] 29.5 [expr {$top + 1.4}] 2 3
 
@@ -579,9 +616,8 @@ proc stage {n} {
     set crc_top [expr {$crc_y + $size(crc_side)}]
     tie metal5 [expr {$crc_x - 0.6}] [expr {$crc_y - 0.6}] [expr {[line_x 17] + $half}] [expr {$crc_top + 0.6}]
     tie metal5 [expr {$crc_x - 0.6}] [expr {$crc_top + 0.6}] [expr {$crc_right + 0.6}] [expr {[line_y 19] + $half}]
-    foreach {k j} {17 17 17 18 17 19 15 19 16 19} {
-        return_stack [line_x $k] [line_y $j]
-    }
+    foreach {k j} {17 17 17 18 17 19 15 19 16 19} { return_stack $k $k $j }
+    landing vss [expr {[line_x 17] - $half}] [expr {[line_y 19] - $half}] [expr {[line_x 17] + $half}] [expr {[line_y 19] + $half}]
 
     # base line bypass and the vcc feed to it, along the top
     set cb_x 66
@@ -590,10 +626,11 @@ proc stage {n} {
     set cb_right [expr {$cb_x + $size(cb_side)}]
     tie metal5 [expr {$cb_x - 0.6}] [expr {[line_y 20] - $half}] [expr {[line_x 17] + $half}] [expr {$cb_y - 0.6}]
     tie metal5 [expr {$cb_right + 0.6}] [expr {$cb_y - 0.6}] [expr {[line_x 17] + $half}] [expr {[line_y 21] + $half}]
-    foreach {k j} {15 20 16 20 17 20 17 21} { return_stack [line_x $k] [line_y $j] }
+    foreach {k j} {15 20 16 20 17 20 17 21} { return_stack $k $k $j }
+    tie metal5 [expr {[line_x 17] - $half}] [expr {[line_y 19] + $half}] [expr {[line_x 17] + $half}] [expr {[line_y 20] - $half}]
     stack 82 44 85.5 47.5 3 6
     rect metal6 [expr {$cb_right - 2}] 40 85.5 47.5
-    rect metal3 [expr {$mx + 0.5}] 19.355 [expr {$mx + 2}] 47.5
+    rect metal3 [expr {$mx + 0.5}] [expr {$shift_top - 1.05}] [expr {$mx + 2}] 47.5
     rect metal3 [expr {$mx + 0.5}] 46 103.5 47.5
     set rp_x 102
     set rp_y 49.5
@@ -629,9 +666,15 @@ proc stage {n} {
     stack $rd_x [expr {$rd_y + $size(rd_l) + 0.13}] $rd_right [expr {$rd_y + $size(rd_l) + 2.4}] 1 6
     rect metal6 [expr {$rd_x + 3}] [expr {$rd_y + 2}] [expr {$rd_right - 3}] [expr {[line_y 4] + $half + 1}]
 
-    # bypass rows: CD above the vcc pad, CVB above it, both returned along every line
-    capacitor_row hc_cd $size(cd_side) 4 0 4 {14}
-    capacitor_row hc_cvb $size(cvb_side) 3 0 9 {14}
+    # bypass rows: CD above the vcc pad on its own return along lines 4 and 9, labelled on a
+    # stack that runs the length of the first capacitor, and CVB above it returned along
+    # line 14 under the first ground pin. The two plates must stay 0.6 um apart on line 9
+    # (wide Metal5), so the CD stacks there end 0.7 um below the CVB plate.
+    set cvb_low [expr {[line_y 9] + $half - 0.6}]
+    capacitor_row hc_cd $size(cd_side) 4 0 4 {4 9} [expr {[line_y 4] - $half}] [expr {$cvb_low - 0.7}] {14}
+    capacitor_row hc_cvb $size(cvb_side) 3 0 9 {14} $cvb_low [expr {[line_y 14] + $half}] {14}
+    return_stack 1 4 9 [expr {[line_y 4] - $half}] [expr {$cvb_low - 0.7}]
+    landing vss_dec [expr {[line_x 4] - $half}] [expr {[line_y 9] - $half}] [expr {[line_x 4] + $half}] [expr {$cvb_low - 0.7}]
 
     # ground pins: one beside b and e, one beside c
     stack -29.6 -24.7 -9.6 -4.7 1 7 tie
@@ -639,7 +682,11 @@ proc stage {n} {
     stack 14 29.6 34 49.6 1 7 tie
     pin vss metal7 14 29.6 34 49.6
 
-    ground_mesh
+    # the tile's outline as prBoundary, since no metal reaches its edges
+    at $mesh(left) $mesh(bottom) $mesh(right) $mesh(top)
+    property FIXED_BBOX [box values]
+    set stage_keepout($n) [list $keepout(1) $keepout(2)]
+    set stage_via1($n) $ground_via1
 }
 
 set follower_cell [generated_pmos sg13_hv_pmos $size(follower_w) $size(follower_l) $size(follower_nf)]
@@ -652,13 +699,37 @@ foreach n {1 2 3} {
     gds write $out/hbt_stage$n.gds
 }
 
-# assembly for the floorplan: stages abutted, vcc pads joined on TopMetal2
+# assembly: stages abutted on the ground mesh, vcc pads joined on TopMetal2
 set stage_pitch [expr {$mesh(right) - $mesh(left)}]
 load hbt_core
 snap internal
 foreach n {1 2 3} {
     place hbt_stage$n [expr {($n - 1) * $stage_pitch}] 0
 }
+
+# one mesh under the three stages, kept off the signal metal of each
+proc shifted {boxes shift} {
+    set moved {}
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        lappend moved [list [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2]
+    }
+    return $moved
+}
+
+set keepout(1) {}
+set keepout(2) {}
+set taken {}
+foreach n {1 2 3} {
+    set shift [expr {($n - 1) * $stage_pitch}]
+    lassign $stage_keepout($n) first second
+    lappend keepout(1) {*}[shifted $first $shift]
+    lappend keepout(2) {*}[shifted $second $shift]
+    lappend taken {*}[shifted $stage_via1($n) $shift]
+}
+ground_mesh [expr {$mesh(left) + 3 * $stage_pitch}] $taken
+
+# vcc bus
 rect metal7 49 -144.2 [expr {2 * $stage_pitch + 69}] -124.2
 at [expr {$stage_pitch + 49}] -144.2 [expr {$stage_pitch + 69}] -124.2
 label vcc c metal7

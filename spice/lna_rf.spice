@@ -31,14 +31,16 @@ xstage3 vcc3 vss3 b3 e3 c3 vb3 rcas3 rdec3 hbt_stage3
 * pads of stages 1 and 3, about 9.5 um over the metal2 plane (a microstrip of about 42 ohm and
 * 0.25 nH/mm); stage 2 takes the pin itself
 .param lvcc_side={lscale*38p} rvcc_side=0.07
-* ground plane: metal1 and metal2 meshes of 3 um lines on an 8.6 um pitch (0.14 ohm a square
-* together), 198 um wide across the 172 um between two stages' ground pins, and an estimated
+* ground plane, drawn in the assembly under the three stage cells: metal1 and metal2 meshes of
+* 3 um lines on an 8.6 um pitch (0.14 ohm a square together), 198 um wide across the 172 um
+* between two stages' ground pins, and an estimated
 * 200 um by 200 um between the pins beside rf_in or rf_out and the nearest stage, where the
 * floorplan puts match_in and match_out
 .param lplane_stage={lscale*45p} rplane_stage=0.12 lplane_pad={lscale*57p} rplane_pad=0.14
-* returns of the cascode-base bypass and the supply decoupling: the via stacks from each
-* capacitor's metal5 plate to the plane and the plane from there to the stage's ground pins
-.param lret_cas={lscale*10p} rret_cas=0.02 lret_dec={lscale*20p} rret_dec=0.03
+* returns of the cascode-base bypass and the supply decoupling, from the metal2 landings of
+* their via stacks (which the extraction holds) along the plane to the stage's first ground pin:
+* 3.2 um from the cas landing, and 44 um up three mesh columns from the dec landing
+.param lret_cas={lscale*2p} rret_cas=0.01 lret_dec={lscale*18p} rret_dec=0.15
 
 * matching networks, each returned to the plane where it sits
 xin rf_in bn1 vss_in match_in
