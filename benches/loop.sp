@@ -3,6 +3,7 @@ replica bias loop gain, tian probe in each replica base feed
 .options method=gear reltol=1e-4
 .csparam vlogic_level={vlogic}
 
+.include spice/lna_rf.spice
 .include benches/package.spice
 
 * supply through its wire, ground pins on their bumps, ptat reference
