@@ -25,8 +25,8 @@ Block diagram
 
    * - Block
      - Contents
-   * - hbt_core (drawn)
-     - per stage a CE and a CB npn13G2 of eight emitters, a one-emitter replica under its own cascode, base feeds, the vb follower pair, bypass and supply decoupling
+   * - hbt_stage1 to hbt_stage3 (drawn)
+     - one cell a stage: a CE and a CB npn13G2 of eight emitters, a one-emitter replica under its own cascode, base feeds, the vb follower pair, bypass and supply decoupling, with its own ground and vcc pins; the three cells sit on one ground mesh
    * - match_in, interstage, interstage2, match_out
      - coupled coil pairs with cap_cmim blocks and rppd/rsil loading; coils are pi models with a Q of 12 at 30 GHz, outside the drawn core
    * - bias_ref
@@ -134,6 +134,11 @@ Operating conditions
 
 The specification's corners are tt (1.5 V, 1.2 V, 27 C), slow_cold (ss with resistor, capacitor and HBT wcs, 1.425 V, 1.08 V, -40 C), slow_hot (the same at 105 C) and fast_cold (ff with bcs, 1.575 V, 1.32 V, -40 C). Two more corners pair the passives against the transistors: crossed_slow_hot (ss MOS, HBT wcs, resistors and capacitors bcs, 1.425 V, 105 C) and crossed_fast_cold (ff MOS, HBT bcs, resistors and capacitors wcs, 1.575 V, -40 C).
 
+Package and ground
+------------------
+
+Every figure of this datasheet assumes a flip-chip package: each ground pin on its own bump of 20 pH and 0.02 ohm to the board ground, and each supply through a wire of 0.5 nH and 0.2 ohm (``benches/package.spice``). The RF path has ten ground pins, two beside rf_in (vss_in), two on each stage (vss1 to vss3) and two beside rf_out (vss_out). On chip they are joined by the Metal1 and Metal2 ground mesh under the core, whose estimated inductance and resistance between pin groups are in the RF level (45 pH and 0.12 ohm between two stages, 57 pH and 0.14 ohm from a stage to the pins beside rf_in or rf_out). The 50 ohm ports are referenced at the ground pins beside them. Stability is also judged with every inductance of the bumps, supply wires, plane, returns and vcc bus doubled (rows ground_margin_k and ground_margin_delta). A package with more ground inductance than that was not simulated.
+
 Calibration
 -----------
 
@@ -159,12 +164,12 @@ Enable falling before done returns the codes to mid-scale, and the next rising e
 
 .. figure:: plots/calibration_trace.png
 
-   Stage 1 sense and target voltages and code1 through the search, from the whole circuit on transistors at tt with iptat 2 us ahead of enable (``make startup``, case iptat_lead, schematic with every block as transistors).
+   Stage 1 sense and target voltages and code1 through the search, from the whole circuit on transistors at tt with iptat 2 us ahead of enable (``make startup`` on the circuit of commit 3fd3101, case iptat_lead, schematic with every block as transistors and the package model).
 
 Electrical characteristics
 --------------------------
 
-Every figure below is from the whole sign-off run of ``.ci/run`` on commit 4a9b125 (``signoff run signoff/luaten.toml``, SIGNOFF PASS). Each row is judged at every corner where it has a figure. The calibration rows come from the whole circuit on transistors with cal_sar co-simulated, and the RF rows from the S-parameter and noise pass with the codes that its own calibration found. In both, hbt_core is its capacitance-only extraction, with the emitter path estimated from the drawing, and every other block is simulated from its schematic. The model rows compare the fitted model with the same circuit.
+Every figure below is from the whole sign-off run of ``.ci/run`` on commit 3fd3101 (``signoff run signoff/luaten.toml``, SIGNOFF PASS). Each row is judged at every corner where it has a figure. The calibration rows come from the whole circuit on transistors with cal_sar co-simulated, and the RF rows from the S-parameter and noise pass with the codes that its own calibration found. In both, the three stage cells are their layouts extracted with wire resistance, with the straps, emitter path, plane, returns and vcc bus that extraction leaves out estimated from the drawing, every other block is simulated from its schematic, and the package model of the section above is in place. The model rows compare the fitted model with the same circuit.
 
 .. list-table:: Sign-off figures at every corner
    :header-rows: 1
@@ -189,13 +194,13 @@ Every figure below is from the whole sign-off run of ``.ci/run`` on commit 4a9b1
      - at most 6
      - 0.87
      - 0.43
-     - 0.18
+     - 0.16
      - 1.40
-     - 0.32
+     - 0.31
      - 1.36
    * - Power (mW)
      - at most 40
-     - 23.9
+     - 24.1
      - 
      - 
      - 
@@ -203,83 +208,99 @@ Every figure below is from the whole sign-off run of ``.ci/run`` on commit 4a9b1
      - 
    * - Gain of a 32 GHz tone (dB)
      - at least 15
-     - 22.79
-     - 21.75
-     - 23.28
-     - 21.01
-     - 21.03
+     - 22.98
+     - 22.07
      - 23.68
+     - 21.13
+     - 21.15
+     - 23.98
    * - S21, 24 to 40 GHz, lowest (dB)
      - at least 15
-     - 18.44
-     - 17.62
-     - 18.89
-     - 17.43
-     - 17.20
-     - 19.24
+     - 16.52
+     - 15.27
+     - 16.23
+     - 16.88
+     - 15.41
+     - 17.24
    * - S21 at 32 GHz (dB)
      - at least 15
-     - 22.79
-     - 21.77
-     - 23.30
-     - 21.01
-     - 21.05
+     - 22.96
+     - 22.06
      - 23.68
+     - 21.10
+     - 21.14
+     - 23.95
    * - Noise figure, 24 to 40 GHz, highest (dB)
      - at most 6
-     - 3.47
-     - 3.29
-     - 5.01
-     - 2.49
-     - 5.30
-     - 2.26
+     - 3.75
+     - 3.64
+     - 5.41
+     - 2.68
+     - 5.68
+     - 2.63
    * - S11, 24 to 40 GHz, highest (dB)
      - at most -7
-     - -9.54
-     - -8.65
-     - -8.25
-     - -10.58
-     - -8.37
-     - -10.34
+     - -8.56
+     - -7.73
+     - -7.24
+     - -9.31
+     - -7.37
+     - -9.30
    * - Rollett K, 1 to 60 GHz, lowest
      - above 1
-     - 201
-     - 219
-     - 141
-     - 331
-     - 192
-     - 230
+     - 2.57
+     - 3.10
+     - 1.27
+     - 4.24
+     - 2.71
+     - 2.53
    * - abs(delta), 1 to 60 GHz, highest
      - below 1
+     - 0.913
+     - 0.906
+     - 0.906
+     - 0.920
+     - 0.917
+     - 0.910
+   * - K, every package, plane and vcc bus inductance doubled, lowest
+     - above 1
+     - 4.23
+     - 4.51
+     - 3.28
+     - 5.65
+     - 5.51
+     - 3.31
+   * - abs(delta), the same, highest
+     - below 1
+     - 0.906
+     - 0.897
+     - 0.898
      - 0.914
-     - 0.908
-     - 0.907
-     - 0.921
-     - 0.918
-     - 0.911
+     - 0.909
+     - 0.903
    * - Replica loop phase margin (degrees)
      - at least 45
-     - 67.4
-     - 68.2
-     - 73.4
-     - 63.2
-     - 72.5
-     - 63.2
+     - 69.5
+     - 70.4
+     - 74.5
+     - 65.4
+     - 73.5
+     - 65.2
    * - RF current against 8 replicas, worst (%)
      - within 5
-     - 1.30
-     - 0.08
-     - 1.33
-     - 1.83
-     - 0.76
-     - 2.09
+     - 2.20
+     - 1.08
+     - 1.67
+     - 3.29
+     - 1.13
+     - 3.53
    * - Replica cascode VCE, lowest (V)
      - at least 0.4
-     - 0.580
-     - 0.654
-     - 0.564
+     - 0.581
+     - 0.655
+     - 0.565
      - 0.667
-     - 0.530
+     - 0.531
      - 0.684
    * - Frozen pass against calibration (%)
      - at most 0.5
@@ -291,12 +312,12 @@ Every figure below is from the whole sign-off run of ``.ci/run`` on commit 4a9b1
      - 0.16
    * - Model against transistors, S21 at 32 GHz (dB)
      - at most 1
-     - 0.005
+     - 0.003
+     - 0.003
+     - 0.071
      - 0.001
-     - 0.066
-     - 0.002
-     - 0.075
-     - 0.006
+     - 0.078
+     - 0.004
    * - DAC bit-weight error, largest (LSB)
      - at most 0.5
      - 0.026
@@ -306,43 +327,43 @@ Every figure below is from the whole sign-off run of ``.ci/run`` on commit 4a9b1
      - 0.028
      - 0.029
 
-Power is bound at tt only, where it is 23.9 mW (1.5 V and 1.2 V). The input 1 dB compression point at 32 GHz, a stretch figure from a schematic transient at tt with the extracted core, is -21.74 dBm against more than -22 dBm. The spread of S21 at 32 GHz from tt is 1.79 dB (fast_cold) against a limit of 2 dB. At 105 C and 1.575 V with slow_hot models the replica error is 1.28%, the lowest S21 is 18.96 dB and the lowest replica cascode collector-emitter voltage is 0.487 V.
+Power is bound at tt only, where it is 24.1 mW (1.5 V and 1.2 V). The input 1 dB compression point at 32 GHz, a stretch figure from a transient at tt with the extracted stages, is -21.35 dBm against more than -22 dBm. The spread of S21 at 32 GHz from tt is 1.86 dB (fast_cold) against a limit of 2 dB. At 105 C and 1.575 V with slow_hot models the replica error is 1.28%, the lowest S21 is 16.35 dB and the lowest replica cascode collector-emitter voltage is 0.488 V. Three rows have thin margins: the lowest S21 is 15.27 dB at slow_cold, at 24 GHz, the highest S11 is -7.24 dB at slow_hot, at 40 GHz, and the lowest K is 1.27 at slow_hot.
 
 .. figure:: plots/rf_curves.png
 
-   S21, S11 and noise figure against frequency at the six corners, extracted core, codes from each corner's calibration (``doc/plots/rf_curves.py`` from the rf bench folders of the sign-off run on commit 25d0900, whose figures the run on 4a9b125 repeats).
+   S21, S11 and noise figure against frequency at the six corners, extracted stage cells, package model, codes from each corner's calibration (``doc/plots/rf_curves.py`` from the rf bench folders of the sign-off run on commit 3fd3101).
 
 
 Mismatch
 --------
 
-The cal bench runs four fixed-seed mismatch samples at each locked corner, with every device drawn from the kit's mismatch models, HBTs included (sign-off run on commit 4a9b125). The kit gives every npn13G2 a 10% area sigma, which no replica loop can see, so the gain spreads more than the replica error.
+The cal bench runs four fixed-seed mismatch samples at each locked corner, with every device drawn from the kit's mismatch models, HBTs included (sign-off run on commit 3fd3101). The kit gives every npn13G2 a 10% area sigma, which no replica loop can see, so the gain spreads more than the replica error.
 
-.. list-table:: Mismatch samples 1 to 4, whole circuit on transistors, extracted core
+.. list-table:: Mismatch samples 1 to 4, whole circuit on transistors, extracted stage cells
    :header-rows: 1
 
    * - Corner
      - Gain of a 32 GHz tone
      - Replica error after calibration
    * - tt
-     - 22.44 to 22.99 dB
-     - 0.74 to 1.44%
+     - 21.92 to 23.91 dB
+     - 0.75 to 1.41%
    * - slow_cold
-     - 21.29 to 21.96 dB
-     - 1.23 to 3.06%
+     - 20.95 to 22.94 dB
+     - 1.25 to 3.03%
    * - slow_hot
-     - 22.64 to 23.44 dB
-     - 0.73 to 1.55%
+     - 22.72 to 24.39 dB
+     - 0.72 to 1.50%
    * - fast_cold
-     - 20.78 to 21.19 dB
-     - 0.57 to 2.18%
+     - 20.06 to 22.05 dB
+     - 0.57 to 2.16%
 
 Every sample meets the replica error limit of 6% and the gain limit of 15 dB.
 
 Frozen codes over temperature
 -----------------------------
 
-The codes are frozen once done rises, and the bias keeps tracking temperature through iptat. The hold bench calibrates the whole circuit at one end of the temperature range, ties the codes and runs the replica operating point and the S-parameter pass at the other end, at slow and fast process with their own supplies (sign-off run on commit 4a9b125, extracted core). The search finds code 34 on every stage at both ends at either process.
+The codes are frozen once done rises, and the bias keeps tracking temperature through iptat. The hold bench calibrates the whole circuit at one end of the temperature range, ties the codes and runs the replica operating point and the S-parameter pass at the other end, at slow and fast process with their own supplies (sign-off run on commit 3fd3101, extracted stage cells). The search finds code 34 on every stage at both ends at either process.
 
 .. list-table:: Codes frozen at one end of the range, run at the other
    :header-rows: 1
@@ -354,31 +375,31 @@ The codes are frozen once done rises, and the bias keeps tracking temperature th
      - S21 at 32 GHz
    * - ss, 1.425 V
      - -40 C, 105 C
-     - 0.03%
-     - 18.89 dB
-     - 23.30 dB
+     - 0.01%
+     - 16.23 dB
+     - 23.68 dB
    * - ss, 1.425 V
      - 105 C, -40 C
      - 0.60%
-     - 17.62 dB
-     - 21.77 dB
+     - 15.27 dB
+     - 22.06 dB
    * - ff, 1.575 V
      - -40 C, 105 C
      - 1.63%
-     - 19.16 dB
-     - 23.63 dB
+     - 18.15 dB
+     - 23.64 dB
    * - ff, 1.575 V
      - 105 C, -40 C
      - 1.22%
-     - 17.43 dB
-     - 21.01 dB
+     - 16.88 dB
+     - 21.10 dB
 
-The frozen parts stay within 1.79 dB of S21 at 32 GHz at tt (22.79 dB). The model's records between the ends are in the next section.
+The frozen parts stay within 1.86 dB of S21 at 32 GHz at tt (22.96 dB). The model's records between the ends are in the next section.
 
 Real-number model
 -----------------
 
-``model/luaten_model.sv`` is a real-number SystemVerilog model of the bias chain as the search sees it and of the RF path's gain, noise figure and compression against each stage's code and the temperature. Its parameters (package ``luaten_params``) are fitted at every sign-off corner by the model bench from simulations of the whole analog top with the codes tied, the extracted hbt_core and every other block from its schematic. The committed package is the one fitted at tt (``make model-params``).
+``model/luaten_model.sv`` is a real-number SystemVerilog model of the bias chain as the search sees it and of the RF path's gain, noise figure and compression against each stage's code and the temperature. Its parameters (package ``luaten_params``) are fitted at every sign-off corner by the model bench from simulations of the whole analog top with the codes tied, the extracted stage cells and every other block from its schematic. The committed package is the one fitted at tt (``make model-params``).
 
 .. list-table:: Model laws
    :header-rows: 1
@@ -398,7 +419,7 @@ Real-number model
    * - input P1dB and IIP3 at 32 GHz
      - output P1dB following the square of the stage 3 current, anchored on the p1db bench at tt and 27 C; IIP3 9.64 dB above the input P1dB
 
-.. list-table:: Fitted parameters at tt (model bench at tt, sign-off run on commit 4a9b125)
+.. list-table:: Fitted parameters at tt (model bench at tt, sign-off run on commit 3fd3101)
    :header-rows: 1
 
    * - Parameter
@@ -412,19 +433,19 @@ Real-number model
    * - TARGET_LSB
      - 207.05 (design 204)
    * - SENSE_RATIO, VB_RATIO, RF_TO_REPLICA
-     - 1.5787, 3.986, 1.013
+     - 1.5787, 3.986, 1.021
    * - RSENSE_OHM at 27 C
-     - 1484.5
+     - 1484.7
    * - S21 at 32 GHz, 4 mA a stage, 27 C
-     - 22.73 dB
+     - 22.85 dB
    * - S21 at 32 GHz per neper of stage 1, 2, 3 current
-     - 2.14, 0.73, 1.65 dB
+     - 2.22, 0.73, 1.68 dB
    * - NF at 32 GHz, 4 mA a stage, 27 C
-     - 2.93 dB
+     - 3.12 dB
 
 The parameters of the other corners are tabled in the design notes (section Real-number model). The model bench checks the model against the transistors at codes 22, 41 and 53 and at a temperature that the fit does not use, halfway between 27 C and its second fit temperature.
 
-.. list-table:: Model against transistors at the check point (sign-off run on commit 4a9b125)
+.. list-table:: Model against transistors at the check point (sign-off run on commit 3fd3101)
    :header-rows: 1
 
    * - Corner
@@ -434,42 +455,42 @@ The parameters of the other corners are tabled in the design notes (section Real
      - Difference (limit 1 dB)
    * - tt
      - 66 C
-     - 23.381 dB
-     - 23.386 dB
-     - 0.005 dB
+     - 23.546 dB
+     - 23.549 dB
+     - 0.003 dB
    * - slow_cold
      - 66 C
-     - 23.118 dB
-     - 23.117 dB
-     - 0.001 dB
+     - 23.468 dB
+     - 23.465 dB
+     - 0.003 dB
    * - slow_hot
      - -6.5 C
-     - 22.330 dB
-     - 22.396 dB
-     - 0.066 dB
+     - 22.635 dB
+     - 22.707 dB
+     - 0.071 dB
    * - fast_cold
      - 66 C
-     - 23.057 dB
-     - 23.060 dB
-     - 0.002 dB
+     - 23.076 dB
+     - 23.077 dB
+     - 0.001 dB
    * - crossed_slow_hot
      - -6.5 C
-     - 19.756 dB
-     - 19.831 dB
-     - 0.075 dB
+     - 19.818 dB
+     - 19.897 dB
+     - 0.078 dB
    * - crossed_fast_cold
      - 66 C
-     - 25.490 dB
-     - 25.496 dB
-     - 0.006 dB
+     - 25.742 dB
+     - 25.746 dB
+     - 0.004 dB
 
 The largest DAC bit-weight error from the same fits (row dac_dnl, at most 0.5 LSB) is 0.026 to 0.036 LSB.
 
 .. figure:: plots/gain_vs_temperature.png
 
-   S21 at 32 GHz against temperature with the codes frozen, from the model (``make records-plot``) with the packages of tt, ss and ff, from the hold bench on transistors with the extracted core, calibrated at the other end of the range (filled), and from the transistors with every code tied at 34 at five temperatures (open, ``make frozen-points``). The model stays within 0.06 dB of every transistor point.
+   S21 at 32 GHz against temperature with the codes frozen, from the model (``make records-plot``) with the packages of tt, ss and ff, from the hold bench on transistors with the extracted stage cells, calibrated at the other end of the range (filled, sign-off run on commit 3fd3101), and from the transistors with every code tied at 34 at five temperatures (open, ``make frozen-points`` on the circuit of commit 3fd3101). The model stays within 0.06 dB of every transistor point.
 
-The records of the model (``make records`` with the packages of the model bench on commit cd5a629, whose fit the run on 4a9b125 repeats) give the following at 32 GHz with the codes frozen at 34, which ``ideal_code`` keeps at both -40 and 105 C at every corner. The P1dB and IIP3 law has been compared with a transistor run only at its anchor (tt, 27 C).
+The records of the model (``make records`` on commit 3fd3101, with the packages that the model bench fits there and the linearity law anchored on its sign-off run) give the following at 32 GHz with the codes frozen at 34, which ``ideal_code`` keeps at both -40 and 105 C at every corner. The P1dB and IIP3 law has been compared with a transistor run only at its anchor (tt, 27 C).
 
 .. list-table:: Model records, codes frozen at 34
    :header-rows: 1
@@ -481,31 +502,31 @@ The records of the model (``make records`` with the packages of the model bench 
      - Input P1dB, -40 / 105 C
      - IIP3, -40 / 105 C
    * - tt
-     - 21.66 / 23.80 dB
-     - 17.67 / 19.17 dB
-     - 2.39 / 3.55 dB
-     - -22.89 / -20.64 dBm
-     - -13.25 / -11.00 dBm
+     - 21.82 / 23.97 dB
+     - 15.97 / 16.99 dB
+     - 2.55 / 3.77 dB
+     - -22.44 / -20.26 dBm
+     - -12.80 / -10.62 dBm
    * - slow_cold
-     - 21.80 / 23.29 dB
-     - 17.65 / 18.88 dB
-     - 2.70 / 4.08 dB
-     - -23.00 / -20.17 dBm
-     - -13.36 / -10.53 dBm
+     - 22.09 / 23.66 dB
+     - 15.30 / 16.22 dB
+     - 2.86 / 4.30 dB
+     - -22.68 / -19.98 dBm
+     - -13.04 / -10.34 dBm
    * - slow_hot
-     - 21.79 / 23.30 dB
-     - 17.64 / 18.89 dB
-     - 2.70 / 4.08 dB
-     - -22.99 / -20.18 dBm
-     - -13.35 / -10.54 dBm
+     - 22.08 / 23.67 dB
+     - 15.29 / 16.23 dB
+     - 2.87 / 4.30 dB
+     - -22.67 / -19.99 dBm
+     - -13.03 / -10.35 dBm
    * - fast_cold
-     - 21.03 / 23.62 dB
-     - 17.45 / 19.14 dB
-     - 2.18 / 3.18 dB
-     - -22.29 / -20.42 dBm
-     - -12.65 / -10.78 dBm
+     - 21.12 / 23.62 dB
+     - 16.98 / 18.14 dB
+     - 2.33 / 3.39 dB
+     - -21.77 / -19.87 dBm
+     - -12.13 / -10.23 dBm
 
-By the model, the input P1dB falls below the stretch figure of -22 dBm when cold (below 10 C with the tt package), where the p1db bench does not run.
+By the model, the input P1dB falls below the stretch figure of -22 dBm when cold (below -20 C with the tt package and below -5 C with the ss packages), where the p1db bench does not run.
 
 Search logic
 ------------
@@ -530,7 +551,7 @@ cal_sar is synthesisable SystemVerilog (``rtl/cal_sar.sv``). It holds a two-flop
 
 The logic bench runs the search around the model's bias chain in Icarus (``rtl/cal_sar_tb.sv``, 135 cases of nine sequences with seed 1): normal calibrations with iptat 2 to 2.4 us ahead, enable held through done, a second enable after done, enable together with iptat, reset in the wait and in the search, and enable falling in the wait, the search and FINISH, with targets that put the ideal code below 0, across the range and above 63, comparator offsets and temperatures from -40 to 105 C. It checks 17 properties, among them done within 120 cycles, each code within one LSB of the model's ideal code, codes and done frozen while done is high, and cmp_clk low after done. The reset test (``rtl/cal_sar_reset_tb.sv``) samples every output for X or Z through reset and the first calibration.
 
-.. list-table:: Logic sign-off (sign-off run on commit 4a9b125)
+.. list-table:: Logic sign-off (sign-off run on commit 3fd3101)
    :header-rows: 1
 
    * - Figure
@@ -543,11 +564,11 @@ The logic bench runs the search around the model's bias chain in Icarus (``rtl/c
      - 0
      - at most 0
 
-A longer run over 4000 cases with Gaussian comparator offsets of 1 mV sigma (``make logic-sweep``, seeds 1 and 2, model only) kept 98% of the 12000 codes a seed at the ideal code and the rest within one LSB. The resulting replica error is -0.25% on average (half an LSB) with a sigma of 0.39%.
+A longer run over 4000 cases with Gaussian comparator offsets of 1 mV sigma (``make logic-sweep``, seeds 1 and 2, model only, with the package fitted at tt on commit 3fd3101) kept 98% of the 12000 codes a seed at the ideal code and the rest within one LSB. The resulting replica error is -0.25% on average (half an LSB) with a sigma of 0.39%.
 
 cal_sar goes through the stock OpenROAD flow of the PDK on sg13g2_stdcell (``flow/``) at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, early and late, on cells and nets, and a 50 MHz clock.
 
-.. list-table:: Routed cal_sar (sign-off run on commit 4a9b125, flow bench, routed layout with the flow's own extraction)
+.. list-table:: Routed cal_sar (sign-off run on commit 3fd3101, flow bench, routed layout with the flow's own extraction)
    :header-rows: 1
 
    * - Figure
@@ -574,18 +595,40 @@ The flow's DRC deck also reports 13 global density and coverage errors over the 
 Layout
 ------
 
-hbt_core is drawn in Magic from ``layout/hbt_core.tcl`` with the kit's PCells and measures 516.5 um by 164 um. It has zero DRC errors in the kit's KLayout deck and an LVS match of 74 devices against 74 (``signoff run signoff/hbt_core.toml``). Every RF row of the sign-off runs on its capacitance-only extraction, with the emitter path that extraction leaves out (0.144 ohm and 15 pH per stage) estimated from the drawing in the RF level. The coils, the trim blocks and the comparators are not drawn.
+The core is drawn in Magic from ``layout/hbt_stage.tcl`` with the kit's PCells as three stage cells, hbt_stage1 to hbt_stage3, each 172 um by 197.8 um (34022 um2), and an assembly that abuts them on one Metal1 and Metal2 ground mesh (3 um lines on an 8.6 um pitch) and joins their vcc pads on a TopMetal2 bus, 516 um by 197.8 um in all. Each stage cell has two TopMetal2 ground pins and a vcc pad with its 9.6 pF of decoupling beside it, wide base, cascode-base and collector straps, and its replica beside the RF pair on one thermal island. In the sign-off run on commit 3fd3101 (``signoff run signoff/hbt_core.toml``), each stage cell has zero DRC errors in the kit's KLayout deck and an LVS match of 20 devices and 8 ports, with the pieces of vss joined by the level above. Every RF row of the sign-off runs on the stage cells extracted with wire resistance (about 600 fF and 250 resistors of wiring a cell). The inductances that extraction leaves out (base and collector straps, emitter path, bypass returns, plane and vcc bus) are estimated from the drawing in the RF level. The coils, the trim blocks and the comparators are not drawn.
+
+.. list-table:: Core bench, extracted stage cells with PTAT replica feeds and the package model (sign-off run on commit 3fd3101)
+   :header-rows: 1
+
+   * - Corner
+     - S21 at 32 GHz
+     - Lowest S21, 24 to 40 GHz
+     - Supply current
+   * - tt
+     - 22.89 dB
+     - 18.25 dB
+     - 14.12 mA
+   * - slow_hot
+     - 23.58 dB
+     - 17.36 dB
+     - 17.59 mA
+   * - fast_cold
+     - 21.06 dB
+     - 18.31 dB
+     - 11.19 mA
 
 .. figure:: plots/hbt_core_layout.png
 
-   hbt_core, drawn by ``doc/plots/hbt_core_layout.py`` from the GDS that ``make layout`` writes.
+   The assembled core, drawn by ``doc/plots/hbt_core_layout.py`` from the GDS that ``make layout`` writes.
 
 Open items
 ----------
 
-Nothing of the specification stands open: ``signoff/pending`` is empty, and both configurations end SIGNOFF PASS. The following limits of the verification remain.
+Both configurations end SIGNOFF PASS. ``signoff/pending`` holds one row: the I/Q output option of the specification, which is not built yet. The following limits of the verification remain.
 
 - Start-up from a supply ramp is shown on the schematic at the four locked corners with a supply time constant of 1 us (``make startup``). A faster supply edge at slow_cold stops the solver on a cold replica cascode, so it is not shown there.
+- The inductance of the straps, returns, plane and vcc bus is estimated from the drawing, not extracted or simulated in EM. The package is a model of bumps and wires, and stability is judged up to twice its inductance.
+- Three rows have thin margins: the lowest S21 (15.27 dB at slow_cold), the highest S11 (-7.24 dB at slow_hot) and the lowest K (1.27 at slow_hot).
 - The P1dB and IIP3 law of the model is anchored at tt and 27 C and has not been compared with a transistor run elsewhere. By the model the input P1dB falls below -22 dBm when cold.
 - The coils, the trim blocks and the comparators are not drawn. The pad at rf_in is an assumed 20 fF.
 - The global density rules of the routed logic are left to the chip.

@@ -33,7 +33,7 @@ Over three stages that is about ±2.6 dB, close to the review's 2.7 dB estimate,
 RF path
 -------
 
-Every network keeps the dual resonance. The branch frequencies below are those of the uncoupled branches, computed with the device capacitances measured at tt (74 fF at the CE base at 25 GHz, 19 fF at the CB collector at 38 GHz, 5 fF of wire, the coil end capacitances of the coil model and an assumed 20 fF pad).
+Every network keeps the dual resonance. The branch frequencies below are those of the uncoupled branches, computed with the device capacitances measured at tt (74 fF at the CE base at 25 GHz, 19 fF at the CB collector at 38 GHz, 5 fF of wire, the coil end capacitances of the coil model and an assumed 20 fF pad). The values are those after the retune for the package model (section Package and ground model), and only match_in changed its coils there.
 
 .. list-table::
    :header-rows: 1
@@ -42,10 +42,10 @@ Every network keeps the dual resonance. The branch frequencies below are those o
      - Series branch
      - Shunt branch
      - Coupling
-   * - match_in (L1 513.9 pH, L2 453.0 pH, 5.40 pF block)
-     - 26.8 GHz
-     - 35.4 GHz
-     - -0.434 (series winding reversed)
+   * - match_in (L1 524.2 pH, L2 491.5 pH, 5.40 pF block)
+     - 25.7 GHz
+     - 35.1 GHz
+     - -0.471 (series winding reversed)
    * - interstage, stage 1 to 2 (Lp 378.3 pH, Ls 470.7 pH, 2.67 pF block)
      - 26.5 GHz
      - 40.4 GHz
@@ -55,7 +55,7 @@ Every network keeps the dual resonance. The branch frequencies below are those o
      - 35.5 GHz
      - 0.548
 
-The two interstages differ, so each is its own cell. Their tanks and the output coil are loaded by rppd and rsil in series across the coil, and stages 2 and 3 have shunt feedback from the cascode collector to the CE base through rsil, rppd and a 0.6 pF block. The emitter coils of stages 2 and 3 each have rppd across them.
+The two interstages differ, so each is its own cell. Their tanks and the output coil are loaded by rppd and rsil in series across the coil, and stages 2 and 3 have shunt feedback from the cascode collector to the CE base through rsil, rppd and a 0.6 pF block. The emitter coils of stages 2 and 3 each have rppd across them. The resistances below are at tt and 27 C, from an operating point of the kit's resistor models.
 
 .. list-table::
    :header-rows: 1
@@ -69,21 +69,21 @@ The two interstages differ, so each is its own cell. Their tanks and the output 
      - 181.4 pH
      - 133.8 pH
    * - emitter path estimate
-     - 0.144 ohm, 15 pH
-     - 0.144 ohm, 15 pH
-     - 0.144 ohm, 15 pH
+     - 0.285 ohm, 15 pH
+     - 0.285 ohm, 15 pH
+     - 0.285 ohm, 15 pH
    * - rppd across the emitter coil
      -
-     - 52 ohm
-     - 60 ohm
+     - 34 ohm
+     - 39 ohm
    * - shunt feedback, rsil and rppd
      -
-     - 496 and 377 ohm
-     - 761 and 515 ohm
+     - 430 and 350 ohm
+     - 660 and 476 ohm
    * - load of the following tank, rppd and rsil
-     - 198 and 284 ohm
-     - 245 and 335 ohm
-     - 100 and 74 ohm (output coil, 471.4 pH)
+     - 241 and 333 ohm
+     - 298 and 393 ohm
+     - 121 and 87 ohm (output coil, 471.4 pH)
    * - replica emitter rsil
      - 1.67 ohm
      - 3.35 ohm
@@ -102,7 +102,7 @@ The spread was split by running lna_ac with one corner term moved at a time (res
 - Shunt feedback on stages 2 and 3 lowers h.
 - rppd across the emitter coils of stages 2 and 3 gives a term of the opposite sign to the tank loading, because a low-resistance corner lowers their degeneration. That cancels part of a.
 
-The element values were chosen by a numerical search over lna_ac at the six sign-off corners with the series and shunt branches held in their windows. With the final circuit, lna_ac with one term moved at a time from tt gives -1.36 dB for low-resistance passives and +1.10 dB for high-resistance ones, -1.30 dB for slow HBTs and +1.07 dB for fast ones, +1.09 dB at 105 C and -1.40 dB at -40 C.
+The element values were chosen by a numerical search over lna_ac at the six sign-off corners with the series and shunt branches held in their windows. With the circuit of that search, before the package model, lna_ac with one term moved at a time from tt gives -1.36 dB for low-resistance passives and +1.10 dB for high-resistance ones, -1.30 dB for slow HBTs and +1.07 dB for fast ones, +1.09 dB at 105 C and -1.40 dB at -40 C.
 
 On the schematic with 5 fF of estimated wiring on every b and c, that circuit spread by 1.94 dB in lna_ac and by 1.97 dB in the rf bench (``fast_cold``). The first whole sign-off run on the extracted core gave 2.17 dB, with S21 at 32 GHz of 22.95 dB at tt and 20.78 dB at ``fast_cold``, so the goal was missed. A study at tt on lna_ac with the extracted core, each resistor group made 10% lower in turn, gave -0.31 dB for the first interstage load, -0.14 dB for the second, -0.17 dB for the output load, -0.46 dB for the feedback of stage 2 and -0.10 dB for that of stage 3, against +0.22 dB for the rppd across the emitter coils. The resistor term is about 1 dB per 10% of every resistor at once, and the emitter rppd cancels too little of it. Making those rppd 1.5 times wider raised the gain at every corner by about 1.3 dB but left ``fast_cold`` at -2.13 dB, so it was not kept.
 
@@ -211,7 +211,7 @@ Moving a fifth of the resistance of every load and feedback branch from rsil to 
      - 1.018
      - 0.487 V
 
-The gain at 32 GHz at tt is about 2.4 dB lower than with the first cut. The sign-off figures after calibration are in the README.
+The gain at 32 GHz at tt is about 2.4 dB lower than with the first cut. This table is the first drawn core, with the ground as node 0. The section Package and ground model gives the retune for the package model and the redrawn core, and the sign-off figures after calibration are in the README.
 
 Replica bias loop
 -----------------
@@ -223,9 +223,30 @@ The low-threshold PMOS is used because an sg13_hv device, with a VSG close to th
 Supply and emitter path
 -----------------------
 
-The supply reaches vcc and vlogic through 0.5 nH and 0.2 ohm in the rf, cal and lna_ac benches. Each stage of hbt_core carries 9.6 pF of cap_cmim from vcc to ground behind 11 ohm of rppd, which damps the wire resonance, and each interstage and the output match carries 2 pF at the cold end of its feed coil. The supply impedance seen from the chip peaks at 3.3 ohm near 1.2 GHz at tt, which is close to the characteristic impedance of the wire and the decoupling, so the resonance is damped.
+The supply reaches vcc and vlogic through 0.5 nH and 0.2 ohm in every bench (``benches/package.spice``). Each stage cell carries 9.6 pF of cap_cmim from vcc to its decoupling return behind 11 ohm of rppd, which damps the wire resonance, and each interstage and the output match carries 2 pF at the cold end of its feed coil. With the first drawn core, whose vcc was one node, the supply impedance seen from the chip peaked at 3.3 ohm near 1.2 GHz at tt, close to the characteristic impedance of the wire and the decoupling, so the resonance was damped. That impedance was not measured again on the stage cells.
 
-Capacitance-only extraction leaves out the path from each RF emitter to its coil. Its estimate in lna_rf follows the drawing, as the section on the drawn core describes.
+The extraction leaves out the path from each RF emitter to its coil, the inductance of every strap and return, the ground plane and the vcc bus. Their estimates in lna_rf follow the drawing, as the section on the drawn core describes.
+
+Package and ground model
+------------------------
+
+ngspice takes a node named gnd as node 0, even a subcircuit's port, so while the IP's ground was called gnd no bench could put an impedance between it and the ports' ground. The ground port is now vss in every cell and level, and node 0 appears only in benches. Every bench reaches the IP through ``benches/package.spice``: two flip-chip bumps of 20 pH and 0.02 ohm on each of vss_in, vss1, vss2, vss3 and vss_out, one on vss under the bias blocks, and a wire of 0.5 nH and 0.2 ohm from each supply source to its pin. Each RF port of a bench is referenced at the ground pins beside it, and each network returns to the plane where it sits (match_in on vss_in, the interstages on the stage that drives them, match_out on vss_out). Inside the RF level the stage grounds are joined by the plane estimates of the section Wiring outside the extraction.
+
+The rf bench runs its two S-parameter passes twice, the second time with every inductance of the bumps, the supply wires, the plane, the returns and the vcc bus doubled (``alterparam package_scale=2``), and prints the lowest K and the highest \|delta\| of that pass as ground_margin_k_min and ground_margin_delta_max. The own rows ground_margin_k (at least 1) and ground_margin_delta (at most 1) judge them at every corner.
+
+The calibration pass of the cal, rf, hold and p1db benches starts with the supplies and iptat settled from the operating point. Its reset now ends at 0.1 us and enable rises at 0.3 us, ten clock cycles later, where the pass used to wait 2 us more; the search's own wait of 64 cycles covers the settling from the reset code. The start-up cases of ``make startup`` keep their own times.
+
+Failures and fixes with the package model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Gain lost to the package
+   With the package model and the first plane estimates, lna_ac on the schematic gave about 2.2 dB less at 32 GHz at its lowest corner (18.9 dB against 21.1 dB). The bumps and the plane add inductance in series with every emitter and return, which lowers each stage's gain. The networks were retuned (next failure).
+
+Retune at high Q unstable at slow_hot
+   A first retune that took resistance out of the tank loads to win the gain back gave K 0.965 at slow_hot in lna_ac with the RC-extracted stages. With the vcc wiring of the RF level set to zero the same circuit gave K 1.55, so the loss came from the vcc bus and the supply wire, which couple the stages where the tanks carry little loss. The final retune keeps the loading: a numerical search over lna_ac at the six sign-off corners with the extracted stages moved the share of rsil and rppd in each load and feedback branch, the width of the emitter rppd and the coils of match_in (the values in the section RF path).
+
+Noise figure up on the redrawn stages
+   The redrawn stages raised the highest noise figure in lna_ac by about 0.4 dB. With every extracted resistor of the stages removed it was still 5.84 dB, so the rise comes from the capacitance of the wider straps and not from their resistance. The sign-off run on commit 3fd3101 gives 5.68 dB at its worst corner (crossed_slow_hot), within the limit of 6 dB.
 
 Bias chain
 ----------
@@ -363,7 +384,7 @@ The search finds the same codes at both ends of the range at either process, so 
 Replica loop stability
 ----------------------
 
-Each replica loop runs from the trim node vb through the follower pair to the base line, through the replica base resistor RBR (8 Rb) into the replica, and back into vb from the cascode collector. The loop closes inside hbt_core, so ``benches/loop.sp`` breaks it without changing the cell. A copy of RBR, held by two unity-gain sources at the voltages of RBR's ends, gives RBR's end currents exactly, resistive and capacitive, and two current-controlled sources take those currents back out of RBR's ends. The loop then runs through a second copy of RBR with a Tian probe (a series voltage and a shunt current injection, combined) on its replica side, so every impedance around the loop is kept. At each code the bench checks in the operating point that the whole replica base current passes the probe (within 1%, found within 1e-7%), and gives no phase margin otherwise, so both copies must follow RBR's size in hbt_core. It runs codes 0, 32 and 63 on all three stages and prints the lowest phase margin. Stage 1 has about 2 degrees more than stages 2 and 3, whose replica emitter resistors differ.
+Each replica loop runs from the trim node vb through the follower pair to the base line, through the replica base resistor RBR (8 Rb) into the replica, and back into vb from the cascode collector. The loop closes inside the stage cell, so ``benches/loop.sp`` breaks it without changing the cell. A copy of RBR, held by two unity-gain sources at the voltages of RBR's ends, gives RBR's end currents exactly, resistive and capacitive, and two current-controlled sources take those currents back out of RBR's ends. The loop then runs through a second copy of RBR with a Tian probe (a series voltage and a shunt current injection, combined) on its replica side, so every impedance around the loop is kept. At each code the bench checks in the operating point that the whole replica base current passes the probe (within 1%, found within 1e-7%), and gives no phase margin otherwise, so both copies must follow RBR's size in hbt_stage. It runs codes 0, 32 and 63 on all three stages and prints the lowest phase margin. Stage 1 has about 2 degrees more than stages 2 and 3, whose replica emitter resistors differ.
 
 .. list-table:: ``loop``, lowest phase margin of the three stages and its crossover, schematic
    :header-rows: 1
@@ -397,9 +418,9 @@ Each replica loop runs from the trim node vb through the follower pair to the ba
      - 66.8 deg, 116 MHz
      - 65.5 deg, 124 MHz
 
-The table above is from the schematic of hbt_core before its final emitter resistors. In the whole sign-off run on commit 25d0900, with the extracted core, the lowest margin over the codes and stages is 67.4 degrees at tt, 68.2 at slow_cold, 73.4 at slow_hot, 63.2 at fast_cold, 72.5 at crossed_slow_hot and 63.2 at crossed_fast_cold.
+The table above is from the schematic of hbt_core before its final emitter resistors. In the whole sign-off run on commit 3fd3101, with the extracted stage cells and the package model, the lowest margin over the codes and stages is 69.5 degrees at tt, 70.4 at slow_cold, 74.5 at slow_hot, 65.4 at fast_cold, 73.5 at crossed_slow_hot and 65.2 at crossed_fast_cold.
 
-A probe between the cascode collector and vb, tried on a copy of the netlist with the collectors on ports of their own, gave margins within 0.3 degrees of these at tt and fast_cold (70.2 and 65.6 degrees). The bench reaches the nets base1 to base3 and repb1 to repb3 inside hbt_core by name, which the extracted core must keep as labels.
+A probe between the cascode collector and vb, tried on a copy of the netlist with the collectors on ports of their own, gave margins within 0.3 degrees of these at tt and fast_cold (70.2 and 65.6 degrees). That probe was not repeated on the stage cells. The bench reaches the nets base and repb inside each stage cell by name, which the extracted cells must keep as labels.
 
 Comparator offset at the crossings
 ----------------------------------
@@ -444,7 +465,7 @@ Every block bench was run once at ``fast_hot_low`` (ff with bcs passives, 1.425 
 Start-up on transistors
 -----------------------
 
-``make startup CORNER=...`` runs the calibration pass of the cal bench three times on the whole circuit, outside CI. Every block is transistors from its schematic (hbt_core included, not its extraction), and cal_sar runs in Icarus through d_cosim. The three cases share ``benches/cal_circuit.spice`` with the cal bench and differ only in their start-up parameters.
+``make startup CORNER=...`` runs the calibration pass of the cal bench three times on the whole circuit, outside CI. Every block is transistors from its schematic (the stage cells included, not their extraction), and cal_sar runs in Icarus through d_cosim. The three cases share ``benches/cal_circuit.spice`` with the cal bench and differ only in their start-up parameters.
 
 .. list-table:: Start-up cases (``benches/startup.py``)
    :header-rows: 1
@@ -472,7 +493,7 @@ Start-up on transistors
 
 The second case is the enable 2 us early against iptat, which the architecture forbids. It was expected to fail and did not.
 
-.. list-table:: ``make startup``, schematic, worst stage
+.. list-table:: ``make startup`` on the circuit of commit 3fd3101, schematic with the package model, worst stage
    :header-rows: 1
 
    * - Corner
@@ -575,9 +596,9 @@ Pad capacitance
 Drawn core
 ----------
 
-hbt_core is drawn by ``layout/hbt_core.tcl``, which ``make layout`` runs in Magic in batch mode to write ``build/layout/hbt_core.gds``. Every device size sits in one table at the top of the script. The npn13G2, rppd, rsil, cap_cmim, ntap1 and ptap1 devices are the kit's KLayout PCells, written by ``layout/devices.py`` and read into Magic after ``gds readonly true``, because the deck refuses the npn13G2 GDS of Magic's own generator. The two PMOS devices come from Magic's generator. The Nx=8 devices are single PCells, and netgen matches each against its Nx=8 schematic device.
+The core is drawn by ``layout/hbt_stage.tcl``, which ``make layout`` runs in Magic in batch mode. It writes one cell for each stage, ``build/layout/hbt_stage1.gds`` to ``hbt_stage3.gds``, and their assembly ``build/layout/hbt_core.gds``. The three stage cells are drawn by one procedure and differ only in the length of the replica emitter rsil, which the Makefile also passes to xschem for the three netlists of ``xschem/hbt_stage.sch``. Every device size sits in one table at the top of the script. The npn13G2, rppd, rsil, cap_cmim, ntap1 and ptap1 devices are the kit's KLayout PCells, written by ``layout/devices.py`` and read into Magic after ``gds readonly true``, because the deck refuses the npn13G2 GDS of Magic's own generator. The two PMOS devices come from Magic's generator. The Nx=8 devices are single PCells, and netgen matches each against its Nx=8 schematic device.
 
-The cell is 516.5 um by 164 um. The three stages are drawn alike on a pitch of 172 um, from left to right. Each stage is laid out as follows (positions from the CE device of its stage, in um):
+Each stage cell is a tile of 172 um by 197.8 um. The assembly abuts the three tiles from left to right, draws one ground mesh under them and joins their vcc pads on TopMetal2. The ports of a stage cell are vcc, vss, b, e, c, vb, vss_cas and vss_dec. Positions in the table are in um from the CE device of the stage.
 
 .. list-table::
    :header-rows: 1
@@ -585,55 +606,80 @@ The cell is 516.5 um by 164 um. The three stages are drawn alike on a pitch of 1
    * - Group
      - Place
    * - CE (Nx=8) and CB (Nx=8)
-     - CE at (0, 0), CB above it at (0, 9), both unrotated, joined by Metal2 between the CE collector strip and the CB emitter strap
+     - CE at (0, 0), CB above it at (0, 9), joined by Metal2 in two halves between the CE collector strip and the CB emitter strap
    * - replica, replica cascode, vb follower (Nx=1 each)
-     - a column at x = 24 beside the RF pair, at y = 0, 9 and 18 in the same orientation, with two ptap1 ties between the columns
-   * - replica emitter rsil and base rppd
-     - the rsil just below the replica, the 61.5 um base rppd hanging below the replica base at x = 31
-   * - b, c and e ports
-     - b on a TopMetal2 pad left of the CE base, c on a TopMetal2 pad above the CB collector, e at the end of the TopMetal1 line below the CE device
-   * - cascode base bypass and feed
-     - the cap_cmim left of the CB device, tied to its base through a stack beside it, the rppd feed above
+     - a column at x = 24 beside the RF pair, at y = 0, 9 and 18, with ptap1 ties between the columns, so each replica sits on the thermal island of its RF device
+   * - b
+     - the base strip widened to 1.12 um along the device and out to the left, then a 6.4 x 5.4 um stack to a TopMetal2 pad left of the CE base
+   * - cas
+     - the cascode base strip widened the same way, to the 36.5 um cascode-base bypass left of the CB device, whose Metal5 plate returns through two stacks to the mesh 3.2 um from the stage's first ground pin (port vss_cas)
+   * - c
+     - the collector strip widened for three Via1 rows, then a 7 x 10.2 um stack to a TopMetal2 pad right above the CB device
+   * - e
+     - a Via2 to Via4 field of 20 x 20 cuts a level on the emitter strap, a TopVia1 field of 8 x 8 cuts, then 10 um of TopMetal1 8 um wide
+   * - replica emitter rsil, base rppd and base line
+     - the rsil just below the replica, the 61.5 um base rppd hanging below the replica base, and the base line on Metal3 from RB under the emitter field to the replica column
    * - level shift, follower PMOS and their resistors
-     - right of the replica column, with the two long feed rppd drawn along x above the vcc bus
-   * - vb bypass and supply decoupling
-     - two rows of 40 um cap_cmim below the devices on one Metal5 ground plate, vb above and dec below
+     - right of the replica column; the level-shift well 3.3 um above the follower's (NBL.c)
+   * - vcc pad and decoupling
+     - a 20 um TopMetal2 vcc pad on the bottom edge with RD and the row of four 40 um CD capacitors beside it (9.6 pF), returned along two mesh lines (port vss_dec), and the three CVB capacitors of vb above
+   * - ground pins
+     - two 20 um TopMetal2 pads stacked down to Metal1, one beside b and e, one beside c, both labelled vss
 
-The vcc and gnd buses run on Metal4 across all three stages, and one gnd, which also ties the substrate, is labelled once. Every port is labelled on metal in the top cell.
+Ground mesh
+~~~~~~~~~~~
 
-Emitter path
-~~~~~~~~~~~~
+The ground plane is a mesh of Metal1 and Metal2 lines, 3 um wide on an 8.6 um pitch, with Via1 on every junction that both levels hold. A line runs along every boundary between two stages. The mesh is kept off the signal metal of the first two levels around each device, and pieces cut off from the main mesh are dropped. It is drawn once in the assembly, under all three stages. Each stage cell lands its substrate taps, resistor ends, capacitor bottom plates and PMOS drains on short labelled Metal2 landings that lie on mesh lines beside the device, and the mesh of the assembly covers them.
 
-Capacitance-only extraction leaves out the resistance and inductance of the emitter path, so the RF level (``spice/lna_rf.spice``) adds them between each port e and its coil. The counts below are taken from the GDS, and the cut and sheet values from the kit's typical interconnect data.
+The stage cells are extracted with wire resistance (``parasitics = "rc"`` in both configurations), and the pieces of vss inside a cell are joined by the level above (``joined = ["vss"]``). The first drawing put the mesh inside each stage cell, which made vss a dense resistor network in the extraction (failure below).
+
+Wiring outside the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extraction of a stage cell holds the resistance and capacitance of its own wires, except at an npn13G2 terminal: Magic ties each device terminal to the label of its net, so the straps from the devices to the b, c and e pads carry no resistance. It extracts no inductance at all, and the mesh, the vcc bus and the returns to the ground pins lie outside the stage cells. The RF level (``spice/lna_rf.spice``) puts in an estimate of each, with a comment naming the drawn shape. Inductances are partial self-inductances of a straight bar, l = 0.2 pH/um x len x (ln(2 len / (w + t)) + 0.5 + 0.2235 (w + t) / len), or for the vcc bus that of a microstrip over the Metal2 plane. Resistances count squares and cuts at the kit's typical sheet and cut values.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - As drawn
-     - Resistance
-   * - Via1 on the eight emitters (inside the npn13G2 cell)
-     - 64 cuts at 9 ohm
-     - 0.141 ohm
-   * - Via2, Via3, Via4, on the emitter strap
-     - 20 x 20 cuts a level at 9 ohm
-     - 0.068 ohm
-   * - spread from the strap through Metal2 to Metal5
-     - about 0.2 squares at 0.088 ohm
-     - 0.02 ohm
-   * - TopVia1
-     - 8 x 8 cuts at 2.2 ohm
-     - 0.034 ohm
-   * - TopMetal1 line
-     - 10 um long, 8 um wide, at 0.018 ohm a square
-     - 0.023 ohm
+     - Estimate
+   * - base strap
+     - 1.12 um Metal1 strip along the eight emitters (13 um, a third of it seen by the spread current) and the stack to TopMetal2, about 11 um high
+     - 5 pH, 0.5 ohm
+   * - collector strap
+     - the 7 x 10.2 um stack from the collector strip to the c pad (105 Via1, 156 Via2, 294 Via3 and Via4, 77 TopVia1, 15 TopVia2 cuts)
+     - 3 pH, 0.34 ohm
+   * - emitter path
+     - the cell's 64 Via1 cuts (0.141 ohm), the Via2 to Via4 fields (0.068 ohm), the spread to Metal5 (0.02 ohm), the TopVia1 field (0.034 ohm) and the TopMetal1 line (0.023 ohm)
+     - 15 pH, 0.285 ohm
+   * - cascode-base return
+     - 3.2 um of mesh from the vss_cas landing to the first ground pin
+     - 2 pH, 0.01 ohm
+   * - decoupling return
+     - 44 um up three mesh columns from the vss_dec landing
+     - 18 pH, 0.15 ohm
+   * - plane between two stages
+     - Metal1 and Metal2 meshes together (0.14 ohm a square), 198 um wide across the 172 um between two stages' ground pins
+     - 45 pH, 0.12 ohm
+   * - plane to the pins beside rf_in and rf_out
+     - about 200 um by 200 um, where the floorplan puts match_in and match_out
+     - 57 pH, 0.14 ohm
+   * - vcc bus to stages 1 and 3
+     - TopMetal2 20 um wide and 152 um long from the vcc pin on the stage 2 pad, about 9.5 um over the Metal2 plane (about 42 ohm, 0.25 nH/mm)
+     - 38 pH, 0.07 ohm
 
-The drawn path is 0.285 ohm per stage. Its inductance is kept at 15 pH, which is an upper figure, since the partial inductance of the TopMetal1 line alone is about 2.4 pH. The emitters are joined on the cell's own Metal2 strap, and the Via1 field is the cell's, which is why the Via1 term is far above that of a 20 x 20 field. The replica cell has eight Via1 cuts (1.125 ohm), exactly eight times the 0.141 ohm of the RF device, so the two cancel in the current ratio and are left out of both sides. The RF level therefore carries 0.144 ohm, the path beyond the cell. The replica emitter also reaches its rsil through 21 Via1 cuts (0.43 ohm) and about 3 squares of Metal2 (0.28 ohm), about 0.7 ohm that the extraction does not see either. Each replica emitter rsil is sized to eight times the coil's metal resistance plus 0.144 ohm, less that 0.7 ohm, so that the drawn ratio is exact. The simulation sees the replica emitter 0.7 ohm low, which makes the simulated RF current about 1.3% lower than the drawn circuit's, in the figure rf_to_replica too.
+The estimates stand in for a field solution that this flow does not have: Magic's resistance extraction has no inductance, and no EM model of the core's wiring was made. The bench parameter lscale multiplies the plane, vcc bus and return inductances with those of the package, and the rows ground_margin_k and ground_margin_delta judge stability with all of them doubled. The straps and the emitter path are not scaled.
+
+Emitter path and replica ratio
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The replica cell has eight Via1 cuts (1.125 ohm), eight times the 0.141 ohm of the RF device. Each replica emitter rsil is sized to eight times the coil's metal resistance (2 ohm/nH) plus the emitter path, less 0.7 ohm counted for the replica's own wiring, which is 1.1, 3.51 and 2.425 um of rsil 10 um wide (1.67, 3.35 and 2.59 ohm). With wire resistance extracted, the replica's emitter wiring holds about 2.4 ohm and its return 0.6 to 0.7 ohm, more than the 0.7 ohm counted, and the RF current reads above eight times the replica: rf_to_replica is 2.20% at tt and 3.53% at worst (crossed_fast_cold) in the sign-off run on commit 3fd3101, against a limit of 5%. Shortening the rsil of stage 2 by 0.6 ohm moved its ratio by only 0.4% in a run of lna_ac at tt, less than that excess suggests, so the wiring is not the whole cause of the offset. The cause was not pinned down further, and the lengths were kept.
 
 Results
 ~~~~~~~
 
-``signoff run signoff/hbt_core.toml`` gives zero DRC errors in the kit's deck and an LVS match (74 devices against 74), and takes about 40 s on this machine. The core bench feeds each replica its PTAT target current, so its figures are those of the uncalibrated RF path around the extracted core, with the networks of ``spice/lna_rf.spice`` and the supply wire model. With the final circuit:
+``signoff run signoff/hbt_core.toml`` in ``.ci/run`` on commit 3fd3101 gives zero DRC errors in the kit's deck for each of the three stage cells and an LVS match for each (20 devices and 8 ports), with the pieces of vss joined by the level above. The extraction holds about 600 fF and 250 resistors of wiring a cell, and the whole configuration took 50 s. The core bench (``benches/core.sp``) runs the three extracted stages in the networks of ``spice/lna_rf.spice`` with the package model and feeds each replica its PTAT target current, so its figures are those of the uncalibrated RF path:
 
 .. list-table::
    :header-rows: 1
@@ -643,19 +689,19 @@ Results
      - Lowest S21, 24 to 40 GHz
      - Supply current
    * - tt
-     - 22.77 dB
-     - 18.44 dB
-     - 14.02 mA
+     - 22.89 dB
+     - 18.25 dB
+     - 14.12 mA
    * - slow_hot
-     - 23.27 dB
-     - 18.93 dB
-     - 17.54 mA
+     - 23.58 dB
+     - 17.36 dB
+     - 17.59 mA
    * - fast_cold
-     - 20.98 dB
-     - 17.40 dB
-     - 11.06 mA
+     - 21.06 dB
+     - 18.31 dB
+     - 11.19 mA
 
-The RF level first carried 5 fF on every b and c and 2 fF on every e for wiring that the extraction now holds. Those loads were removed once the core was drawn, and only the 20 fF pad estimate at rf_in remains outside the core, with the wire loads between the trim blocks and the core in luaten_analog.
+The lowest S21 of each corner is at 24 GHz. The sign-off figures after calibration are in the README.
 
 The planted layout fault (``tests/faults/replica_two_emitters.patch``) enters the replica with two emitters instead of one, and LVS refuses it on the emitter count of every replica, replica cascode and vb follower.
 
@@ -674,14 +720,38 @@ Opens at abutting edges
 TopVia1 field one row short
    Magic's cut generator fitted 8 x 7 TopVia1 cuts in a 6.5 um square. The field was widened to 6.6 um, which gives 8 x 8.
 
-Sign-off needs the core instanced in the deck
-   A deck that instanced lna_rf, which instances hbt_core, was refused, because sign-off must see the drawn cell in the deck. ``benches/core.sp`` instances hbt_core and the subcircuit lna_networks, which holds everything of ``spice/lna_rf.spice`` outside the core, so both benches share one description of the networks.
+Sign-off needs the drawn cells instanced in the deck
+   A deck that instanced lna_rf, which instances the stage cells, was refused, because sign-off must see each drawn cell in the deck. ``benches/core.sp`` and ``benches/loop.sp`` instance the three stage cells and the subcircuit lna_networks, which holds everything of ``spice/lna_rf.spice`` outside them, so the benches share one description of the networks.
+
+Loop bench without the RF level
+   When the core became three stage cells, the loop bench instanced lna_networks but did not include ``spice/lna_rf.spice``, so the row replica_loop_stability gave no value at any corner in the sign-off run on 0f7f1aa. The bench now includes it.
 
 Temperature in the bench
    A plain deck gets no temperature parameter, so the PTAT feeds are behavioural current sources on ``temper``.
 
 Pad capacitance of the first drawing
-   The first drawing ran the collector stack and the emitter Metal2 pad over the whole 14.8 um width of the device and put the emitter via field below it, with 5 um stacks at the base. The extracted core then had 9.3 fF from e1, 8.3 fF from c1 and 5.8 fF from b1 to ground, and the rf bench at slow_hot, with the interstage and output networks that add the feed decoupling, gave a lowest S21 of 14.96 dB against 17.85 dB on the schematic. The via field now sits on the emitter strap, the collector stack is 7 um wide and the base stacks 3 um, which gives 6.4, 6.0 and 3.5 fF, and the same run gave 15.91 dB.
+   The first drawing ran the collector stack and the emitter Metal2 pad over the whole 14.8 um width of the device and put the emitter via field below it, with 5 um stacks at the base. The extracted core then had 9.3 fF from e1, 8.3 fF from c1 and 5.8 fF from b1 to ground, and the rf bench at slow_hot gave a lowest S21 of 14.96 dB against 17.85 dB on the schematic. The via field now sits on the emitter strap, the collector stack is 7 um wide and the base stacks 3 um, which gave 6.4, 6.0 and 3.5 fF, and the same run gave 15.91 dB.
+
+Long thin returns and one ground pin
+   The first drawn core returned each cascode-base bypass through a 4 um Metal4 strip onto one 3 um Metal4 ground bus about 516 um long, with a single ground pin at stage 1, and hung all decoupling on a 2 um Metal4 vcc bus with one vcc pin. With the returns estimated from that drawing in series with each bypass, the tt RF pass gave K -25 and S22 +4.9 dB. The core was redrawn as three stage cells on the ground mesh, each with its own ground and vcc pins (section Drawn core).
+
+Resistors and the cascode bypass on the device ring
+   RB and RCAS first sat against the npn13G2 cells, and the deck reported Gat.c and other errors against the device's ring. Both moved to x = -5, left of the RF pair.
+
+Cascode base through RCAS
+   The first RC extraction put 6 ohm between QCB's base and the cascode bypass, because Magic hangs an npn13G2 terminal on some node of its net, here the far side of RCAS's contacts. A cas label where the strap leaves the device pins the terminal there.
+
+Solid ground plate
+   A solid Metal1 and Metal2 plate broke the slot rule for wide metal (Slt.c), so the plane is a mesh of 3 um lines.
+
+Two Via1 grids at a junction
+   Magic cuts a stage's Via1 and the assembly's on grids of their own, and where both fell on one mesh junction the two sets of cuts conflicted in the written GDS. The assembly now puts no Via1 on a junction near a stage's own ground Via1.
+
+Level-shift well too close
+   The wells of the level shift (on the base line) and of the follower (on rcb) were less than 3.2 um apart on their buried layers (NBL.c). The level-shift PMOS moved up 1 um.
+
+Mesh inside the stage cells
+   With the mesh drawn in each stage cell, the RC extraction made vss a network of 2,749 to 9,905 resistors per stage. The operating point took 131 s to factor against 7.5 s before, and one rf bench run took 18 min. The mesh moved to the assembly, with local landings in each cell, and each stage's extraction now has about 251 resistors.
 
 Search logic verification
 -------------------------
@@ -802,7 +872,7 @@ In the early_enable cases iptat rises with enable, so vgn starts from zero at th
 Calibration sweep
 ~~~~~~~~~~~~~~~~~
 
-``make logic-sweep`` (``SWEEP_SEED``, default 1, ``SWEEP_CASES``, default 4000) runs the testbench with ``+sweep``. Every case keeps iptat on, resets, draws a temperature between -40 and 105 C and, for each stage, a target error between -0.15 and +0.12 (ideal code about 4 to 59) and a Gaussian comparator offset of 1 mV sigma, then calibrates with every check of the normal sequence active. The replica error is ``replica_ua`` of the final code against the replica current at which the sense voltage equals the target exactly. Each run takes about 3 min. Two runs gave:
+``make logic-sweep`` (``SWEEP_SEED``, default 1, ``SWEEP_CASES``, default 4000) runs the testbench with ``+sweep``. Every case keeps iptat on, resets, draws a temperature between -40 and 105 C and, for each stage, a target error between -0.15 and +0.12 (ideal code about 4 to 59) and a Gaussian comparator offset of 1 mV sigma, then calibrates with every check of the normal sequence active. The replica error is ``replica_ua`` of the final code against the replica current at which the sense voltage equals the target exactly. Each run takes about 3 min. Two runs with the package fitted at tt on commit 3fd3101 gave:
 
 .. list-table::
    :header-rows: 1
@@ -814,14 +884,14 @@ Calibration sweep
      - 4000 (12000)
      - 4000 (12000)
    * - code one LSB below ideal
-     - 122
-     - 139
+     - 119
+     - 142
    * - code at ideal
-     - 11765
-     - 11740
+     - 11775
+     - 11743
    * - code one LSB above ideal
-     - 113
-     - 121
+     - 106
+     - 115
    * - code further from ideal
      - 0
      - 0
@@ -832,8 +902,8 @@ Calibration sweep
      - 0.393%
      - 0.393%
    * - replica error, lowest and highest
-     - -2.228%, +1.432%
-     - -2.192%, +1.658%
+     - -2.227%, +1.433%
+     - -2.191%, +1.660%
    * - failed cases
      - 0
      - 0
@@ -1003,12 +1073,12 @@ The bias law gives the DAC current of a code as the LSB times the code's weight 
 
 The RF law gives S21 and the noise figure in dB at 24, 28, 32, 36 and 40 GHz as a constant, plus a coefficient for each stage times the natural log of that stage's RF current over 4 mA, plus a linear and a quadratic term in the temperature from 27 C. Between the five frequencies the model interpolates linearly, and the lowest gain of the band is taken over the five points only. ``s21_at_codes_db`` and ``nf_at_codes_db`` take the three codes and the temperature through the bias law.
 
-The linearity law at 32 GHz assumes that the output stage compresses first, so the output P1dB follows the square of the stage 3 current. It is anchored on the p1db bench at tt on commit 25d0900 (-21.74 dBm input P1dB at 22.79 dB, codes 34, 27 C), and the input P1dB is the output P1dB less the model's S21 plus 1 dB. IIP3 is put 9.64 dB above the input P1dB, as for a memoryless cubic. Neither law has been compared with a transistor run away from its anchor.
+The linearity law at 32 GHz assumes that the output stage compresses first, so the output P1dB follows the square of the stage 3 current. It is anchored on the p1db bench at tt in the sign-off run on commit 3fd3101 (-21.35 dBm input P1dB at a small-signal gain of 22.99 dB, codes 34, 27 C), and the input P1dB is the output P1dB less the model's S21 plus 1 dB. IIP3 is put 9.64 dB above the input P1dB, as for a memoryless cubic. Neither law has been compared with a transistor run away from its anchor.
 
 Fit
 ~~~
 
-The ``model`` bench (``benches/model.py``, deck ``benches/model_rf.sp``) runs the whole analog top with the codes tied (``benches/frozen_circuit.spice``, ``calibration.tie_codes``), the extracted hbt_core and every other block from its schematic, without a calibration pass. One deck runs at each temperature, and the code sets are changed by ``alter`` between analyses.
+The ``model`` bench (``benches/model.py``, deck ``benches/model_rf.sp``) runs the whole analog top with the codes tied (``benches/frozen_circuit.spice``, ``calibration.tie_codes``), the extracted stage cells and every other block from its schematic, without a calibration pass. One deck runs at each temperature, and the code sets are changed by ``alter`` between analyses.
 
 .. list-table::
    :header-rows: 1
@@ -1033,7 +1103,7 @@ The check runs the transistors at codes 22, 41 and 53, which no fit point uses, 
 Results
 ~~~~~~~
 
-Every figure below is from ``signoff sim signoff/luaten.toml model --corner CORNER``, with the extracted hbt_core and the other blocks from their schematics. The CPU time is the user time of the whole command, run one corner at a time on commit cd5a629 while other work shared the machine (load average 3 to 5 on 8 cores). The same bench took 26 s at tt on a quieter machine.
+Every figure below is from the model bench in the whole sign-off run on commit 3fd3101, with the extracted stage cells, the package model and the other blocks from their schematics. The bench took 48 s of CPU at tt when run alone (``make model-params``).
 
 .. list-table:: Model against transistors at the check point
    :header-rows: 1
@@ -1044,51 +1114,44 @@ Every figure below is from ``signoff sim signoff/luaten.toml model --corner CORN
      - S21 at 32 GHz, model
      - s21_error_db
      - dac_dnl_max_lsb
-     - CPU time
    * - tt
      - 66 C
-     - 23.381 dB
-     - 23.386 dB
-     - 0.005
+     - 23.546 dB
+     - 23.549 dB
+     - 0.003
      - 0.026
-     - 40 s
    * - slow_cold
      - 66 C
-     - 23.118 dB
-     - 23.117 dB
-     - 0.001
+     - 23.468 dB
+     - 23.465 dB
+     - 0.003
      - 0.036
-     - 44 s
    * - slow_hot
      - -6.5 C
-     - 22.330 dB
-     - 22.396 dB
-     - 0.066
+     - 22.635 dB
+     - 22.707 dB
+     - 0.071
      - 0.028
-     - 51 s
    * - fast_cold
      - 66 C
-     - 23.057 dB
-     - 23.060 dB
-     - 0.002
+     - 23.076 dB
+     - 23.077 dB
+     - 0.001
      - 0.029
-     - 54 s
    * - crossed_slow_hot
      - -6.5 C
-     - 19.756 dB
-     - 19.831 dB
-     - 0.075
+     - 19.818 dB
+     - 19.897 dB
+     - 0.078
      - 0.028
-     - 50 s
    * - crossed_fast_cold
      - 66 C
-     - 25.490 dB
-     - 25.496 dB
-     - 0.006
+     - 25.742 dB
+     - 25.746 dB
+     - 0.004
      - 0.029
-     - 51 s
 
-The row model_s21 (at most 1 dB) is met at all six corners. The residual of the S21 fits is 0.015 to 0.031 dB rms and that of the noise figure 0.004 to 0.018 dB rms. The hot corners miss by more, because their stage coefficients are fitted at 105 C and the check runs at -6.5 C. Stage 1 moves S21 by 1.85 dB per neper of its current at 105 C and by 2.24 dB at -40 C at the same process (slow_hot and slow_cold), which the law holds constant.
+The row model_s21 (at most 1 dB) is met at all six corners. The residual of the S21 fits is 0.015 to 0.029 dB rms and that of the noise figure 0.005 to 0.017 dB rms. The hot corners miss by more, because their stage coefficients are fitted at 105 C and the check runs at -6.5 C. Stage 1 moves S21 by 1.86 dB per neper of its current at 105 C and by 2.28 dB at -40 C at the same process (slow_hot and slow_cold), which the law holds constant.
 
 .. list-table:: Fitted parameters, model bench at each corner
    :header-rows: 1
@@ -1103,9 +1166,9 @@ The row model_s21 (at most 1 dB) is met at all six corners. The residual of the 
    * - LSB_PER_IPTAT
      - 0.06103
      - 0.06040
-     - 0.05970
+     - 0.05969
      - 0.06175
-     - 0.05970
+     - 0.05969
      - 0.06175
    * - LSB_TC (ppm/K)
      - 12
@@ -1120,13 +1183,13 @@ The row model_s21 (at most 1 dB) is met at all six corners. The residual of the 
      - 175.51
      - 171.60
      - 175.51
-     - 171.60
+     - 171.61
    * - BIT0_LSB to BIT5_LSB
      - 1.009, 2.026, 3.990, 7.990, 15.991, 31.993
      - 1.015, 2.036, 3.988, 7.987, 15.987, 31.987
      - 0.990, 2.022, 3.977, 7.984, 15.998, 32.028
      - 1.013, 2.029, 3.992, 7.991, 15.989, 31.986
-     - 0.990, 2.022, 3.977, 7.984, 15.998, 32.028
+     - 0.989, 2.022, 3.977, 7.984, 15.998, 32.028
      - 1.013, 2.029, 3.992, 7.991, 15.989, 31.986
    * - TARGET_LSB
      - 207.05
@@ -1150,68 +1213,68 @@ The row model_s21 (at most 1 dB) is met at all six corners. The residual of the 
      - 3.982
      - 3.985
    * - RF_TO_REPLICA
-     - 1.013
-     - 1.005
-     - 1.006
-     - 1.029
-     - 1.001
-     - 1.033
+     - 1.021
+     - 1.012
+     - 1.012
+     - 1.039
+     - 1.008
+     - 1.044
    * - RSENSE_OHM at 27 C
-     - 1484.5
-     - 1693.7
-     - 1693.7
-     - 1279.9
-     - 1279.9
-     - 1693.7
+     - 1484.7
+     - 1693.9
+     - 1693.9
+     - 1280.2
+     - 1280.1
+     - 1693.9
    * - S21 at 32 GHz, 4 mA a stage, 27 C (dB)
-     - 22.73
-     - 22.73
-     - 22.73
+     - 22.85
+     - 23.02
+     - 23.02
      - 22.22
-     - 20.27
-     - 24.73
+     - 20.30
+     - 24.94
    * - S21 at 32 GHz, stages 1, 2, 3 (dB per neper)
-     - 2.14, 0.73, 1.65
-     - 2.24, 0.76, 1.75
-     - 1.85, 1.21, 1.67
-     - 2.14, 0.62, 1.40
-     - 1.86, 1.17, 1.68
-     - 2.14, 0.57, 1.46
+     - 2.22, 0.73, 1.68
+     - 2.28, 0.74, 1.78
+     - 1.86, 1.22, 1.72
+     - 2.25, 0.65, 1.42
+     - 1.89, 1.15, 1.72
+     - 2.25, 0.58, 1.47
    * - S21 at 32 GHz, temperature (mdB/K, mdB/K²)
-     - -0.92, -0.006
-     - -5.79, -0.020
-     - -5.59, -0.020
-     - 3.21, -0.009
-     - -2.74, -0.020
-     - 0.89, -0.009
+     - -1.05, -0.004
+     - -5.24, -0.019
+     - -5.07, -0.019
+     - 2.23, -0.006
+     - -2.60, -0.018
+     - 0.52, -0.008
    * - NF at 32 GHz, 4 mA a stage, 27 C (dB)
-     - 2.93
-     - 3.31
-     - 3.31
-     - 2.66
-     - 3.58
-     - 2.43
+     - 3.12
+     - 3.51
+     - 3.51
+     - 2.84
+     - 3.82
+     - 2.58
    * - NF at 32 GHz, stage 1 (dB per neper)
+     - -0.42
+     - -0.42
+     - -0.25
+     - -0.44
      - -0.36
-     - -0.38
-     - -0.20
-     - -0.39
-     - -0.29
-     - -0.32
+     - -0.36
    * - NF at 32 GHz, temperature (mdB/K)
-     - 9.2
-     - 10.6
-     - 10.4
-     - 8.3
-     - 10.7
-     - 8.0
+     - 9.8
+     - 11.1
+     - 10.9
+     - 9.0
+     - 11.3
+     - 8.5
 
 At fixed codes the stage currents rise in proportion to the absolute temperature, so most of the gain's temperature dependence sits in the current terms, and the temperature terms are small. slow_cold and slow_hot share the process and supply, and their fits, made from different temperatures, agree on S21 at 32 GHz within 0.01 dB in the records below. TARGET_LSB less FIXED_LSB puts the ideal code at 34 at every corner, as the whole-circuit calibrations find.
 
 Planted fault
 ~~~~~~~~~~~~~
 
-``tests/faults/dac_bit3_width.patch`` enters bit 3 of bias_dac with w=2u over two fingers instead of w=4u, so the bit carries 4 LSB instead of 8. The sign-off configuration rebuilds the netlists (``make -B netlist``) and expects the row dac_dnl to fail. The model bench in a scratch copy of the project with the patch applied gives:
+``tests/faults/dac_bit3_width.patch`` enters bit 3 of bias_dac with w=2u over two fingers instead of w=4u, so the bit carries 4 LSB instead of 8. The sign-off configuration rebuilds the netlists (``make -B netlist``) and expects the row dac_dnl to fail. The faults check of the sign-off run on commit 3fd3101 runs the model bench in a scratch copy of the project with the patch applied, and gives:
 
 .. list-table::
    :header-rows: 1
@@ -1238,18 +1301,18 @@ Planted fault
      - 207.05
      - 221.15
    * - S21 at 32 GHz at 4 mA a stage
-     - 22.726 dB
-     - 22.728 dB
+     - 22.848 dB
+     - 22.850 dB
    * - s21_error_db
-     - 0.005
-     - 0.009
+     - 0.003
+     - 0.008
 
 The LSB is the mean step, so the missing 4 LSB shrink it by 59/63 and every other weight grows by 63/59. The RF law is unchanged, and the model still agrees with the transistors, since it follows the faulty DAC. dac_dnl fails at every corner with the fault (3.735 at slow_cold, 3.778 at slow_hot, 3.747 at fast_cold, 3.778 at crossed_slow_hot, 3.747 at crossed_fast_cold, against at most 0.5).
 
 Long records
 ~~~~~~~~~~~~
 
-``make records`` runs ``model/luaten_records.sv`` in Icarus with the package of tt, slow_cold, slow_hot and fast_cold from 5 C steps between -40 and 105 C, and writes ``build/records/CORNER.csv``. The codes are those that ``ideal_code`` keeps at -40 C and at 105 C. They are 34 at both ends at all four corners, so the two frozen sets give the same records. The figures below are from the model alone.
+``make records`` runs ``model/luaten_records.sv`` in Icarus with the package of tt, slow_cold, slow_hot and fast_cold from 5 C steps between -40 and 105 C, and writes ``build/records/CORNER.csv``. The figures below were made on commit 3fd3101 with the packages that the model bench fits there, and with the linearity law anchored on that commit's sign-off run. The codes are those that ``ideal_code`` keeps at -40 C and at 105 C. They are 34 at both ends at all four corners, so the two frozen sets give the same records. The figures below are from the model alone.
 
 .. list-table:: Records of the model, codes frozen at 34
    :header-rows: 1
@@ -1261,33 +1324,33 @@ Long records
      - Input P1dB at 32 GHz, -40 / 105 C
      - IIP3 at 32 GHz, -40 / 105 C
    * - tt
-     - 21.66 / 23.80 dB
-     - 17.67 / 19.17 dB
-     - 2.39 / 3.55 dB
-     - -22.89 / -20.64 dBm
-     - -13.25 / -11.00 dBm
+     - 21.82 / 23.97 dB
+     - 15.97 / 16.99 dB
+     - 2.55 / 3.77 dB
+     - -22.44 / -20.26 dBm
+     - -12.80 / -10.62 dBm
    * - slow_cold
-     - 21.80 / 23.29 dB
-     - 17.65 / 18.88 dB
-     - 2.70 / 4.08 dB
-     - -23.00 / -20.17 dBm
-     - -13.36 / -10.53 dBm
+     - 22.09 / 23.66 dB
+     - 15.30 / 16.22 dB
+     - 2.86 / 4.30 dB
+     - -22.68 / -19.98 dBm
+     - -13.04 / -10.34 dBm
    * - slow_hot
-     - 21.79 / 23.30 dB
-     - 17.64 / 18.89 dB
-     - 2.70 / 4.08 dB
-     - -22.99 / -20.18 dBm
-     - -13.35 / -10.54 dBm
+     - 22.08 / 23.67 dB
+     - 15.29 / 16.23 dB
+     - 2.87 / 4.30 dB
+     - -22.67 / -19.99 dBm
+     - -13.03 / -10.35 dBm
    * - fast_cold
-     - 21.03 / 23.62 dB
-     - 17.45 / 19.14 dB
-     - 2.18 / 3.18 dB
-     - -22.29 / -20.42 dBm
-     - -12.65 / -10.78 dBm
+     - 21.12 / 23.62 dB
+     - 16.98 / 18.14 dB
+     - 2.33 / 3.39 dB
+     - -21.77 / -19.87 dBm
+     - -12.13 / -10.23 dBm
 
-S21 at 32 GHz rises steadily with temperature at every corner, and the lowest gain stays above the specification's 15 dB. The input P1dB is at or below the stretch figure of -22 dBm from -40 to 10 C with the packages of tt, slow_cold and slow_hot, and from -40 to -25 C with that of fast_cold, so by the model the input P1dB falls short of the stretch figure when cold, where the p1db bench (tt, 27 C) does not run.
+S21 at 32 GHz rises steadily with temperature at every corner, and the lowest gain stays above the specification's 15 dB, by 0.29 dB at -40 C with the packages of slow_cold and slow_hot. The input P1dB is at or below the stretch figure of -22 dBm from -40 to -20 C with the package of tt and from -40 to -5 C with those of slow_cold and slow_hot, and never with that of fast_cold, so by the model the input P1dB falls short of the stretch figure when cold, where the p1db bench (tt, 27 C) does not run.
 
-The hold bench, run for this comparison on commit cd5a629 (``signoff sim signoff/luaten.toml hold --corner slow_cold --at temp=-40,105`` and the same at fast_cold, extracted core), calibrated at one end of the range and run at the other with codes 34 every time. Against the model with the package of the same process and supply:
+The hold bench of the sign-off run on commit 3fd3101 (extracted stage cells) calibrated at one end of the range and ran at the other with codes 34 every time. Against the model with the package of the same process and supply:
 
 .. list-table::
    :header-rows: 1
@@ -1300,30 +1363,30 @@ The hold bench, run for this comparison on commit cd5a629 (``signoff sim signoff
      - Model (five points)
    * - ss, 1.425 V
      - 105 C
-     - 23.303 dB
-     - 23.289 dB
-     - 18.888 dB
-     - 18.881 dB
+     - 23.677 dB
+     - 23.663 dB
+     - 16.227 dB
+     - 16.217 dB
    * - ss, 1.425 V
      - -40 C
-     - 21.766 dB
-     - 21.798 dB
-     - 17.620 dB
-     - 17.649 dB
+     - 22.058 dB
+     - 22.088 dB
+     - 15.268 dB
+     - 15.296 dB
    * - ff, 1.575 V
      - 105 C
-     - 23.630 dB
-     - 23.615 dB
-     - 19.156 dB
-     - 19.143 dB
+     - 23.637 dB
+     - 23.621 dB
+     - 18.153 dB
+     - 18.138 dB
    * - ff, 1.575 V
      - -40 C
-     - 21.007 dB
-     - 21.028 dB
-     - 17.431 dB
-     - 17.450 dB
+     - 21.102 dB
+     - 21.121 dB
+     - 16.879 dB
+     - 16.977 dB
 
-These transistor points sit at the fit temperatures of their packages, so they check the bias law and the ideal code rather than the temperature law. ``make frozen-points`` runs the model bench at tt, slow_cold and fast_cold and then, from the netlists of each run (extracted hbt_core, other blocks from their schematics), the noise pass of the model bench with every code tied at 34 at five temperatures (``benches/frozen_temperatures.py``). Two of them, -6.5 and 66 C, are no fit temperature of any package.
+These transistor points sit at the fit temperatures of their packages, so they check the bias law and the ideal code rather than the temperature law. ``make frozen-points`` runs the model bench at tt, slow_cold and fast_cold and then, from the netlists of each run (extracted stage cells, other blocks from their schematics), here on the circuit of commit 3fd3101, the noise pass of the model bench with every code tied at 34 at five temperatures (``benches/frozen_temperatures.py``). Two of them, -6.5 and 66 C, are no fit temperature of any package.
 
 .. list-table:: S21 at 32 GHz with every code at 34, transistors against the model (``make frozen-points`` and ``make records``)
    :header-rows: 1
@@ -1335,25 +1398,25 @@ These transistor points sit at the fit temperatures of their packages, so they c
      - 66 C
      - 105 C
    * - tt
-     - 21.596 / 21.656 dB
-     - 22.240 / 22.277 dB
-     - 22.794 / 22.811 dB
-     - 23.344 / 23.345 dB
-     - 23.808 / 23.800 dB
+     - 21.764 / 21.823 dB
+     - 22.403 / 22.439 dB
+     - 22.957 / 22.973 dB
+     - 23.510 / 23.510 dB
+     - 23.982 / 23.973 dB
    * - slow_cold
-     - 21.766 / 21.798 dB
-     - 22.288 / 22.325 dB
-     - 22.702 / 22.731 dB
-     - 23.065 / 23.073 dB
-     - 23.303 / 23.289 dB
+     - 22.058 / 22.088 dB
+     - 22.594 / 22.632 dB
+     - 23.025 / 23.056 dB
+     - 23.412 / 23.420 dB
+     - 23.677 / 23.662 dB
    * - fast_cold
-     - 21.007 / 21.028 dB
-     - 21.726 / 21.752 dB
-     - 22.368 / 22.390 dB
-     - 23.034 / 23.044 dB
-     - 23.630 / 23.615 dB
+     - 21.102 / 21.121 dB
+     - 21.793 / 21.820 dB
+     - 22.413 / 22.435 dB
+     - 23.058 / 23.066 dB
+     - 23.637 / 23.621 dB
 
-The model stays within 0.06 dB of the transistors at every point, and the largest differences are at -40 C at tt, at the edge of the temperature law. ``doc/plots/gain_vs_temperature.py`` draws both sets of transistor points with the records (``make records-plot``).
+The model stays within 0.06 dB of the transistors at every point, and the largest difference is at -40 C at tt, at the edge of the temperature law. ``doc/plots/gain_vs_temperature.py`` draws both sets of transistor points with the records (``make records-plot``).
 
 .. image:: plots/gain_vs_temperature.png
 
@@ -1371,3 +1434,6 @@ Run time over its budget
 
 Array parameter in Icarus
    Icarus 13 refused an unpacked array parameter of strings in the records module. The two set names are a variable.
+
+Committed package fitted before the redrawn core
+   After the core was redrawn and the networks retuned, ``model/luaten_params.sv`` and the anchor of the linearity law still held the fit and the p1db figure of the first drawn core (RF_TO_REPLICA 1.013 against 1.021 now, S21 at 32 GHz at 4 mA a stage 22.73 against 22.85 dB, anchor -21.74 against -21.35 dBm). The model bench fits its own package at every corner, so the model rows did not see the old one, but the logic bench, the logic sweep and the records read the committed package. ``make model-params`` wrote the package again, and the anchor follows the sign-off run on commit 3fd3101.

@@ -88,7 +88,7 @@ A second reading of the plan and the specification found three more cases. Each 
    * - R3
      - The replica cascode base sat near vcc, which leaves the cascode about 2 VBE - vcc. At 105 C and 1.575 V it saturated (0.13 V), and current from its base line entered the replica where the loop cannot see it. No locked corner is hot at high supply.
      - moderate
-     - Each replica cascode has its own base line, held one PMOS |VGS| above vb by a follower.
+     - Each replica cascode has its own base line, held one PMOS \|VGS\| above vb by a follower.
      - Own rows cal_error_hot_high_supply and s21_hot_high_supply (slow_hot models at 1.575 V), and the operating point of ``benches/lna_ac.sp`` (figures in the design notes).
 
 Review of the first cut
@@ -173,7 +173,7 @@ After the core was drawn, a fresh clone's sign-off run was read together with th
    * - D2
      - Each cascode-base bypass returned through a 4 um Metal4 strip onto one 3 um Metal4 ground bus about 516 um long with a single gnd pin, and the base and cascode-base lines were 0.24 um Metal1. Returns estimated from that drawing (15 to 415 pH, 2.9 to 13 ohm) in series with each bypass gave K -25 and S22 +4.9 dB at tt.
      - serious
-     - Each stage cell is drawn on a Metal1 and Metal2 ground plane on which every bypass, tap and return lands beside its device, with short wide base, cascode-base and collector straps. Wire resistance is extracted (parasitics rc), and the inductances that the extraction leaves out at the cell's pins are estimated in ``spice/lna_rf.spice``.
+     - The core is three stage cells on one Metal1 and Metal2 ground mesh, drawn in their assembly, and every bypass, tap and return of a stage lands on the mesh beside its device, with short wide base, cascode-base and collector straps. Wire resistance is extracted (parasitics rc), and the inductances that the extraction leaves out at the cell's pins are estimated in ``spice/lna_rf.spice``.
      - rows rollett_k, delta, s11 and core_s21_32g on the redrawn stages, extracted with wire resistance.
    * - D3
      - The decoupling of all three stages hung on a 2 um Metal4 vcc bus with one vcc pin at stage 1, about 19 ohm and 0.5 nH from stage 3's 9.6 pF, and the extraction made vcc one node.

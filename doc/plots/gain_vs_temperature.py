@@ -2,10 +2,10 @@
 
 The model curves come from the records of `make records` (build/records/CORNER.csv). The filled transistor points
 are typed in from the hold bench, which calibrates the whole circuit at one end of the temperature range and runs the
-S-parameter pass at the other with the extracted core:
-signoff sim signoff/luaten.toml hold --corner slow_cold --at temp=-40,105 (and --corner fast_cold) on commit cd5a629.
+S-parameter pass at the other with the extracted stage cells, in the whole sign-off run on commit 3fd3101
+(rows hold_s21_32g_lowest and hold_s21_32g_highest at slow_cold and fast_cold, temp=-40 and 105).
 The open points are the frozen runs of `make frozen-points` (build/frozen/CORNER/frozen.csv), every code at 34 and
-the extracted core, at five temperatures.
+the extracted stage cells, at five temperatures.
 
 Run: .venv/bin/python doc/plots/gain_vs_temperature.py build/records build/frozen doc/plots/gain_vs_temperature.png
 """
@@ -21,8 +21,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 # process and supply of the records, and the hold bench's S21 at 32 GHz at the far temperature (dB)
 CURVES = {
     "tt": ("tt, 1.5 V", {}),
-    "slow_cold": ("ss, 1.425 V", {105.0: 23.303, -40.0: 21.766}),
-    "fast_cold": ("ff, 1.575 V", {105.0: 23.630, -40.0: 21.007}),
+    "slow_cold": ("ss, 1.425 V", {105.0: 23.677, -40.0: 22.058}),
+    "fast_cold": ("ff, 1.575 V", {105.0: 23.637, -40.0: 21.102}),
 }
 
 

@@ -18,42 +18,44 @@ Luaten is a 24 to 40 GHz low-noise amplifier for IHP SG13G2 that sets its own bi
 
 ## Results
 
-Both sign-off configurations end SIGNOFF PASS, and `signoff/pending` is empty. All figures below are from the whole sign-off run in `.ci/run` on commit 4a9b125. The RF core (hbt_core) is the extracted layout, with the emitter path that capacitance-only extraction leaves out estimated in the RF level. Every other block is simulated from its schematic. The calibration figures come from the whole circuit on transistors after its own calibration, and the RF figures from the S-parameter and noise pass with the codes that calibration found. The model rows compare the real-number model, fitted at each corner, with the same circuit. crossed_slow_hot (ss MOS, hbt wcs, res and cap bcs, 1.425 V, 105 C) and crossed_fast_cold (ff MOS, hbt bcs, res and cap wcs, 1.575 V, -40 C) are corners of the project's own, where every row that holds at every corner is judged too. The reference manual is [doc/datasheet.rst](doc/datasheet.rst), and the design notes ([doc/design_notes.rst](doc/design_notes.rst)) keep the block measurements and every failure met.
+`signoff/luaten.toml` and `signoff/hbt_core.toml` both end SIGNOFF PASS. `signoff/pending` holds one row only: the I/Q output option of the specification, which is not built yet and which neither configuration judges. All figures below come from the whole sign-off run in `.ci/run` on commit 3fd3101. The three stage cells of the RF core are their layouts extracted with wire resistance. The inductances that extraction leaves out (straps, emitter path, plane, returns and vcc bus) are estimated from the drawing in the RF level. Every other block is simulated from its schematic. Every bench reaches the IP's ground and supplies through the package model (next section). The calibration figures come from the whole circuit on transistors after its own calibration, and the RF figures from the S-parameter and noise pass with the codes that calibration found. The model rows compare the real-number model, fitted at each corner, with the same circuit. crossed_slow_hot (ss MOS, hbt wcs, res and cap bcs, 1.425 V, 105 C) and crossed_fast_cold (ff MOS, hbt bcs, res and cap wcs, 1.575 V, -40 C) are the project's own corners, and every row that holds at every corner is judged there too. The reference manual is [doc/datasheet.rst](doc/datasheet.rst), and the design notes ([doc/design_notes.rst](doc/design_notes.rst)) keep the block measurements and every failure met.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | crossed_slow_hot | crossed_fast_cold | Status |
 |---|---|---|---|---|---|---|---|---|
 | calibration cycles | at most 120 | 97 | 97 | 97 | 97 | 97 | 97 | met |
-| replica error (%) | at most 6 | 0.87 | 0.43 | 0.18 | 1.40 | 0.32 | 1.36 | met |
-| replica error, 4 mismatch seeds a corner (%) | at most 6 | 1.44 | 3.06 | 1.55 | 2.18 | | | met, worst seed of each locked corner |
-| power (mW) | at most 40 | 23.9 | | | | | | met |
-| gain of a 32 GHz tone (dB) | at least 15 | 22.79 | 21.75 | 23.28 | 21.01 | 21.03 | 23.68 | met |
-| S21 from 24 to 40 GHz, lowest (dB) | at least 15 | 18.44 | 17.62 | 18.89 | 17.43 | 17.20 | 19.24 | met |
-| noise figure from 24 to 40 GHz, highest (dB) | at most 6 | 3.47 | 3.29 | 5.01 | 2.49 | 5.30 | 2.26 | met |
-| S11 from 24 to 40 GHz, highest (dB) | at most -7 | -9.54 | -8.65 | -8.25 | -10.58 | -8.37 | -10.34 | met |
-| Rollett K, 1 to 60 GHz, lowest | above 1 | 201 | 219 | 141 | 331 | 192 | 230 | met |
-| \|delta\|, 1 to 60 GHz, highest | below 1 | 0.914 | 0.908 | 0.907 | 0.921 | 0.918 | 0.911 | met |
-| S21 at 32 GHz (dB) | at least 15 | 22.79 | 21.77 | 23.30 | 21.01 | 21.05 | 23.68 | met |
-| spread of S21 at 32 GHz from tt (dB) | within 2 | | | | 1.79 | | | met |
-| replica loop phase margin, codes 0, 32, 63 (degrees) | at least 45 | 67.4 | 68.2 | 73.4 | 63.2 | 72.5 | 63.2 | met |
-| RF current against 8 times the replica, worst stage (%) | within 5 | 1.30 | 0.08 | 1.33 | 1.83 | 0.76 | 2.09 | met |
-| replica cascode collector-emitter, lowest (V) | at least 0.4 | 0.580 | 0.654 | 0.564 | 0.667 | 0.530 | 0.684 | met |
-| model against transistors, S21 at 32 GHz (dB) | at most 1 | 0.005 | 0.001 | 0.066 | 0.002 | 0.075 | 0.006 | met |
+| replica error (%) | at most 6 | 0.87 | 0.43 | 0.16 | 1.40 | 0.31 | 1.36 | met |
+| replica error, 4 mismatch seeds a corner (%) | at most 6 | 1.41 | 3.03 | 1.50 | 2.16 | | | met, worst seed of each locked corner |
+| power (mW) | at most 40 | 24.1 | | | | | | met |
+| gain of a 32 GHz tone (dB) | at least 15 | 22.98 | 22.07 | 23.68 | 21.13 | 21.15 | 23.98 | met |
+| S21 from 24 to 40 GHz, lowest (dB) | at least 15 | 16.52 | 15.27 | 16.23 | 16.88 | 15.41 | 17.24 | met |
+| noise figure from 24 to 40 GHz, highest (dB) | at most 6 | 3.75 | 3.64 | 5.41 | 2.68 | 5.68 | 2.63 | met |
+| S11 from 24 to 40 GHz, highest (dB) | at most -7 | -8.56 | -7.73 | -7.24 | -9.31 | -7.37 | -9.30 | met |
+| Rollett K, 1 to 60 GHz, lowest | above 1 | 2.57 | 3.10 | 1.27 | 4.24 | 2.71 | 2.53 | met |
+| \|delta\|, 1 to 60 GHz, highest | below 1 | 0.913 | 0.906 | 0.906 | 0.920 | 0.917 | 0.910 | met |
+| K with every package, plane and vcc bus inductance doubled, lowest (own row) | above 1 | 4.23 | 4.51 | 3.28 | 5.65 | 5.51 | 3.31 | met |
+| \|delta\| with those inductances doubled, highest (own row) | below 1 | 0.906 | 0.897 | 0.898 | 0.914 | 0.909 | 0.903 | met |
+| S21 at 32 GHz (dB) | at least 15 | 22.96 | 22.06 | 23.68 | 21.10 | 21.14 | 23.95 | met |
+| spread of S21 at 32 GHz from tt (dB) | within 2 | | | | 1.86 | | | met |
+| replica loop phase margin, codes 0, 32, 63 (degrees) | at least 45 | 69.5 | 70.4 | 74.5 | 65.4 | 73.5 | 65.2 | met |
+| RF current against 8 times the replica, worst stage (%) | within 5 | 2.20 | 1.08 | 1.67 | 3.29 | 1.13 | 3.53 | met |
+| replica cascode collector-emitter, lowest (V) | at least 0.4 | 0.581 | 0.655 | 0.565 | 0.667 | 0.531 | 0.684 | met |
+| model against transistors, S21 at 32 GHz (dB) | at most 1 | 0.003 | 0.003 | 0.071 | 0.001 | 0.078 | 0.004 | met |
 | trim DAC bit-weight error, largest (LSB) | at most 0.5 | 0.026 | 0.036 | 0.028 | 0.029 | 0.028 | 0.029 | met |
 | failed checks of the logic bench | 0 | 0 | | | | | | met, Icarus |
 | unknown outputs after reset | 0 | 0 | | | | | | met, Icarus |
 | routing and DRC violations of the routed logic | 0 | 0 | | | | | | met, stock flow |
 | worst slack of the routed logic, slow / fast corner (ns) | at least 0 | 0.323 / 0.103 | | | | | | met, stock flow, 5% derate |
-| input P1dB at 32 GHz (dBm, stretch) | above -22 | -21.7 | | | | | | met, gates nothing |
+| input P1dB at 32 GHz (dBm, stretch) | above -22 | -21.35 | | | | | | met, gates nothing |
 
-The rows at 105 C and 1.575 V (slow_hot models) give a replica error of 1.28%, a lowest S21 of 18.96 dB and a replica cascode collector-emitter voltage of 0.487 V. A part calibrated at one end of the temperature range and run at the other, with its codes frozen (hold bench, ss at 1.425 V and ff at 1.575 V, both ways), keeps its replica within 1.63% of the target, a lowest S21 of at least 17.43 dB, and S21 at 32 GHz between 21.01 and 23.63 dB, within 1.79 dB of tt.
+The margins are thin on three rows: the lowest S21 is 0.27 dB above its limit (slow_cold, at 24 GHz), the highest S11 0.24 dB below its limit (slow_hot, at 40 GHz) and the lowest K is 1.27 (slow_hot). The rows at 105 C and 1.575 V (slow_hot models) give a replica error of 1.28%, a lowest S21 of 16.35 dB and a replica cascode collector-emitter voltage of 0.488 V. A part calibrated at one end of the temperature range and run at the other, with its codes frozen (hold bench, ss at 1.425 V and ff at 1.575 V, both ways), keeps its replica within 1.63% of the target, a lowest S21 of at least 15.27 dB, and S21 at 32 GHz between 21.10 and 23.68 dB, within 1.86 dB of tt.
 
-The gain of the 32 GHz tone over the 16 mismatch samples lies between 20.8 and 23.4 dB, which includes the 10% area sigma that the kit gives every npn13G2 and that no replica loop can see. The drawn core passes its own configuration (`signoff run signoff/hbt_core.toml`): zero DRC errors, an LVS match, and S21 at 32 GHz around the extracted core with PTAT replica feeds of 22.77 dB (tt), 23.27 dB (slow_hot) and 20.98 dB (fast_cold). The search logic routes in the stock OpenROAD flow on sg13g2_stdcell to 266 cells in a core of 9435 um2. The flow's DRC deck also flags the global density rules over the block, which are left to the chip after its fill (design notes, Search logic layout). The four planted faults (an emitter coil entered tenfold, a DAC bit drawn at half its width, a replica drawn with two emitters, and stage 3 latching the comparator of stage 2) are each caught by their row.
+The gain of the 32 GHz tone over the 16 mismatch samples lies between 20.06 and 24.39 dB, which includes the 10% area sigma that the kit gives every npn13G2 and that no replica loop can see. The drawn core passes its own configuration (`signoff run signoff/hbt_core.toml`): zero DRC errors and an LVS match on each of the three stage cells, and S21 at 32 GHz around the extracted stages with PTAT replica feeds of 22.89 dB (tt), 23.58 dB (slow_hot) and 21.06 dB (fast_cold). The search logic routes in the stock OpenROAD flow on sg13g2_stdcell to 266 cells in a core of 9435 um2. The flow's DRC deck also flags the global density rules over the block, which are left to the chip after its fill (design notes, Search logic layout). The four planted faults (an emitter coil entered tenfold, a DAC bit drawn at half its width, a replica drawn with two emitters, and stage 3 latching the comparator of stage 2) are each caught by their row.
 
-Start-up and calibration from a supply ramp (vcc and vlogic rising with a 1 us time constant, iptat from zero), and with enable at the same time as iptat, were run once on the schematic at the four locked corners outside CI (`make startup`). Every run ended at codes 34 after 97 cycles. The design notes give the figures and the solver stall that a faster supply edge meets at slow_cold.
+Start-up and calibration from a supply ramp (vcc and vlogic rising with a 1 us time constant, iptat from zero), and with enable at the same time as iptat, were run on the schematic with the package model at the four locked corners outside CI (`make startup`, on the circuit of commit 3fd3101). Every run ended at codes 34 after 97 cycles. The design notes give the figures and the solver stall that a faster supply edge met at slow_cold in earlier runs.
 
 ![S21, S11 and noise figure at the six corners](doc/plots/rf_curves.png)
 
-The plot is written by `doc/plots/rf_curves.py` from the rf bench folders of the sign-off run on commit 25d0900, whose figures the run on 4a9b125 repeats. The layout of hbt_core is drawn by `doc/plots/hbt_core_layout.py` from the built GDS (`make layout-plot`).
+The plot is written by `doc/plots/rf_curves.py` from the rf bench folders of the sign-off run on commit 3fd3101. The layout of the assembled core is drawn by `doc/plots/hbt_core_layout.py` from the built GDS (`make layout-plot`).
 
 ![hbt_core layout](doc/plots/hbt_core_layout.png)
 
@@ -123,4 +125,4 @@ The calibration bench runs in two passes. The first is the whole circuit on tran
 
 ## Run time
 
-One calibration pass (the whole circuit on transistors with the logic co-simulated, 121 cycles after enable) took 3 min at tt with the extracted core in a whole sign-off run, beside seven other passes on 8 cores, and the frozen 2 ns tone pass 38 s. The model bench takes 26 to 54 s of CPU a corner, the logic bench about 11 s, and the flow bench 2.5 to 4.5 min of wall time on 8 threads. In `.ci/run` on commit 4a9b125 the spec check of `signoff/luaten.toml` took 22 min 54 s and its three faults 3 min 22 s, and `signoff/hbt_core.toml` took under a minute. The whole of `.ci/run` in a fresh clone with an empty HOME, from the Python package install to the printed open items, took 27 min 35 s on 8 cores and 162 CPU minutes, inside the 30 minutes that CI aims at.
+In the whole sign-off run on commit 3fd3101, one calibration pass (the whole circuit on transistors with the logic co-simulated, 121 cycles after enable) took 2 min 2 s at tt with the extracted stage cells, beside other passes on 8 cores, and the frozen 2 ns tone pass 45 s. The model bench took 25 s at tt, the logic bench 7 s and the flow bench 1 min 53 s of wall time. In that `.ci/run` the spec check of `signoff/luaten.toml` took 16 min 17 s and its three faults 2 min 22 s, and `signoff/hbt_core.toml` took 50 s. The whole of `.ci/run` in a fresh clone with an empty HOME, from the Python package install to the printed open items, took 19 min 39 s on 8 cores and 107 CPU minutes, inside the 30 minutes that CI aims at.
