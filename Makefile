@@ -16,15 +16,23 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
-# the three stages of the core come from one schematic and differ only in the replica emitter rsil,
-# eight times their own emitter coil and path less the drawn wiring
-replica_rsil_l_1 := 1.1u
-replica_rsil_l_2 := 3.51u
-replica_rsil_l_3 := 2.425u
+# the three stages of the core come from one schematic and differ only in two rsil:
+# the replica emitter, eight times the metal resistance of the stage's emitter coil, lead and return
+# less 1.05 ohm, which with the replica's drawn wiring holds the rf current near eight times the replica,
+# and the damping resistor of the cascode-base bypass, 2 ohm in stage 1 and 13 ohm in stages 2 and 3
+replica_rsil_l_1 := 0.89u
+replica_rsil_l_2 := 3.66u
+replica_rsil_l_3 := 1.48u
+cas_damp_w_1 := 10u
+cas_damp_l_1 := 1.6u
+cas_damp_w_2 := 5u
+cas_damp_l_2 := 8.05u
+cas_damp_w_3 := 5u
+cas_damp_l_3 := 8.05u
 
 build/netlist/hbt_stage%.spice: xschem/hbt_stage.sch xschem/xschemrc
 	@mkdir -p $(@D)/stage$* $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory; set replica_rsil_l $(replica_rsil_l_$*)' -o $(abspath $(@D))/stage$* $<
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory; set replica_rsil_l $(replica_rsil_l_$*); set cas_damp_w $(cas_damp_w_$*); set cas_damp_l $(cas_damp_l_$*)' -o $(abspath $(@D))/stage$* $<
 	sed 's/^\.subckt hbt_stage /.subckt hbt_stage$* /' $(@D)/stage$*/hbt_stage.spice > $@
 	@grep -q '^\.subckt hbt_stage$* ' $@ || { echo "xschem wrote no subcircuit hbt_stage into $(@D)/stage$*"; rm -f $@; exit 1; }
 

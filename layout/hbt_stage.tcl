@@ -13,10 +13,16 @@ array set size {
     rsh_l        30.87
     rd_w         30
     rd_l         1
-    re_w         10
-    re_l,1       1.1
-    re_l,2       3.51
-    re_l,3       2.425
+    re_w         5
+    re_l,1       0.89
+    re_l,2       3.66
+    re_l,3       1.48
+    rcd_w,1      10
+    rcd_l,1      1.6
+    rcd_w,2      5
+    rcd_l,2      8.05
+    rcd_w,3      5
+    rcd_l,3      8.05
     cvb_side     40
     cd_side      40
     ccas_side    36.5
@@ -66,6 +72,7 @@ set devices [list \
 proc grid {value} { return [format %.3f [expr {round($value / 0.005) * 0.005}]] }
 foreach stage {1 2 3} {
     lappend devices "hc_re$stage rsil w=$size(re_w)u l=[grid $size(re_l,$stage)]u"
+    lappend devices "hc_rcd$stage rsil w=$size(rcd_w,$stage)u l=[grid $size(rcd_l,$stage)]u"
 }
 
 file mkdir $out
@@ -472,12 +479,24 @@ proc stage {n} {
     place hc_ccas $ccas_x $ccas_y
     set ccas_right [expr {$ccas_x + $size(ccas_side)}]
     rect metal6 [expr {$ccas_right - 1}] 2.4 -1.2 9.36
-    tie metal5 [expr {$ccas_x - 0.6}] [expr {[line_y 17] - $half}] [expr {$ccas_right + 0.6}] [expr {[line_y 22] + $half}]
-    # its own return: a stack along each of lines 17 and 22, labelled at the end nearest the
-    # first ground pin
-    return_stack 2 5 17
-    return_stack 2 5 22
-    landing vss_cas [expr {[line_x 5] - $half}] [expr {[line_y 17] - $half}] [expr {[line_x 5] + $half}] [expr {[line_y 17] + $half}]
+    rect metal5 [expr {$ccas_x - 0.6}] [expr {[line_y 17] - $half}] [expr {$ccas_right + 0.6}] $ccas_y
+
+    # RCD hangs from the plate beside the first ground pin and grows downward. Its far end lands
+    # on the first mesh line that the resistor's keep-out leaves whole.
+    set rcd_l [grid $size(rcd_l,$n)]
+    set rcd_x -40.9
+    set rcd_top -3.5
+    set rcd_y [expr {$rcd_top - $rcd_l}]
+    set rcd_right [expr {$rcd_x + $size(rcd_w,$n)}]
+    device hc_rcd$n $rcd_x $rcd_y
+    stack $rcd_x [expr {$rcd_top + 0.13}] $rcd_right [expr {[line_y 17] + $half}] 1 5
+    set rcd_clear [expr {$rcd_y - 0.53 - $mesh(margin) - 0.3 - $half}]
+    set rcd_line [expr {int(floor(($rcd_clear - $mesh(bottom)) / $mesh(pitch)))}]
+    stack $rcd_x [expr {[line_y $rcd_line] - $half}] $rcd_right [expr {$rcd_y - 0.13}] 1 2 tie
+    landing vss_cas [expr {[line_x 3] - $half}] [expr {[line_y $rcd_line] - $half}] \
+        [expr {[line_x 3] + $half}] [expr {[line_y $rcd_line] + $half}]
+
+    # RCAS up to the vcc rail
     set rcas_y 9.54
     place hc_rcas -5 $rcas_y
     set rcas_top [expr {$rcas_y + $size(rcas_l) + 0.13}]
@@ -524,10 +543,14 @@ proc stage {n} {
     set re_l [grid $size(re_l,$n)]
     set re_y [expr {-6.33 - $re_l}]
     place hc_re$n 20 $re_y
+    # the mesh is kept off the body alone, since the far end is ground
+    set re_right [expr {20 + $size(re_w)}]
+    keep 1 20 $re_y $re_right -6.33
+    keep 2 20 $re_y $re_right -6.33
     rect metal2 23.075 -6.33 24.925 0.77
-    rect metal2 20.5 -6.33 29.5 -5.9
-    rect via1 20.6 -6.24 29.4 -6.02
-    tie metal1 20.02 [expr {[line_y 15] - $half}] 29.98 [expr {$re_y - 0.07}]
+    rect metal2 20.5 -6.33 [expr {$re_right - 0.5}] -5.9
+    rect via1 20.6 -6.24 [expr {$re_right - 0.6}] -6.02
+    tie metal1 20.02 [expr {[line_y 15] - $half}] [expr {$re_right - 0.02}] [expr {$re_y - 0.07}]
 
     # vb: replica cascode collector to the follower base, down to the bypass caps
     rect via1 23.4 10.04 24.6 10.24

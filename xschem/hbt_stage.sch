@@ -166,7 +166,7 @@ C {lab_pin.sym} 150 590 0 0 {name=l41 sig_type=std_logic lab=base}
 C {lab_pin.sym} 150 650 0 0 {name=l42 sig_type=std_logic lab=repb}
 T {8 Rb, same drop at 1/8 of the base current} 180 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 300 620 0 0 {name=RE
-w=10u
+w=5u
 l="tcleval($replica_rsil_l)"
 model=rsil
 body=vss
@@ -176,7 +176,7 @@ m=1
 }
 C {lab_pin.sym} 300 590 0 0 {name=l43 sig_type=std_logic lab=repe}
 C {lab_pin.sym} 300 650 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {8 times the stage's emitter coil and path, less 0.7 ohm counted for its wiring; its length is set per stage when netlisted} 330 660 0 0 0.2 0.2 {}
+T {8 times the stage's emitter coil, lead and return, less 1.05 ohm; its length is set per stage when netlisted} 330 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 450 620 0 0 {name=CVB
 model=cap_cmim
 w=40u
@@ -207,7 +207,7 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 450 170 0 0 {name=l49 sig_type=std_logic lab=cas}
-C {lab_pin.sym} 450 230 0 0 {name=l50 sig_type=std_logic lab=vss_cas}
+C {lab_pin.sym} 450 230 0 0 {name=l50 sig_type=std_logic lab=damp}
 T {2 pF, returned on its own pin so that the rf level carries the return's inductance} 480 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1050 620 0 0 {name=RD
 w=30u
@@ -231,3 +231,15 @@ spiceprefix=X
 C {lab_pin.sym} 1050 770 0 0 {name=l53 sig_type=std_logic lab=dec}
 C {lab_pin.sym} 1050 830 0 0 {name=l54 sig_type=std_logic lab=vss_dec}
 T {9.6 pF supply decoupling of the stage, returned on its own pin} 1080 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1050 200 0 0 {name=RCD
+w="tcleval($cas_damp_w)"
+l="tcleval($cas_damp_l)"
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1050 170 0 0 {name=l55 sig_type=std_logic lab=damp}
+C {lab_pin.sym} 1050 230 0 0 {name=l56 sig_type=std_logic lab=vss_cas}
+T {damps the cascode base against its strap above 100 GHz; 2 ohm in stage 1, 13 ohm in stages 2 and 3} 1080 240 0 0 0.2 0.2 {}

@@ -10,15 +10,15 @@ C {iopin.sym} -300 80 0 0 {name=p3 lab=vcc}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=vss}
 C {xschem/coil.sym} 0 0 0 0 {name=L1
 spiceprefix=X
-l=471.4p
+l=272.5p
 }
 C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=c}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=cold}
 T {shunt feed} 30 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RD
 w=4u
-l=1.538u
+l=1.222u
 model=rppd
 body=vss
 spiceprefix=X
@@ -29,7 +29,7 @@ C {lab_pin.sym} -200 -30 0 0 {name=l30 sig_type=std_logic lab=c}
 C {lab_pin.sym} -200 30 0 0 {name=l31 sig_type=std_logic lab=q}
 C {sg13g2_pr/rsil.sym} -200 150 0 0 {name=RDS
 w=2u
-l=23.335u
+l=21.61u
 model=rsil
 body=vss
 spiceprefix=X
@@ -37,12 +37,12 @@ b=0
 m=1
 }
 C {lab_pin.sym} -200 120 0 0 {name=l32 sig_type=std_logic lab=q}
-C {lab_pin.sym} -200 180 0 0 {name=l33 sig_type=std_logic lab=vcc}
-T {damping, 121 ohm of rppd and 87 ohm of rsil, sets the output level near 50 ohm} -170 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} -200 180 0 0 {name=l33 sig_type=std_logic lab=cold}
+T {damping, 97 ohm of rppd and 79 ohm of rsil, sets the output level near 50 ohm} -170 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 0 0 0 {name=C1
 model=cap_cmim
-w=36.72u
-l=36.72u
+w=40.21u
+l=40.21u
 m=1
 spiceprefix=X
 }
@@ -50,11 +50,35 @@ C {lab_pin.sym} 250 -30 0 0 {name=l5 sig_type=std_logic lab=c}
 C {lab_pin.sym} 250 30 0 0 {name=l6 sig_type=std_logic lab=rf_out}
 C {sg13g2_pr/cap_cmim.sym} 450 0 0 0 {name=CF
 model=cap_cmim
-w=36.5u
-l=36.5u
-m=1
+w=40.8u
+l=40.8u
+m=4
 spiceprefix=X
 }
-C {lab_pin.sym} 450 -30 0 0 {name=l20 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 450 30 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {2 pF at the cold end of the feed coil} 480 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 450 -30 0 0 {name=l20 sig_type=std_logic lab=cold}
+C {lab_pin.sym} 450 30 0 0 {name=l21 sig_type=std_logic lab=damp}
+T {10 pF holds the cold end at ground from 24 GHz up, returned on the network's own plane} 480 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 450 120 0 0 {name=RCF
+w=20u
+l=1.6u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 450 90 0 0 {name=l22 sig_type=std_logic lab=damp}
+C {lab_pin.sym} 450 150 0 0 {name=l23 sig_type=std_logic lab=vss}
+T {1 ohm damps CF against its return near 13 GHz} 480 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 650 0 0 0 {name=RFEED
+w=10u
+l=3u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 650 -30 0 0 {name=l24 sig_type=std_logic lab=cold}
+C {lab_pin.sym} 650 30 0 0 {name=l25 sig_type=std_logic lab=vcc}
+T {3 ohm isolates the cold end from the feed lead and the shared vcc bus, 15 mV at 5 mA} 680 40 0 0 0.2 0.2 {}
