@@ -4,8 +4,11 @@
 vvcc vcc_src 0 {vdd}
 vvlogic vlogic_src 0 {vlogic}
 
-* supply wires and ground bumps, with their inductances scaled by package_scale
+* supply wires and ground bumps; package_scale scales every inductance of the package and of the rf
+* level, and each group's scale those of its group
+.param bump_scale=1 wire_scale=1 plane_scale=1 bus_scale=1 return_scale=1 emitter_scale=1 strap_scale=1
 xpackage vcc_src vcc vlogic_src vlogic vss vss_in vss1 vss2 vss3 vss_out package lscale={package_scale}
++ bump_scale={bump_scale} wire_scale={wire_scale}
 iptat_src 0 ptat_src {10u*(celsius + 273.15)/300.15}
 rptat_leak ptat_src 0 10meg
 vipt ptat_src iptat 0
@@ -36,3 +39,5 @@ xana rf_in rf_out vcc vlogic vss vss_in vss1 vss2 vss3 vss_out iptat
 + code2_0 code2_1 code2_2 code2_3 code2_4 code2_5
 + code3_0 code3_1 code3_2 code3_3 code3_4 code3_5
 + cmp_clk cmp1 cmp2 cmp3 luaten_analog lscale={package_scale}
++ plane_scale={plane_scale} bus_scale={bus_scale} return_scale={return_scale}
++ emitter_scale={emitter_scale} strap_scale={strap_scale}

@@ -4,10 +4,13 @@
 + code1_0 code1_1 code1_2 code1_3 code1_4 code1_5
 + code2_0 code2_1 code2_2 code2_3 code2_4 code2_5
 + code3_0 code3_1 code3_2 code3_3 code3_4 code3_5
-+ cmp_clk cmp1 cmp2 cmp3 lscale=1
++ cmp_clk cmp1 cmp2 cmp3
++ lscale=1 plane_scale=1 bus_scale=1 return_scale=1 emitter_scale=1 strap_scale=1
 
 * the rf path has ground pins of its own: beside rf_in, two a stage, and beside rf_out
 xlna rf_in rf_out vcc vss_in vss1 vss2 vss3 vss_out vb1 vb2 vb3 lna_rf lscale={lscale}
++ plane_scale={plane_scale} bus_scale={bus_scale} return_scale={return_scale}
++ emitter_scale={emitter_scale} strap_scale={strap_scale}
 xref vcc vss iptat vgn vt1 vt2 vt3 bias_ref
 
 * stage 1 trim
