@@ -63,25 +63,6 @@ noise v(rf_out, vss_out) vp1 lin 33 24g 40g
 setplot previous
 wrdata noise.txt inoise_spectrum
 
-* both ports again with every inductance of the package and of the ip's plane and vcc bus doubled
-alterparam package_scale=2
-reset
-ac lin 119 1g 60g
-let v1_re = real(v(rf_in) - v(vss_in))
-let v1_im = imag(v(rf_in) - v(vss_in))
-let v2_re = real(v(rf_out) - v(vss_out))
-let v2_im = imag(v(rf_out) - v(vss_out))
-wrdata margin_forward.txt v1_re v1_im v2_re v2_im
-
-alter vp1 acmag=0
-alter vp2 acmag=2
-ac lin 119 1g 60g
-let v1_re = real(v(rf_in) - v(vss_in))
-let v1_im = imag(v(rf_in) - v(vss_in))
-let v2_re = real(v(rf_out) - v(vss_out))
-let v2_im = imag(v(rf_out) - v(vss_out))
-wrdata margin_reverse.txt v1_re v1_im v2_re v2_im
-
 * operating points printed last, so that no solver note from a later analysis
 * lands inside a buffered line of the log
 setplot op1

@@ -180,3 +180,43 @@ After the core was drawn, a fresh clone's sign-off run was read together with th
      - moderate
      - Each stage cell has its own vcc pin with its decoupling beside it. A TopMetal2 bus joins the three pins, and its estimated resistance and inductance from the IP's vcc pin to each stage are in the RF level.
      - rows rollett_k, delta, ground_margin_k and ground_margin_delta.
+
+Review of the ground model
+--------------------------
+
+After the ground was made a named port and the package model went into every bench, the frozen S-parameter pass of a fresh clone's sign-off run was rerun from its own folders with one group of parasitics changed at a time and the sweep widened to 0.05 to 200 GHz, and the RF level and the stage cells were read once more. Each case below was rerun before it was recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - K held only near the estimated inductances. At slow_hot every bump at 0.5 times gave K 0.33, the vcc bus at 0.5 times 0.011, and every package, plane and bus inductance at 0.5 times -1.11 (at 3 times 0.82). K is not monotonic in these inductances, so doubling them alone, as the ground margin rows did, lands on the side that raises K.
+     - serious
+     - Feeds that rest on no estimate (G2), and stability judged over the parasitics: seven groups of estimates (bumps, supply wires, plane, vcc bus with the feed leads, returns, emitter leads, straps with the signal leads) each at 0.5 and 2 times in turn, and all together at 0.5 and 2 times, from 0.05 to 200 GHz.
+     - own rows stability_sweep_k and stability_sweep_delta at every corner (rf bench, which prints the worst case and its frequency).
+   * - G2
+     - Each feed coil's cold end carried 2 pF and met its stage's vcc pad at an ideal node. 50 pH there gave K -5.42 at tt and -6.29 at slow_hot (12 GHz).
+     - serious
+     - Each feed coil's cold end is held at its network's own ground by 10 pF behind 1 ohm and reaches its stage's vcc pad through 3 ohm and a drawn feed lead of 78 pH, which the RF level carries. The lowest S21 in band rose by about 3 dB at every corner.
+     - the sweep rows, the kick row and the planted fault in the feed network (match_out's cold end without its decoupling), which the row stability_sweep_k catches.
+   * - G3
+     - The ports were referenced at the die's ground pins and rf_out had no pad capacitance. With 20 pH signal bumps, both ports on the board and 20 fF on rf_out, S11 at slow_hot was -6.65 dB.
+     - serious
+     - A second port case as the flip-chip assembly has it, with 20 fF on rf_out in the RF level, and the input match retuned.
+     - own rows s11_board and k_board at every corner.
+   * - G4
+     - The e pin lies inside the tile, and the emitter coils outside the core need leads that the RF level did not hold. 40 pH more in each emitter path dropped the lowest S21 in band to 13.2 dB at tt.
+     - serious
+     - A floorplan of the RF path with every lead estimated in the RF level (design notes, section Floorplan), the emitter lead and the coil's return folded into each coil's value, each replica emitter rsil at eight times the new metal resistance, and a retune with the dual resonance kept.
+     - the locked RF rows with the leads in place, and own row rf_to_replica.
+   * - G5
+     - The cascode-base strap to its bypass had no inductance in the RF level, and the port figures cannot see a loop inside a stage.
+     - minor
+     - The strap is in the RF level. With it in place the cascode turned negatively resistive above 100 GHz (K -670 at 170 GHz at fast_cold), so each cascode-base bypass now returns through a damping rsil inside its stage cell (2 ohm in stage 1, 13 ohm in stages 2 and 3).
+     - own row kick_decay (a 2 fC kick into each cascode base and each feed's cold end) and the strap group of the sweep rows.

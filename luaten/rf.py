@@ -96,6 +96,64 @@ def stability_figures(network, stability=(1e9, 60e9)):
     }
 
 
+def stability_extremes(network, span):
+    """Lowest K and highest |delta| over span, each with its frequency in GHz."""
+    frequency = in_band(network.f, network.f, *span)
+    k = in_band(network.f, network.stability, *span)
+    magnitude = in_band(network.f, delta(network), *span)
+    return {
+        "k_min": float(k.min()),
+        "k_ghz": float(frequency[k.argmin()] / 1e9),
+        "delta_max": float(magnitude.max()),
+        "delta_ghz": float(frequency[magnitude.argmax()] / 1e9),
+    }
+
+
+# the cases of the parasitic sweep: every inductance together (package_scale), then each group
+SWEEP_SCALES = ("package", "bump", "wire", "plane", "bus", "return", "emitter", "strap")
+SWEEP_FACTORS = {0.5: "half", 2: "double"}
+SWEEP_SPAN = (50e6, 200e9)
+
+
+def sweep_cases():
+    """Name and file stem of each pass of the parasitic sweep, as the rf deck writes them."""
+    cases = [("nominal", "sweep_nominal")]
+    for scale in SWEEP_SCALES:
+        for factor, word in SWEEP_FACTORS.items():
+            cases.append((f"{scale}_{word}", f"sweep_{scale}_scale_{factor:g}"))
+    return cases
+
+
+def sweep_figures(folder, span=SWEEP_SPAN):
+    """Lowest K and highest |delta| of every sweep case, and the worst of all with its case and frequency."""
+    results, worst_k, worst_delta = {}, None, None
+    for name, stem in sweep_cases():
+        network = two_port(folder / f"{stem}_forward.txt", folder / f"{stem}_reverse.txt")
+        extremes = stability_extremes(network, span)
+        results[f"sweep_k_{name}"] = extremes["k_min"]
+        results[f"sweep_delta_{name}"] = extremes["delta_max"]
+        if worst_k is None or extremes["k_min"] < worst_k[1]["k_min"]:
+            worst_k = (name, extremes)
+        if worst_delta is None or extremes["delta_max"] > worst_delta[1]["delta_max"]:
+            worst_delta = (name, extremes)
+    results["stability_sweep_k_min"] = worst_k[1]["k_min"]
+    results["stability_sweep_k_ghz"] = worst_k[1]["k_ghz"]
+    results["stability_sweep_delta_max"] = worst_delta[1]["delta_max"]
+    results["stability_sweep_delta_ghz"] = worst_delta[1]["delta_ghz"]
+    return results, worst_k[0], worst_delta[0]
+
+
+def board_figures(network, band=(24e9, 40e9), span=SWEEP_SPAN):
+    """Match in band and stability over the whole sweep, with the ports on the board."""
+    extremes = stability_extremes(network, span)
+    return {
+        "s11_board_max_db": float(in_band(network.f, network.s_db[:, 0, 0], *band).max()),
+        "k_board_min": extremes["k_min"],
+        "k_board_ghz": extremes["k_ghz"],
+        "delta_board_max": extremes["delta_max"],
+    }
+
+
 def figures(network, noise_frequency, noise_db, band=(24e9, 40e9), stability=(1e9, 60e9), tone=32e9):
     f = network.f
     s21_db, s11_db = network.s_db[:, 1, 0], network.s_db[:, 0, 0]

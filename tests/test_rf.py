@@ -135,3 +135,80 @@ def test_stability_alone_of_the_pad(pad):
 def test_stability_short_of_60_ghz_fails():
     with pytest.raises(ValueError, match="does not cover"):
         rf.stability_figures(network(np.full(20, 2.0), stop=50e9))
+
+
+def write_runs(folder, stem, sample):
+    """The two AC runs of a bench deck that would give this network, in its wrdata format."""
+    incident = rf.SOURCE_VOLTS / 2
+    header = " ".join(rf.PORT_COLUMNS)
+    s = sample.s
+    for name, v1, v2 in (("forward", 1 + s[:, 0, 0], s[:, 1, 0]), ("reverse", s[:, 0, 1], 1 + s[:, 1, 1])):
+        rows = [header] + [f"{f:.10e} {a.real * incident:.10e} {a.imag * incident:.10e} "
+                           f"{b.real * incident:.10e} {b.imag * incident:.10e}" for f, a, b in zip(sample.f, v1, v2)]
+        (folder / f"{stem}_{name}.txt").write_text("\n".join(rows) + "\n")
+
+
+def wide(s21, s11=0.3, s22=0.3, s12=0.01, count=361):
+    frequency = np.geomspace(50e6, 200e9, count)
+    full = np.full(count, 1.0)
+    s = np.stack([np.stack([s11 * full, s12 * full], -1), np.stack([s21 * full, s22 * full], -1)], -2).astype(complex)
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=50)
+
+
+def rollett(s11, s22, s12, s21):
+    delta = abs(s11 * s22 - s12 * s21)
+    return (1 - abs(s11) ** 2 - abs(s22) ** 2 + delta ** 2) / (2 * abs(s12 * s21))
+
+
+def sweep_folder(folder, worst_case, worst_index, count=361):
+    """Every case of the sweep at K of about 25, with one case dipping at one frequency."""
+    for name, stem in rf.sweep_cases():
+        sample = wide(2.0)
+        if name == worst_case:
+            s12 = np.full(count, 0.01, complex)
+            s12[worst_index] = 0.3
+            s = sample.s.copy()
+            s[:, 0, 1] = s12
+            sample = skrf.Network(frequency=sample.frequency, s=s, z0=50)
+        write_runs(folder, stem, sample)
+
+
+@pytest.mark.parametrize("worst_case", ["nominal", "strap_double"])
+def test_sweep_finds_the_worst_case_and_frequency(tmp_path, worst_case):
+    sweep_folder(tmp_path, worst_case, 250)
+    figures, k_case, delta_case = rf.sweep_figures(tmp_path)
+    frequency = np.geomspace(50e6, 200e9, 361)[250]
+    assert k_case == worst_case and delta_case == worst_case
+    assert figures["stability_sweep_k_min"] == pytest.approx(rollett(0.3, 0.3, 0.3, 2.0), rel=1e-6)
+    assert figures["stability_sweep_k_ghz"] == pytest.approx(frequency / 1e9, rel=1e-6)
+    assert figures["stability_sweep_delta_max"] == pytest.approx(abs(0.09 - 0.6), rel=1e-6)
+    assert figures[f"sweep_k_{worst_case}"] == figures["stability_sweep_k_min"]
+    assert figures["sweep_k_bus_half"] == pytest.approx(rollett(0.3, 0.3, 0.01, 2.0), rel=1e-6)
+
+
+def test_sweep_names_every_group_both_ways():
+    names = [name for name, _ in rf.sweep_cases()]
+    assert names[0] == "nominal" and len(names) == 1 + 2 * len(rf.SWEEP_SCALES)
+    assert "package_half" in names and "package_double" in names and "emitter_half" in names
+
+
+def test_sweep_with_a_case_missing_fails(tmp_path):
+    sweep_folder(tmp_path, "nominal", 100)
+    (tmp_path / "sweep_bus_scale_2_reverse.txt").unlink()
+    with pytest.raises(ValueError, match="No such file"):
+        rf.sweep_figures(tmp_path)
+
+
+def test_sweep_short_of_200_ghz_fails(tmp_path):
+    for _, stem in rf.sweep_cases():
+        write_runs(tmp_path, stem, network(np.full(60, 2.0), stop=60e9))
+    with pytest.raises(ValueError, match="does not cover"):
+        rf.sweep_figures(tmp_path)
+
+
+def test_board_figures_known_answer():
+    sample = wide(4.0, s11=0.4, s22=0.2, s12=0.02)
+    figures = rf.board_figures(sample)
+    assert figures["s11_board_max_db"] == pytest.approx(20 * np.log10(0.4))
+    assert figures["k_board_min"] == pytest.approx(rollett(0.4, 0.2, 0.02, 4.0))
+    assert figures["delta_board_max"] == pytest.approx(abs(0.08 - 0.08))
