@@ -150,10 +150,10 @@ endpackage
 package luaten_linearity_law;
     import luaten_bias_law::*, luaten_rf_law::*;
 
-    // anchor: the p1db bench at tt in the sign-off run on commit 3fd3101, -21.35 dBm input P1dB
-    // at a small-signal gain of 22.99 dB, with the codes its calibration found (34 on every stage)
-    localparam real ANCHOR_IP1DB_DBM = -21.35;
-    localparam real ANCHOR_GAIN_DB = 22.99;
+    // anchor: the p1db bench at tt in the sign-off run on commit 98c105e, -24.36 dBm input P1dB
+    // at a small-signal gain of 25.25 dB, with the codes its calibration found (34 on every stage)
+    localparam real ANCHOR_IP1DB_DBM = -24.36;
+    localparam real ANCHOR_GAIN_DB = 25.25;
     localparam logic [5:0] ANCHOR_CODE = 6'd34;
     localparam real ANCHOR_CELSIUS = 27.0;
 
