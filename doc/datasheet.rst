@@ -137,7 +137,7 @@ The specification's corners are tt (1.5 V, 1.2 V, 27 C), slow_cold (ss with resi
 Package and ground
 ------------------
 
-Every figure of this datasheet assumes a flip-chip package: each ground pin on its own bump of 20 pH and 0.02 ohm to the board ground, and each supply through a wire of 0.5 nH and 0.2 ohm (``benches/package.spice``). The RF path has ten ground pins, two beside rf_in (vss_in), two on each stage (vss1 to vss3) and two beside rf_out (vss_out). On chip they are joined by the Metal1 and Metal2 ground mesh under the core, whose estimated inductance and resistance between pin groups are in the RF level (45 pH and 0.12 ohm between two stages, 57 pH and 0.14 ohm from a stage to the pins beside rf_in or rf_out). The 50 ohm ports are referenced at the ground pins beside them. Stability is also judged with every inductance of the bumps, supply wires, plane, returns and vcc bus doubled (rows ground_margin_k and ground_margin_delta). A package with more ground inductance than that was not simulated.
+Every figure of this datasheet assumes a flip-chip package: each ground pin on its own bump of 20 pH and 0.02 ohm to the board ground, and each supply through a wire of 0.5 nH and 0.2 ohm (``benches/package.spice``). The RF path has ten ground pins, two beside rf_in (vss_in), two on each stage (vss1 to vss3) and two beside rf_out (vss_out). On chip they are joined by the Metal1 and Metal2 ground mesh under the core, whose estimated inductance and resistance between pin groups are in the RF level (45 pH and 0.12 ohm between two stages, 57 pH and 0.14 ohm from a stage to the pins beside rf_in or rf_out). The 50 ohm ports are referenced at the ground pins beside them. The cold end of each feed coil is held at its network's ground by 10 pF behind 1 ohm and fed from its stage's vcc pad through 3 ohm and a feed lead, and each cascode-base bypass returns through a damping rsil. Stability is judged with every inductance of the package and of the RF level's estimates moved to 0.5 and 2 times, each group in turn and all together, and with both ports on the board behind signal bumps of 20 pH (section Electrical characteristics). A package with ground or supply inductance beyond twice these values was not simulated.
 
 Calibration
 -----------
@@ -169,7 +169,7 @@ Enable falling before done returns the codes to mid-scale, and the next rising e
 Electrical characteristics
 --------------------------
 
-Every figure below is from the whole sign-off run of ``.ci/run`` on commit 3fd3101 (``signoff run signoff/luaten.toml``, SIGNOFF PASS). Each row is judged at every corner where it has a figure. The calibration rows come from the whole circuit on transistors with cal_sar co-simulated, and the RF rows from the S-parameter and noise pass with the codes that its own calibration found. In both, the three stage cells are their layouts extracted with wire resistance, with the straps, emitter path, plane, returns and vcc bus that extraction leaves out estimated from the drawing, every other block is simulated from its schematic, and the package model of the section above is in place. The model rows compare the fitted model with the same circuit.
+Every figure below is from the whole sign-off run of ``.ci/run`` on commit 98c105e (``signoff run signoff/luaten.toml``, SIGNOFF PASS). Each row is judged at every corner where it has a figure. The calibration rows come from the whole circuit on transistors with cal_sar co-simulated, and the RF rows from the S-parameter and noise pass with the codes that its own calibration found. In both, the three stage cells are their layouts extracted with wire resistance, with the straps, emitter path, plane, returns and vcc bus that extraction leaves out estimated from the drawing and every lead of the RF path's floorplan estimated from its length, width and layer, every other block is simulated from its schematic, and the package model of the section above is in place. The model rows compare the fitted model with the same circuit.
 
 .. list-table:: Sign-off figures at every corner
    :header-rows: 1
@@ -193,14 +193,14 @@ Every figure below is from the whole sign-off run of ``.ci/run`` on commit 3fd31
    * - Replica error after calibration (%)
      - at most 6
      - 0.87
-     - 0.43
-     - 0.16
-     - 1.40
-     - 0.31
-     - 1.36
+     - 0.44
+     - 0.15
+     - 1.39
+     - 0.30
+     - 1.35
    * - Power (mW)
      - at most 40
-     - 24.1
+     - 24.0
      - 
      - 
      - 
@@ -208,99 +208,139 @@ Every figure below is from the whole sign-off run of ``.ci/run`` on commit 3fd31
      - 
    * - Gain of a 32 GHz tone (dB)
      - at least 15
-     - 22.98
-     - 22.07
-     - 23.68
-     - 21.13
-     - 21.15
-     - 23.98
+     - 25.25
+     - 24.50
+     - 24.74
+     - 23.67
+     - 23.56
+     - 25.66
    * - S21, 24 to 40 GHz, lowest (dB)
      - at least 15
-     - 16.52
-     - 15.27
-     - 16.23
-     - 16.88
-     - 15.41
+     - 18.02
+     - 17.49
+     - 18.65
      - 17.24
+     - 17.44
+     - 18.30
    * - S21 at 32 GHz (dB)
      - at least 15
-     - 22.96
-     - 22.06
-     - 23.68
-     - 21.10
-     - 21.14
-     - 23.95
+     - 25.26
+     - 24.57
+     - 24.85
+     - 23.64
+     - 23.63
+     - 25.64
    * - Noise figure, 24 to 40 GHz, highest (dB)
      - at most 6
-     - 3.75
-     - 3.64
-     - 5.41
-     - 2.68
-     - 5.68
+     - 3.79
+     - 3.57
+     - 5.57
      - 2.63
+     - 5.66
+     - 2.51
    * - S11, 24 to 40 GHz, highest (dB)
      - at most -7
-     - -8.56
-     - -7.73
-     - -7.24
-     - -9.31
-     - -7.37
-     - -9.30
+     - -11.32
+     - -10.46
+     - -9.81
+     - -11.39
+     - -9.95
+     - -10.95
    * - Rollett K, 1 to 60 GHz, lowest
      - above 1
-     - 2.57
-     - 3.10
-     - 1.27
-     - 4.24
-     - 2.71
-     - 2.53
+     - 115.6
+     - 114.3
+     - 69.4
+     - 194.7
+     - 112.0
+     - 132.1
    * - abs(delta), 1 to 60 GHz, highest
      - below 1
-     - 0.913
-     - 0.906
-     - 0.906
-     - 0.920
-     - 0.917
-     - 0.910
-   * - K, every package, plane and vcc bus inductance doubled, lowest
+     - 0.867
+     - 0.861
+     - 0.851
+     - 0.883
+     - 0.871
+     - 0.864
+   * - K over the parasitic sweep, 0.05 to 200 GHz, lowest
      - above 1
-     - 4.23
-     - 4.51
-     - 3.28
-     - 5.65
-     - 5.51
-     - 3.31
+     - 5.45
+     - 6.80
+     - 8.87
+     - 4.76
+     - 13.33
+     - 2.47
+   * - abs(delta) over the parasitic sweep, highest
+     - below 1
+     - 0.958
+     - 0.958
+     - 0.958
+     - 0.958
+     - 0.958
+     - 0.958
+   * - K, every inductance doubled, 1 to 60 GHz, lowest
+     - above 1
+     - 5.45
+     - 6.80
+     - 8.87
+     - 4.76
+     - 13.33
+     - 2.47
    * - abs(delta), the same, highest
      - below 1
-     - 0.906
-     - 0.897
-     - 0.898
-     - 0.914
-     - 0.909
-     - 0.903
+     - 0.870
+     - 0.868
+     - 0.856
+     - 0.885
+     - 0.875
+     - 0.867
+   * - S11 with the ports on the board, highest (dB)
+     - at most -7
+     - -10.50
+     - -9.62
+     - -8.93
+     - -11.01
+     - -9.03
+     - -11.03
+   * - K with the ports on the board, 0.05 to 200 GHz, lowest
+     - above 1
+     - 133.8
+     - 132.5
+     - 74.1
+     - 98.9
+     - 124.7
+     - 94.1
+   * - Kick decay, lowest of six kicks
+     - at least 100
+     - 336
+     - 362
+     - 615
+     - 229
+     - 287
+     - 416
    * - Replica loop phase margin (degrees)
      - at least 45
-     - 69.5
-     - 70.4
-     - 74.5
-     - 65.4
-     - 73.5
-     - 65.2
+     - 73.7
+     - 74.3
+     - 78.6
+     - 68.9
+     - 77.8
+     - 68.1
    * - RF current against 8 replicas, worst (%)
      - within 5
-     - 2.20
-     - 1.08
-     - 1.67
-     - 3.29
-     - 1.13
-     - 3.53
+     - 1.69
+     - 0.61
+     - 1.99
+     - 2.41
+     - 0.96
+     - 2.77
    * - Replica cascode VCE, lowest (V)
      - at least 0.4
      - 0.581
-     - 0.655
-     - 0.565
-     - 0.667
-     - 0.531
+     - 0.656
+     - 0.566
+     - 0.668
+     - 0.532
      - 0.684
    * - Frozen pass against calibration (%)
      - at most 0.5
@@ -312,12 +352,12 @@ Every figure below is from the whole sign-off run of ``.ci/run`` on commit 3fd31
      - 0.16
    * - Model against transistors, S21 at 32 GHz (dB)
      - at most 1
-     - 0.003
-     - 0.003
-     - 0.071
-     - 0.001
-     - 0.078
+     - 0.005
+     - 0.015
+     - 0.069
      - 0.004
+     - 0.080
+     - 0.002
    * - DAC bit-weight error, largest (LSB)
      - at most 0.5
      - 0.026
@@ -327,17 +367,23 @@ Every figure below is from the whole sign-off run of ``.ci/run`` on commit 3fd31
      - 0.028
      - 0.029
 
-Power is bound at tt only, where it is 24.1 mW (1.5 V and 1.2 V). The input 1 dB compression point at 32 GHz, a stretch figure from a transient at tt with the extracted stages, is -21.35 dBm against more than -22 dBm. The spread of S21 at 32 GHz from tt is 1.86 dB (fast_cold) against a limit of 2 dB. At 105 C and 1.575 V with slow_hot models the replica error is 1.28%, the lowest S21 is 16.35 dB and the lowest replica cascode collector-emitter voltage is 0.488 V. Three rows have thin margins: the lowest S21 is 15.27 dB at slow_cold, at 24 GHz, the highest S11 is -7.24 dB at slow_hot, at 40 GHz, and the lowest K is 1.27 at slow_hot.
+Power is bound at tt only, where it is 24.0 mW (1.5 V and 1.2 V). The input 1 dB compression point at 32 GHz, a stretch figure from a transient at tt with the extracted stages, is -24.36 dBm and misses the stretch figure of more than -22 dBm, which gates nothing. The spread of S21 at 32 GHz from tt is 1.63 dB (crossed_slow_hot) against a limit of 2 dB. At 105 C and 1.575 V with slow_hot models the replica error is 1.28%, the lowest S21 is 18.57 dB and the lowest replica cascode collector-emitter voltage is 0.489 V. The lowest S21 in band lies at 24 GHz at every corner, and so does the S11 minimum.
+
+The parasitic sweep runs the frozen S-parameter pass from 0.05 to 200 GHz with the estimates as drawn, with every inductance of the package and the RF level at 0.5 and at 2 times, and with each of seven groups (bumps, supply wires, plane, vcc bus with the feed leads, returns, emitter leads, straps with the signal leads) at 0.5 and 2 times in turn. Its lowest K comes from every inductance at 2 times near 50 GHz at every corner, and its highest abs(delta) from 0.05 GHz, where the DC blocks leave both ports nearly open. The board case puts both ports at the board's ground behind signal bumps of 20 pH and 0.02 ohm. The kick figure is the ratio of the output's peak-to-peak in the first 200 ps after a 2 fC kick to that in the last 200 ps of 1 ns, lowest over kicks into each cascode base and each feed coil's cold end, with the codes frozen.
 
 .. figure:: plots/rf_curves.png
 
-   S21, S11 and noise figure against frequency at the six corners, extracted stage cells, package model, codes from each corner's calibration (``doc/plots/rf_curves.py`` from the rf bench folders of the sign-off run on commit 3fd3101).
+   S21, S11 and noise figure against frequency at the six corners, extracted stage cells, package model, codes from each corner's calibration (``doc/plots/rf_curves.py`` from the rf bench folders of the sign-off run on commit 98c105e).
+
+.. figure:: plots/stability_sweep.png
+
+   Rollett K from 0.05 to 200 GHz, the lowest over the 17 passes of the parasitic sweep at each corner, and every pass at crossed_fast_cold (``doc/plots/stability_sweep.py`` from the rf bench folders of the sign-off run on commit 98c105e).
 
 
 Mismatch
 --------
 
-The cal bench runs four fixed-seed mismatch samples at each locked corner, with every device drawn from the kit's mismatch models, HBTs included (sign-off run on commit 3fd3101). The kit gives every npn13G2 a 10% area sigma, which no replica loop can see, so the gain spreads more than the replica error.
+The cal bench runs four fixed-seed mismatch samples at each locked corner, with every device drawn from the kit's mismatch models, HBTs included (sign-off run on commit 98c105e). The kit gives every npn13G2 a 10% area sigma, which no replica loop can see, so the gain spreads more than the replica error.
 
 .. list-table:: Mismatch samples 1 to 4, whole circuit on transistors, extracted stage cells
    :header-rows: 1
@@ -346,24 +392,24 @@ The cal bench runs four fixed-seed mismatch samples at each locked corner, with 
      - Gain of a 32 GHz tone
      - Replica error after calibration
    * - tt
-     - 21.92 to 23.91 dB
-     - 0.75 to 1.41%
+     - 24.22 to 25.28 dB
+     - 0.81 to 3.82%
    * - slow_cold
-     - 20.95 to 22.94 dB
-     - 1.25 to 3.03%
+     - 23.46 to 24.49 dB
+     - 1.50 to 2.98%
    * - slow_hot
-     - 22.72 to 24.39 dB
-     - 0.72 to 1.50%
+     - 23.99 to 24.67 dB
+     - 0.76 to 2.35%
    * - fast_cold
-     - 20.06 to 22.05 dB
-     - 0.57 to 2.16%
+     - 22.67 to 23.86 dB
+     - 0.66 to 4.97%
 
 Every sample meets the replica error limit of 6% and the gain limit of 15 dB.
 
 Frozen codes over temperature
 -----------------------------
 
-The codes are frozen once done rises, and the bias keeps tracking temperature through iptat. The hold bench calibrates the whole circuit at one end of the temperature range, ties the codes and runs the replica operating point and the S-parameter pass at the other end, at slow and fast process with their own supplies (sign-off run on commit 3fd3101, extracted stage cells). The search finds code 34 on every stage at both ends at either process.
+The codes are frozen once done rises, and the bias keeps tracking temperature through iptat. The hold bench calibrates the whole circuit at one end of the temperature range, ties the codes and runs the replica operating point and the S-parameter pass at the other end, at slow and fast process with their own supplies (sign-off run on commit 98c105e, extracted stage cells). The search finds code 34 on every stage at both ends at either process.
 
 .. list-table:: Codes frozen at one end of the range, run at the other
    :header-rows: 1
@@ -375,26 +421,26 @@ The codes are frozen once done rises, and the bias keeps tracking temperature th
      - S21 at 32 GHz
    * - ss, 1.425 V
      - -40 C, 105 C
-     - 0.01%
-     - 16.23 dB
-     - 23.68 dB
+     - 0.03%
+     - 18.65 dB
+     - 24.85 dB
    * - ss, 1.425 V
      - 105 C, -40 C
-     - 0.60%
-     - 15.27 dB
-     - 22.06 dB
+     - 0.61%
+     - 17.49 dB
+     - 24.57 dB
    * - ff, 1.575 V
      - -40 C, 105 C
      - 1.63%
-     - 18.15 dB
-     - 23.64 dB
+     - 18.52 dB
+     - 25.67 dB
    * - ff, 1.575 V
      - 105 C, -40 C
      - 1.22%
-     - 16.88 dB
-     - 21.10 dB
+     - 17.24 dB
+     - 23.64 dB
 
-The frozen parts stay within 1.86 dB of S21 at 32 GHz at tt (22.96 dB). The model's records between the ends are in the next section.
+The frozen parts stay within 1.62 dB of S21 at 32 GHz at tt (25.26 dB). The model's records between the ends are in the next section.
 
 Real-number model
 -----------------
@@ -419,7 +465,7 @@ Real-number model
    * - input P1dB and IIP3 at 32 GHz
      - output P1dB following the square of the stage 3 current, anchored on the p1db bench at tt and 27 C; IIP3 9.64 dB above the input P1dB
 
-.. list-table:: Fitted parameters at tt (model bench at tt, sign-off run on commit 3fd3101)
+.. list-table:: Fitted parameters at tt (model bench at tt, sign-off run on commit 98c105e)
    :header-rows: 1
 
    * - Parameter
@@ -433,19 +479,19 @@ Real-number model
    * - TARGET_LSB
      - 207.05 (design 204)
    * - SENSE_RATIO, VB_RATIO, RF_TO_REPLICA
-     - 1.5787, 3.986, 1.021
+     - 1.5787, 3.986, 1.017
    * - RSENSE_OHM at 27 C
      - 1484.7
    * - S21 at 32 GHz, 4 mA a stage, 27 C
-     - 22.85 dB
+     - 25.18 dB
    * - S21 at 32 GHz per neper of stage 1, 2, 3 current
-     - 2.22, 0.73, 1.68 dB
+     - 1.72, 0.84, 1.53 dB
    * - NF at 32 GHz, 4 mA a stage, 27 C
-     - 3.12 dB
+     - 2.83 dB
 
 The parameters of the other corners are tabled in the design notes (section Real-number model). The model bench checks the model against the transistors at codes 22, 41 and 53 and at a temperature that the fit does not use, halfway between 27 C and its second fit temperature.
 
-.. list-table:: Model against transistors at the check point (sign-off run on commit 3fd3101)
+.. list-table:: Model against transistors at the check point (sign-off run on commit 98c105e)
    :header-rows: 1
 
    * - Corner
@@ -455,42 +501,42 @@ The parameters of the other corners are tabled in the design notes (section Real
      - Difference (limit 1 dB)
    * - tt
      - 66 C
-     - 23.546 dB
-     - 23.549 dB
-     - 0.003 dB
+     - 25.675 dB
+     - 25.670 dB
+     - 0.005 dB
    * - slow_cold
      - 66 C
-     - 23.468 dB
-     - 23.465 dB
-     - 0.003 dB
+     - 25.066 dB
+     - 25.051 dB
+     - 0.015 dB
    * - slow_hot
      - -6.5 C
-     - 22.635 dB
-     - 22.707 dB
-     - 0.071 dB
+     - 24.881 dB
+     - 24.950 dB
+     - 0.069 dB
    * - fast_cold
      - 66 C
-     - 23.076 dB
-     - 23.077 dB
-     - 0.001 dB
+     - 25.221 dB
+     - 25.217 dB
+     - 0.004 dB
    * - crossed_slow_hot
      - -6.5 C
-     - 19.818 dB
-     - 19.897 dB
-     - 0.078 dB
+     - 23.121 dB
+     - 23.201 dB
+     - 0.080 dB
    * - crossed_fast_cold
      - 66 C
-     - 25.742 dB
-     - 25.746 dB
-     - 0.004 dB
+     - 27.053 dB
+     - 27.051 dB
+     - 0.002 dB
 
 The largest DAC bit-weight error from the same fits (row dac_dnl, at most 0.5 LSB) is 0.026 to 0.036 LSB.
 
 .. figure:: plots/gain_vs_temperature.png
 
-   S21 at 32 GHz against temperature with the codes frozen, from the model (``make records-plot``) with the packages of tt, ss and ff, from the hold bench on transistors with the extracted stage cells, calibrated at the other end of the range (filled, sign-off run on commit 3fd3101), and from the transistors with every code tied at 34 at five temperatures (open, ``make frozen-points`` on the circuit of commit 3fd3101). The model stays within 0.06 dB of every transistor point.
+   S21 at 32 GHz against temperature with the codes frozen, from the model (``make records-plot``) with the packages of tt, ss and ff, from the hold bench on transistors with the extracted stage cells, calibrated at the other end of the range (filled, sign-off run on commit 98c105e), and from the transistors with every code tied at 34 at five temperatures (open, ``make frozen-points`` on the circuit of commit 98c105e). The model stays within 0.06 dB of every transistor point.
 
-The records of the model (``make records`` on commit 3fd3101, with the packages that the model bench fits there and the linearity law anchored on its sign-off run) give the following at 32 GHz with the codes frozen at 34, which ``ideal_code`` keeps at both -40 and 105 C at every corner. The P1dB and IIP3 law has been compared with a transistor run only at its anchor (tt, 27 C).
+The records of the model (``make records`` on the circuit of commit 98c105e, with the packages that the model bench fits there and the linearity law anchored on its sign-off run) give the following at 32 GHz with the codes frozen at 34, which ``ideal_code`` keeps at both -40 and 105 C at every corner. The P1dB and IIP3 law has been compared with a transistor run only at its anchor (tt, 27 C).
 
 .. list-table:: Model records, codes frozen at 34
    :header-rows: 1
@@ -502,31 +548,31 @@ The records of the model (``make records`` on commit 3fd3101, with the packages 
      - Input P1dB, -40 / 105 C
      - IIP3, -40 / 105 C
    * - tt
-     - 21.82 / 23.97 dB
-     - 15.97 / 16.99 dB
-     - 2.55 / 3.77 dB
-     - -22.44 / -20.26 dBm
-     - -12.80 / -10.62 dBm
+     - 24.48 / 25.88 dB
+     - 17.45 / 18.64 dB
+     - 2.25 / 3.50 dB
+     - -25.86 / -22.89 dBm
+     - -16.22 / -13.25 dBm
    * - slow_cold
-     - 22.09 / 23.66 dB
-     - 15.30 / 16.22 dB
-     - 2.86 / 4.30 dB
-     - -22.68 / -19.98 dBm
-     - -13.04 / -10.34 dBm
+     - 24.59 / 24.83 dB
+     - 17.52 / 18.65 dB
+     - 2.55 / 4.04 dB
+     - -25.95 / -21.87 dBm
+     - -16.31 / -12.23 dBm
    * - slow_hot
-     - 22.08 / 23.67 dB
-     - 15.29 / 16.23 dB
-     - 2.87 / 4.30 dB
-     - -22.67 / -19.99 dBm
-     - -13.03 / -10.35 dBm
+     - 24.58 / 24.84 dB
+     - 17.51 / 18.65 dB
+     - 2.55 / 4.04 dB
+     - -25.94 / -21.88 dBm
+     - -16.30 / -12.24 dBm
    * - fast_cold
-     - 21.12 / 23.62 dB
-     - 16.98 / 18.14 dB
-     - 2.33 / 3.39 dB
-     - -21.77 / -19.87 dBm
-     - -12.13 / -10.23 dBm
+     - 23.66 / 25.65 dB
+     - 17.25 / 18.51 dB
+     - 2.04 / 3.12 dB
+     - -25.07 / -22.63 dBm
+     - -15.43 / -12.99 dBm
 
-By the model, the input P1dB falls below the stretch figure of -22 dBm when cold (below -20 C with the tt package and below -5 C with the ss packages), where the p1db bench does not run.
+By the model, the input P1dB is below the stretch figure of -22 dBm over the whole range with the tt and ff packages, and reaches it only at 105 C with the ss packages. The p1db bench runs at tt alone.
 
 Search logic
 ------------
@@ -595,9 +641,9 @@ The flow's DRC deck also reports 13 global density and coverage errors over the 
 Layout
 ------
 
-The core is drawn in Magic from ``layout/hbt_stage.tcl`` with the kit's PCells as three stage cells, hbt_stage1 to hbt_stage3, each 172 um by 197.8 um (34022 um2), and an assembly that abuts them on one Metal1 and Metal2 ground mesh (3 um lines on an 8.6 um pitch) and joins their vcc pads on a TopMetal2 bus, 516 um by 197.8 um in all. Each stage cell has two TopMetal2 ground pins and a vcc pad with its 9.6 pF of decoupling beside it, wide base, cascode-base and collector straps, and its replica beside the RF pair on one thermal island. In the sign-off run on commit 3fd3101 (``signoff run signoff/hbt_core.toml``), each stage cell has zero DRC errors in the kit's KLayout deck and an LVS match of 20 devices and 8 ports, with the pieces of vss joined by the level above. Every RF row of the sign-off runs on the stage cells extracted with wire resistance (about 600 fF and 250 resistors of wiring a cell). The inductances that extraction leaves out (base and collector straps, emitter path, bypass returns, plane and vcc bus) are estimated from the drawing in the RF level. The coils, the trim blocks and the comparators are not drawn.
+The core is drawn in Magic from ``layout/hbt_stage.tcl`` with the kit's PCells as three stage cells, hbt_stage1 to hbt_stage3, each 172 um by 197.8 um (34022 um2), and an assembly that abuts them on one Metal1 and Metal2 ground mesh (3 um lines on an 8.6 um pitch) and joins their vcc pads on a TopMetal2 bus, 516 um by 197.8 um in all. Each stage cell has two TopMetal2 ground pins and a vcc pad with its 9.6 pF of decoupling beside it, wide base, cascode-base and collector straps, and its replica beside the RF pair on one thermal island. Each cascode-base bypass returns through its damping rsil (2 ohm in stage 1, 13 ohm in stages 2 and 3). In the sign-off run on commit 98c105e (``signoff run signoff/hbt_core.toml``), each stage cell has zero DRC errors in the kit's KLayout deck and an LVS match of 21 devices and 8 ports, with the pieces of vss joined by the level above. Every RF row of the sign-off runs on the stage cells extracted with wire resistance. The inductances that extraction leaves out (base, collector and cascode-base straps, emitter path, bypass returns, plane and vcc bus) are estimated from the drawing in the RF level, and the leads outside the core from a floorplan of the RF path (design notes, section Floorplan). The coils, the trim blocks and the comparators are not drawn.
 
-.. list-table:: Core bench, extracted stage cells with PTAT replica feeds and the package model (sign-off run on commit 3fd3101)
+.. list-table:: Core bench, extracted stage cells with PTAT replica feeds and the package model (sign-off run on commit 98c105e)
    :header-rows: 1
 
    * - Corner
@@ -605,17 +651,17 @@ The core is drawn in Magic from ``layout/hbt_stage.tcl`` with the kit's PCells a
      - Lowest S21, 24 to 40 GHz
      - Supply current
    * - tt
-     - 22.89 dB
-     - 18.25 dB
-     - 14.12 mA
+     - 25.35 dB
+     - 18.03 dB
+     - 14.07 mA
    * - slow_hot
-     - 23.58 dB
-     - 17.36 dB
+     - 24.96 dB
+     - 18.70 dB
      - 17.59 mA
    * - fast_cold
-     - 21.06 dB
-     - 18.31 dB
-     - 11.19 mA
+     - 23.68 dB
+     - 17.23 dB
+     - 11.09 mA
 
 .. figure:: plots/hbt_core_layout.png
 
@@ -626,9 +672,10 @@ Open items
 
 Both configurations end SIGNOFF PASS. ``signoff/pending`` holds one row: the I/Q output option of the specification, which is not built yet. The following limits of the verification remain.
 
-- Start-up from a supply ramp is shown on the schematic at the four locked corners with a supply time constant of 1 us (``make startup``). A faster supply edge at slow_cold stops the solver on a cold replica cascode, so it is not shown there.
-- The inductance of the straps, returns, plane and vcc bus is estimated from the drawing, not extracted or simulated in EM. The package is a model of bumps and wires, and stability is judged up to twice its inductance.
-- Three rows have thin margins: the lowest S21 (15.27 dB at slow_cold), the highest S11 (-7.24 dB at slow_hot) and the lowest K (1.27 at slow_hot).
-- The P1dB and IIP3 law of the model is anchored at tt and 27 C and has not been compared with a transistor run elsewhere. By the model the input P1dB falls below -22 dBm when cold.
-- The coils, the trim blocks and the comparators are not drawn. The pad at rf_in is an assumed 20 fF.
+- Start-up from a supply ramp is shown on the schematic with a supply time constant of 1 us at tt on the circuit of commit 98c105e and at the four locked corners on the circuit of commit 3fd3101, before the feeds and leads (``make startup``). A faster supply edge at slow_cold stops the solver on a cold replica cascode, so it is not shown there.
+- The inductance of the straps, returns, plane, vcc bus and leads is estimated from the drawing and the floorplan, not extracted or simulated in EM, and the coupling between leads is in no model. The package is a model of bumps and wires. Stability is judged with every estimate from 0.5 to 2 times.
+- The thinnest margins are the replica error of one mismatch sample (4.97% at fast_cold), the spread of S21 at 32 GHz (1.63 dB) and the noise figure at crossed_slow_hot (5.66 dB).
+- The input P1dB at tt is -24.36 dBm, below the stretch figure of -22 dBm.
+- The P1dB and IIP3 law of the model is anchored at tt and 27 C and has not been compared with a transistor run elsewhere. By the model the input P1dB is below -22 dBm over the whole range but at 105 C with the ss packages.
+- The coils, the trim blocks and the comparators are not drawn. The pads at rf_in and rf_out are an assumed 20 fF each.
 - The global density rules of the routed logic are left to the chip.

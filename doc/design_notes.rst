@@ -33,7 +33,7 @@ Over three stages that is about ±2.6 dB, close to the review's 2.7 dB estimate,
 RF path
 -------
 
-Every network keeps the dual resonance. The branch frequencies below are those of the uncoupled branches, computed with the device capacitances measured at tt (74 fF at the CE base at 25 GHz, 19 fF at the CB collector at 38 GHz, 5 fF of wire, the coil end capacitances of the coil model and an assumed 20 fF pad). The values are those after the retune for the package model (section Package and ground model), and only match_in changed its coils there.
+Every network keeps the dual resonance. The branch frequencies below are those of the uncoupled branches. A series branch is the series winding with its signal lead and the block capacitor in series with 79 fF of next base (74 fF measured at the CE base at 25 GHz at tt, and 5 fF of wire). A shunt branch is the shunt winding with 19 fF of CB collector (measured at 38 GHz), 5 fF of wire and the end capacitances of both windings at the collector, or for match_in with the 20 fF pad and both windings' ends at rf_in. Each window is 23 to 27 GHz for a series branch and 35 to 41 GHz for a shunt branch. The values are those of the retune for the feeds and leads (section Feeds, leads and the retune), whose search held every branch inside its window.
 
 .. list-table::
    :header-rows: 1
@@ -42,20 +42,20 @@ Every network keeps the dual resonance. The branch frequencies below are those o
      - Series branch
      - Shunt branch
      - Coupling
-   * - match_in (L1 524.2 pH, L2 491.5 pH, 5.40 pF block)
-     - 25.7 GHz
-     - 35.1 GHz
-     - -0.471 (series winding reversed)
-   * - interstage, stage 1 to 2 (Lp 378.3 pH, Ls 470.7 pH, 2.67 pF block)
-     - 26.5 GHz
-     - 40.4 GHz
-     - 0.658
-   * - interstage2, stage 2 to 3 (Lp 469.3 pH, Ls 476.5 pH, 1.81 pF block)
-     - 26.5 GHz
+   * - match_in (L1 532.3 pH, L2 411.7 pH, 19.9 pF block of four 57.55 um squares)
+     - 27.0 GHz
+     - 35.0 GHz
+     - -0.339 (series winding reversed)
+   * - interstage, stage 1 to 2 (Lp 378.6 pH, Ls 410.0 pH, 13.5 pF block of two 67.15 um squares)
+     - 27.0 GHz
+     - 41.0 GHz
+     - 0.649
+   * - interstage2, stage 2 to 3 (Lp 478.2 pH, Ls 422.0 pH, 5.68 pF block)
+     - 26.7 GHz
      - 35.5 GHz
-     - 0.548
+     - 0.618
 
-The two interstages differ, so each is its own cell. Their tanks and the output coil are loaded by rppd and rsil in series across the coil, and stages 2 and 3 have shunt feedback from the cascode collector to the CE base through rsil, rppd and a 0.6 pF block. The emitter coils of stages 2 and 3 each have rppd across them. The resistances below are at tt and 27 C, from an operating point of the kit's resistor models.
+The cap_cmim squares are at most 75 um on a side, the kit's largest MIM area of 5625 um2, so the larger blocks are repeated squares. The two interstages differ, so each is its own cell. Their tanks and the output coil are loaded by rppd and rsil in series across the coil, and stages 2 and 3 have shunt feedback from the cascode collector to the CE base through rsil, rppd and a 0.6 pF block. The emitter coils of stages 2 and 3 each have rppd across them. The resistances below are at tt and 27 C, from an operating point of the kit's resistor models.
 
 .. list-table::
    :header-rows: 1
@@ -64,32 +64,36 @@ The two interstages differ, so each is its own cell. Their tanks and the output 
      - Stage 1
      - Stage 2
      - Stage 3
-   * - emitter coil
-     - 76.0 pH
-     - 181.4 pH
-     - 133.8 pH
-   * - emitter path estimate
-     - 0.285 ohm, 15 pH
-     - 0.285 ohm, 15 pH
-     - 0.285 ohm, 15 pH
+   * - emitter coil, drawn
+     - 81.0 pH
+     - 322.9 pH
+     - 132.7 pH
+   * - emitter path, lead and coil return (section Floorplan)
+     - 53 pH, 0.64 ohm
+     - 53 pH, 0.64 ohm
+     - 53 pH, 0.64 ohm
    * - rppd across the emitter coil
      -
-     - 34 ohm
-     - 39 ohm
+     - 31.5 ohm
+     - 32.4 ohm
    * - shunt feedback, rsil and rppd
      -
-     - 430 and 350 ohm
-     - 660 and 476 ohm
+     - 252 and 492 ohm
+     - 526 and 789 ohm
    * - load of the following tank, rppd and rsil
-     - 241 and 333 ohm
-     - 298 and 393 ohm
-     - 121 and 87 ohm (output coil, 471.4 pH)
-   * - replica emitter rsil
-     - 1.67 ohm
-     - 3.35 ohm
-     - 2.59 ohm
+     - 442 and 329 ohm
+     - 551 and 579 ohm
+     - 97 and 79 ohm (output coil, 272.5 pH, 2.43 pF block)
+   * - replica emitter rsil, 5 um wide
+     - 3.04 ohm
+     - 6.90 ohm
+     - 3.86 ohm
+   * - cascode-base damping rsil (section Cascode-base damping)
+     - 2.0 ohm
+     - 13.0 ohm
+     - 13.0 ohm
 
-The input transformer's series winding is connected in the reverse sense. A sweep of the source impedance at the stage 1 base at slow_hot put the noise optimum near 80 + j45 ohm at 40 GHz, while the network with aiding coupling presented only 30 to 45 ohm. The series branch can't be made smaller, because the 23 to 27 GHz window and the input capacitance of Q1 fix it near 450 pH, so the coupling was turned round instead. That raised the resistance seen by Q1 and broadened the input match. With ``benches/lna_ac.sp`` at slow_hot the noise figure fell from 6.59 to 4.77 dB and S11 from -6.37 to -9.0 dB.
+The input transformer's series winding is connected in the reverse sense. A sweep of the source impedance at the stage 1 base at slow_hot put the noise optimum near 80 + j45 ohm at 40 GHz, while the network with aiding coupling presented only 30 to 45 ohm. The series branch can't be made smaller, because the 23 to 27 GHz window and the input capacitance of Q1 fix it near 450 pH, so the coupling was turned round instead. That raised the resistance seen by Q1 and broadened the input match. With ``benches/lna_ac.sp`` at slow_hot the noise figure fell from 6.59 to 4.77 dB and S11 from -6.37 to -9.0 dB. These figures are from the first cut of the networks.
 
 Gain spread and tank loading
 ----------------------------
@@ -223,16 +227,16 @@ The low-threshold PMOS is used because an sg13_hv device, with a VSG close to th
 Supply and emitter path
 -----------------------
 
-The supply reaches vcc and vlogic through 0.5 nH and 0.2 ohm in every bench (``benches/package.spice``). Each stage cell carries 9.6 pF of cap_cmim from vcc to its decoupling return behind 11 ohm of rppd, which damps the wire resonance, and each interstage and the output match carries 2 pF at the cold end of its feed coil. With the first drawn core, whose vcc was one node, the supply impedance seen from the chip peaked at 3.3 ohm near 1.2 GHz at tt, close to the characteristic impedance of the wire and the decoupling, so the resonance was damped. That impedance was not measured again on the stage cells.
+The supply reaches vcc and vlogic through 0.5 nH and 0.2 ohm in every bench (``benches/package.spice``). Each stage cell carries 9.6 pF of cap_cmim from vcc to its decoupling return behind 11 ohm of rppd, which damps the wire resonance. The cold end of each feed coil is held at its network's ground by 10 pF behind 1 ohm and fed from its stage's vcc pad through 3 ohm and a lead (section Feeds). With the first drawn core, whose vcc was one node, the supply impedance seen from the chip peaked at 3.3 ohm near 1.2 GHz at tt, close to the characteristic impedance of the wire and the decoupling, so the resonance was damped. That impedance was not measured again on the stage cells.
 
-The extraction leaves out the path from each RF emitter to its coil, the inductance of every strap and return, the ground plane and the vcc bus. Their estimates in lna_rf follow the drawing, as the section on the drawn core describes.
+The extraction leaves out the path from each RF emitter to its coil, the inductance of every strap and return, the ground plane, the vcc bus and every lead outside the stage cells. Their estimates in lna_rf follow the drawing and the floorplan, as the sections on the drawn core and the floorplan describe.
 
 Package and ground model
 ------------------------
 
 ngspice takes a node named gnd as node 0, even a subcircuit's port, so while the IP's ground was called gnd no bench could put an impedance between it and the ports' ground. The ground port is now vss in every cell and level, and node 0 appears only in benches. Every bench reaches the IP through ``benches/package.spice``: two flip-chip bumps of 20 pH and 0.02 ohm on each of vss_in, vss1, vss2, vss3 and vss_out, one on vss under the bias blocks, and a wire of 0.5 nH and 0.2 ohm from each supply source to its pin. Each RF port of a bench is referenced at the ground pins beside it, and each network returns to the plane where it sits (match_in on vss_in, the interstages on the stage that drives them, match_out on vss_out). Inside the RF level the stage grounds are joined by the plane estimates of the section Wiring outside the extraction.
 
-The rf bench runs its two S-parameter passes twice, the second time with every inductance of the bumps, the supply wires, the plane, the returns and the vcc bus doubled (``alterparam package_scale=2``), and prints the lowest K and the highest \|delta\| of that pass as ground_margin_k_min and ground_margin_delta_max. The own rows ground_margin_k (at least 1) and ground_margin_delta (at most 1) judge them at every corner.
+Stability is judged over the parasitics by the rf bench's sweep (section Stability over the parasitics). Its pass with every inductance of the package and of the RF level's estimates doubled (``alterparam package_scale=2``) also gives ground_margin_k_min and ground_margin_delta_max from 1 to 60 GHz, which the own rows ground_margin_k (at least 1) and ground_margin_delta (at most 1) judge at every corner. Before the sweep those rows doubled the bumps, supply wires, plane, returns and vcc bus only, in a pass of their own.
 
 The calibration pass of the cal, rf, hold and p1db benches starts with the supplies and iptat settled from the operating point. Its reset now ends at 0.1 us and enable rises at 0.3 us, ten clock cycles later, where the pass used to wait 2 us more; the search's own wait of 64 cycles covers the settling from the reset code. The start-up cases of ``make startup`` keep their own times.
 
@@ -418,7 +422,7 @@ Each replica loop runs from the trim node vb through the follower pair to the ba
      - 66.8 deg, 116 MHz
      - 65.5 deg, 124 MHz
 
-The table above is from the schematic of hbt_core before its final emitter resistors. In the whole sign-off run on commit 3fd3101, with the extracted stage cells and the package model, the lowest margin over the codes and stages is 69.5 degrees at tt, 70.4 at slow_cold, 74.5 at slow_hot, 65.4 at fast_cold, 73.5 at crossed_slow_hot and 65.2 at crossed_fast_cold.
+The table above is from the schematic of hbt_core before its final emitter resistors. In the whole sign-off run on commit 98c105e, with the extracted stage cells and the package model, the lowest margin over the codes and stages is 73.7 degrees at tt, 74.3 at slow_cold, 78.6 at slow_hot, 68.9 at fast_cold, 77.8 at crossed_slow_hot and 68.1 at crossed_fast_cold (65.2 at worst on commit 3fd3101, before the replica emitter resistors changed).
 
 A probe between the cascode collector and vb, tried on a copy of the netlist with the collectors on ports of their own, gave margins within 0.3 degrees of these at tt and fast_cold (70.2 and 65.6 degrees). That probe was not repeated on the stage cells. The bench reaches the nets base and repb inside each stage cell by name, which the extracted cells must keep as labels.
 
@@ -517,6 +521,8 @@ The second case is the enable 2 us early against iptat, which the architecture f
      - 97 cycles, codes 34 34 34, 1.38%
      - 97 cycles, codes 34 34 34, 1.40%
 
+On the circuit of commit 98c105e, with the feeds, leads and cascode-base damping, the three cases were run again at tt only (``make startup CORNER=tt``). Each ended at codes 34 34 34 after 97 cycles with a replica error of 0.88% and 23.5 mW.
+
 With enable at the iptat edge, the first strobe comes 70 cycles (1.4 us) after enable, when vgn is already within 0.1% of its final value (1.09 to 1.25 us on bias_settle). The decisions are ratiometric as well, because vs and vt both hang from vgn. Even with no lead at all, vgn has settled about 0.15 us before the first strobe, so the 2 us that iptat must lead enable is margin rather than a bound. The plot of the calibration trace in the datasheet is the iptat_lead case at tt.
 
 Failures and fixes
@@ -588,15 +594,21 @@ Open points
 -----------
 
 Supply start-up
-   Start-up and calibration from a supply ramp are shown on the schematic at the four locked corners with a supply time constant of 1 us (section Start-up on transistors). A faster supply edge at slow_cold stops the solver, so start-up under a supply edge faster than about 1 us is not shown at that corner. The crossed corners were not run.
+   Start-up and calibration from a supply ramp are shown on the schematic at the four locked corners with a supply time constant of 1 us on the circuit of commit 3fd3101, and at tt alone on that of commit 98c105e (section Start-up on transistors). A faster supply edge at slow_cold stops the solver, so start-up under a supply edge faster than about 1 us is not shown at that corner. The crossed corners were not run.
 
 Pad capacitance
-   The shunt branch of match_in is tuned with an assumed 20 fF pad at rf_in. It must be replaced by the pad's extracted value once the pad is drawn.
+   The shunt branch of match_in is tuned with an assumed 20 fF pad at rf_in, and rf_out carries the same estimate. Both must be replaced by the pads' extracted values once the pads are drawn.
+
+Floorplan not drawn
+   The floorplan of the RF path and its leads is a table (section Floorplan). The leads are estimated from it, and their mutual coupling is in no model. The drawing and its EM simulation come with the drawn passives.
+
+Missed aims of the retune
+   The lowest S21 in band is 17.24 to 17.49 dB at fast_cold, crossed_slow_hot and slow_cold against an aim of 17.5 dB, the S11 minimum lies at 24 GHz, not inside the band, and the input P1dB at tt (-24.36 dBm) misses its stretch figure (section Retune for the feeds and leads).
 
 Drawn core
 ----------
 
-The core is drawn by ``layout/hbt_stage.tcl``, which ``make layout`` runs in Magic in batch mode. It writes one cell for each stage, ``build/layout/hbt_stage1.gds`` to ``hbt_stage3.gds``, and their assembly ``build/layout/hbt_core.gds``. The three stage cells are drawn by one procedure and differ only in the length of the replica emitter rsil, which the Makefile also passes to xschem for the three netlists of ``xschem/hbt_stage.sch``. Every device size sits in one table at the top of the script. The npn13G2, rppd, rsil, cap_cmim, ntap1 and ptap1 devices are the kit's KLayout PCells, written by ``layout/devices.py`` and read into Magic after ``gds readonly true``, because the deck refuses the npn13G2 GDS of Magic's own generator. The two PMOS devices come from Magic's generator. The Nx=8 devices are single PCells, and netgen matches each against its Nx=8 schematic device.
+The core is drawn by ``layout/hbt_stage.tcl``, which ``make layout`` runs in Magic in batch mode. It writes one cell for each stage, ``build/layout/hbt_stage1.gds`` to ``hbt_stage3.gds``, and their assembly ``build/layout/hbt_core.gds``. The three stage cells are drawn by one procedure and differ only in the size of two rsil, the replica emitter resistor and the damping resistor of the cascode-base bypass, which the Makefile also passes to xschem for the three netlists of ``xschem/hbt_stage.sch``. Every device size sits in one table at the top of the script. The npn13G2, rppd, rsil, cap_cmim, ntap1 and ptap1 devices are the kit's KLayout PCells, written by ``layout/devices.py`` and read into Magic after ``gds readonly true``, because the deck refuses the npn13G2 GDS of Magic's own generator. The two PMOS devices come from Magic's generator. The Nx=8 devices are single PCells, and netgen matches each against its Nx=8 schematic device.
 
 Each stage cell is a tile of 172 um by 197.8 um. The assembly abuts the three tiles from left to right, draws one ground mesh under them and joins their vcc pads on TopMetal2. The ports of a stage cell are vcc, vss, b, e, c, vb, vss_cas and vss_dec. Positions in the table are in um from the CE device of the stage.
 
@@ -612,7 +624,7 @@ Each stage cell is a tile of 172 um by 197.8 um. The assembly abuts the three ti
    * - b
      - the base strip widened to 1.12 um along the device and out to the left, then a 6.4 x 5.4 um stack to a TopMetal2 pad left of the CE base
    * - cas
-     - the cascode base strip widened the same way, to the 36.5 um cascode-base bypass left of the CB device, whose Metal5 plate returns through two stacks to the mesh 3.2 um from the stage's first ground pin (port vss_cas)
+     - the cascode base strip widened the same way, to the 36.5 um cascode-base bypass left of the CB device, whose Metal5 plate returns down a stack through the damping rsil (RCD, upright at x = -40.9 below the bypass) and a Metal1 and Metal2 strip to the mesh 1.3 um from the stage's first ground pin (port vss_cas)
    * - c
      - the collector strip widened for three Via1 rows, then a 7 x 10.2 um stack to a TopMetal2 pad right above the CB device
    * - e
@@ -653,9 +665,12 @@ The extraction of a stage cell holds the resistance and capacitance of its own w
    * - emitter path
      - the cell's 64 Via1 cuts (0.141 ohm), the Via2 to Via4 fields (0.068 ohm), the spread to Metal5 (0.02 ohm), the TopVia1 field (0.034 ohm) and the TopMetal1 line (0.023 ohm)
      - 15 pH, 0.285 ohm
+   * - cascode-base strap
+     - the Metal1 strip from QCB's base (a third of 14.8 um at 1.12 um, and 4 um more), the stack to TopMetal1 (6 um) and 8.8 um of TopMetal1 7 um wide to the bypass; the extraction holds its resistance
+     - 9 pH
    * - cascode-base return
-     - 3.2 um of mesh from the vss_cas landing to the first ground pin
-     - 2 pH, 0.01 ohm
+     - from the bypass plate down a stack, through the damping rsil and along a Metal1 and Metal2 strip to the mesh, 12 um at 10 um wide in stage 1 and 19 um at 5 um wide in stages 2 and 3, then 1.3 um of mesh to the first ground pin; the extraction holds the resistance of all but the mesh
+     - 5 pH (stage 1), 10 pH (stages 2 and 3), 0.01 ohm
    * - decoupling return
      - 44 um up three mesh columns from the vss_dec landing
      - 18 pH, 0.15 ohm
@@ -669,17 +684,19 @@ The extraction of a stage cell holds the resistance and capacitance of its own w
      - TopMetal2 20 um wide and 152 um long from the vcc pin on the stage 2 pad, about 9.5 um over the Metal2 plane (about 42 ohm, 0.25 nH/mm)
      - 38 pH, 0.07 ohm
 
-The estimates stand in for a field solution that this flow does not have: Magic's resistance extraction has no inductance, and no EM model of the core's wiring was made. The bench parameter lscale multiplies the plane, vcc bus and return inductances with those of the package, and the rows ground_margin_k and ground_margin_delta judge stability with all of them doubled. The straps and the emitter path are not scaled.
+The estimates stand in for a field solution that this flow does not have: Magic's resistance extraction has no inductance, and no EM model of the core's wiring was made. Every inductance of the RF level is scaled by the bench parameter lscale and by the scale of its group (plane, bus, return, emitter or strap), so that the rf bench can judge stability with each group moved both ways (section Stability over the parasitics). The leads outside the stage cells are in the section Floorplan.
 
 Emitter path and replica ratio
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The replica cell has eight Via1 cuts (1.125 ohm), eight times the 0.141 ohm of the RF device. Each replica emitter rsil is sized to eight times the coil's metal resistance (2 ohm/nH) plus the emitter path, less 0.7 ohm counted for the replica's own wiring, which is 1.1, 3.51 and 2.425 um of rsil 10 um wide (1.67, 3.35 and 2.59 ohm). With wire resistance extracted, the replica's emitter wiring holds about 2.4 ohm and its return 0.6 to 0.7 ohm, more than the 0.7 ohm counted, and the RF current reads above eight times the replica: rf_to_replica is 2.20% at tt and 3.53% at worst (crossed_fast_cold) in the sign-off run on commit 3fd3101, against a limit of 5%. Shortening the rsil of stage 2 by 0.6 ohm moved its ratio by only 0.4% in a run of lna_ac at tt, less than that excess suggests, so the wiring is not the whole cause of the offset. The cause was not pinned down further, and the lengths were kept.
+The replica cell has eight Via1 cuts (1.125 ohm), eight times the 0.141 ohm of the RF device. Each replica emitter rsil is sized to eight times the metal resistance of the stage's emitter coil (2 ohm/nH), emitter lead and coil return, less 1.05 ohm, and the replica's own drawn wiring (about 2.4 ohm on the emitter side and 0.6 to 0.7 ohm of return, extracted) stands for eight times the emitter path of the RF device. That is 0.89, 3.66 and 1.48 um of rsil 5 um wide (3.04, 6.90 and 3.86 ohm at tt, schematic).
+
+With the first drawn core each rsil was eight times coil and path less 0.7 ohm (about eight times the coil plus 0.45 ohm, as drawn), and rf_to_replica read 2.20% at tt and 3.53% at crossed_fast_cold in the sign-off run on commit 3fd3101. Kept at that offset for the new emitter leads, the rf bench gave 4.30% at crossed_fast_cold on the circuit of this retune (``signoff sim`` of the rf bench). The RF current reads above eight times the replica at every corner, so the offset was lowered, first by 0.9 ohm (3.38% at crossed_fast_cold) and then by 0.6 ohm more, which gave 2.77% at crossed_fast_cold, 0.61% at slow_cold and 2.41% at fast_cold in the same bench. The cause of the remaining positive offset was not pinned down.
 
 Results
 ~~~~~~~
 
-``signoff run signoff/hbt_core.toml`` in ``.ci/run`` on commit 3fd3101 gives zero DRC errors in the kit's deck for each of the three stage cells and an LVS match for each (20 devices and 8 ports), with the pieces of vss joined by the level above. The extraction holds about 600 fF and 250 resistors of wiring a cell, and the whole configuration took 50 s. The core bench (``benches/core.sp``) runs the three extracted stages in the networks of ``spice/lna_rf.spice`` with the package model and feeds each replica its PTAT target current, so its figures are those of the uncalibrated RF path:
+``signoff run signoff/hbt_core.toml`` in ``.ci/run`` on commit 98c105e gives zero DRC errors in the kit's deck for each of the three stage cells and an LVS match for each (21 devices and 8 ports), with the pieces of vss joined by the level above. The extraction held about 600 fF and 250 resistors of wiring a cell on commit 3fd3101; it was not counted again. The core bench (``benches/core.sp``) runs the three extracted stages in the networks of ``spice/lna_rf.spice`` with the package model and feeds each replica its PTAT target current, so its figures are those of the uncalibrated RF path:
 
 .. list-table::
    :header-rows: 1
@@ -689,17 +706,17 @@ Results
      - Lowest S21, 24 to 40 GHz
      - Supply current
    * - tt
-     - 22.89 dB
-     - 18.25 dB
-     - 14.12 mA
+     - 25.35 dB
+     - 18.03 dB
+     - 14.07 mA
    * - slow_hot
-     - 23.58 dB
-     - 17.36 dB
+     - 24.96 dB
+     - 18.70 dB
      - 17.59 mA
    * - fast_cold
-     - 21.06 dB
-     - 18.31 dB
-     - 11.19 mA
+     - 23.68 dB
+     - 17.23 dB
+     - 11.09 mA
 
 The lowest S21 of each corner is at 24 GHz. The sign-off figures after calibration are in the README.
 
@@ -752,6 +769,233 @@ Level-shift well too close
 
 Mesh inside the stage cells
    With the mesh drawn in each stage cell, the RC extraction made vss a network of 2,749 to 9,905 resistors per stage. The operating point took 131 s to factor against 7.5 s before, and one rf bench run took 18 min. The mesh moved to the assembly, with local landings in each cell, and each stage's extraction now has about 251 resistors.
+
+Feeds, leads and stability over the parasitics
+----------------------------------------------
+
+Each feed coil's cold end is grounded where its network sits, every lead of the RF path's floorplan is estimated in the RF level, and stability is judged with every estimate moved both ways and with the ports on the board.
+
+Floorplan
+~~~~~~~~~
+
+The RF path outside the stage cells is placed as the table below gives, in um from the CE device of stage 1, with x towards rf_out and y towards the side of the c pads. It is a plan for the drawing of the passives, not yet a drawing: every lead below is estimated in ``spice/lna_rf.spice`` from its length, width and layer, and folded into the values of the coils where it lies in series with one.
+
+.. list-table:: Placement
+   :header-rows: 1
+
+   * - Part
+     - Place
+   * - stage tiles 1 to 3
+     - x from -60.2 to 455.8 in three tiles of 172 um, y from -146.2 to 51.6
+   * - pads of stage n, from its CE device at x = 172 (n - 1)
+     - b (-7.6 to -1.2, -5 to 0.36) and c (3 to 10, 10.3 to 20.5) on TopMetal2, e (2.5 to 10.5, -18.1 to -16.1) on TopMetal1, vcc (49 to 69, -144.2 to -124.2) and ground pins (-29.6 to -9.6, -24.7 to -4.7) and (14 to 34, 29.6 to 49.6) on TopMetal2
+   * - IP vcc pin and vcc bus
+     - on stage 2's vcc pad; the bus on TopMetal2 along y = -144.2 to -124.2 from x = 49 to 413
+   * - match_in
+     - west of stage 1, x from -250 to -70, y from -92 to 88, on the plane's extension with the rf_in pad and its two vss_in pins west of it
+   * - interstage
+     - north of stages 1 and 2, x from 12 to 162, y from 60 to 210, its block capacitor at the south-east corner
+   * - interstage2
+     - north of stages 2 and 3, x from 184 to 334, y from 60 to 210
+   * - match_out
+     - north of stage 3, x from 356 to 506, y from 60 to 210, with the rf_out pad and its two vss_out pins east of it
+   * - emitter coils 1 to 3
+     - south of each tile under its e pin, x from -23.5 to 36.5 plus the tile's offset, y from -210 to -150
+   * - feed decoupling of each network (10 pF, 1 ohm and the 3 ohm feed resistor)
+     - on the network's south edge, above the vcc column of the stage it feeds
+
+.. list-table:: Leads and their estimates
+   :header-rows: 1
+
+   * - Lead
+     - Route
+     - Layer, width, length
+     - Estimate
+     - Group
+   * - collector lead, each stage
+     - c pad north to its network
+     - TopMetal2, 7 um, 40 um
+     - 18.8 pH, 0.063 ohm, 2.8 fF
+     - strap
+   * - base lead, stages 2 and 3
+     - from the block capacitor down the tile's west side, over the cascode bypass, to the b pad
+     - TopMetal2, 6 um, 67 um
+     - 33.5 pH, 0.123 ohm, 4.3 fF
+     - strap
+   * - base lead, stage 1
+     - from match_in's block capacitor east to b1
+     - TopMetal2, 6 um, 62 um
+     - 31.0 pH, 0.114 ohm, 4.0 fF
+     - strap
+   * - emitter lead, each stage
+     - e pin south over the decoupling rows, then under the vcc bus, to the coil; a TopVia2 field of 12 x 12 cuts at each change of level
+     - TopMetal2, 20 um, 110 um, then TopMetal1, 20 um, 30 um
+     - 36 pH, 0.10 ohm, 20 fF
+     - emitter
+   * - coil return, each stage
+     - from the coil's far end down a stack to the plane (TopVia2 12 x 12, TopVia1 8 x 8, Via4 to Via1 20 x 20 cuts), then back under the lead, 140 um across the tile
+     - stack and plane
+     - 2 pH, 0.25 ohm
+     - emitter
+   * - feed lead, each network
+     - from the feed resistor down the tile at x = 54 to 64 to the stage's vcc pad
+     - TopMetal2, 10 um, 195 um
+     - 78 pH, 0.21 ohm, 16 fF
+     - bus
+   * - network return, each interstage
+     - the network's ground pins over the plane's extension to the stage's second ground pin
+     - Metal1 and Metal2 mesh, 80 um, 60 um
+     - 14 pH, 0.10 ohm
+     - return
+
+A lead over the plane is a microstrip (Hammerstad and Jensen, zero thickness) at about 9 um for TopMetal2 and 4.2 um for TopMetal1: with u = w / h, l = 0.2 pH/um x len x ln(8/u + u/4) for u up to 1, else 1.2566 pH/um x len / (u + 1.393 + 0.667 ln(u + 1.444)), and c = len x eeff / (z0air x c0) with eeff for an oxide of 4.1. A stack or a plane segment is a bar, as in the section above. The lead's capacitance is split between its ends. The estimates ignore the coupling between leads, which the EM simulation of the drawn passives must give.
+
+The signal leads to the b pads lie in series with the series windings, so each series winding was shortened by its lead with the mutual inductance kept. The emitter lead and the coil return lie in series with the emitter coil, so each coil is the stage's degeneration less its path, lead and return. The collector leads are not folded, because each feeds both windings of its network.
+
+Feeds
+~~~~~
+
+Each network's feed coil (Lp of the interstages, the output coil of match_out) ends in a cold node that three devices hold: 10 pF of cap_cmim (four 40.8 um squares) behind 1 ohm of rsil (20 um by 1.6 um) to the network's own ground, and 3 ohm of rsil (10 um by 3 um) to the feed lead, which reaches the stage's vcc pad. The 10 pF holds the cold end within 0.66 ohm of its ground from 24 GHz up. Against its return (the network return of 14 pH) it resonates near 13 GHz, where the 1 ohm gives it a Q of about 1.2. The 3 ohm isolates the cold end from the feed lead, the stage's decoupling and the shared vcc bus, whose inductances the sweep moves. With 4 to 5 mA of collector current it drops 12 to 15 mV, and the feed lead 1 mV more; the rsil moves by about +24% at 105 C and -21% at -40 C, which keeps the drop below 19 mV and the damping between 0.8 and 1.25 ohm. The damping rsil of the tank loads now ends at the cold node, not at the stage's vcc pad.
+
+Cascode-base damping
+~~~~~~~~~~~~~~~~~~~~
+
+With the cascode-base strap in the RF level (9 pH), the cascode turned negatively resistive above 100 GHz: K fell to -670 at 170 GHz at fast_cold with the estimates as drawn, and to -3600 at 105 GHz at tt with the straps doubled. Inductance in the base of a common-base stage gives its emitter and collector a negative real part, which the 2 pF bypass no longer shorts once the strap dominates. Each cascode-base bypass now returns through a damping rsil inside its stage cell (RCD): 2 ohm in stage 1 (10 um by 1.6 um) and 13 ohm in stages 2 and 3 (5 um by 8.05 um). Stage 1 has the smallest, because its damping costs input match: 5 ohm there raised S11 by 0.3 to 0.5 dB. Stages 2 and 3 need the most, because their collector leads and the return of the resistor itself, both doubled in the sweep, set the loop. The resistor carries no DC.
+
+Stability over the parasitics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+K is not monotonic in the parasitic inductances, so the rf bench judges it with every estimate moved both ways. After its frozen S-parameter and noise pass it runs ``benches/sweep_pass.sp`` with the same codes: 17 passes from 0.05 to 200 GHz (100 points a decade), the estimates as drawn, every inductance of the package and the RF level together at 0.5 and 2 times (``package_scale``), and each of seven groups at 0.5 and 2 times in turn. The groups are the bumps and the supply wires of the package, and in the RF level the plane, the vcc bus with the feed leads, the returns (bypass, decoupling and network returns), the emitter leads (path, lead and coil return) and the straps with the signal leads. The bench prints K and \|delta\| of every pass (sweep_k_CASE, sweep_delta_CASE), the worst of each with its frequency, and the case that gave it. The pass with everything at 2 times also gives the ground margin rows from 1 to 60 GHz. Then ``benches/board_pass.sp`` puts both ports on the board (node 0) behind a signal bump of 20 pH and 0.02 ohm each, from 0.05 to 200 GHz. The kick bench (``benches/kick.py``) calibrates, ties the codes and kicks 2 fC in a 1 ps triangle into each cascode base and each feed's cold end in turn, with the ports terminated, and prints the ratio of the output's peak-to-peak in the first 200 ps after the kick to that in the last 200 ps of 1 ns.
+
+.. list-table:: Stability figures of the sign-off run of ``.ci/run`` on commit 98c105e, extracted stage cells, codes from each corner's calibration
+   :header-rows: 1
+
+   * - Corner
+     - K as drawn
+     - K, all at 0.5 times
+     - K, all at 2 times
+     - Lowest K of one group (bumps at 2 times)
+     - K on the board
+     - S11 on the board
+     - Lowest kick decay (feed of interstage2)
+   * - tt
+     - 115.7
+     - 83.9
+     - 5.45 at 47.9 GHz
+     - 26.3
+     - 133.8
+     - -10.50 dB
+     - 336
+   * - slow_cold
+     - 114.4
+     - 97.3
+     - 6.80 at 46.8 GHz
+     - 28.9
+     - 132.5
+     - -9.62 dB
+     - 362
+   * - slow_hot
+     - 69.5
+     - 59.5
+     - 8.87 at 43.7 GHz
+     - 28.6
+     - 74.1
+     - -8.93 dB
+     - 615
+   * - fast_cold
+     - 195.9
+     - 139.7
+     - 4.76 at 51.4 GHz
+     - 30.2
+     - 98.9
+     - -11.01 dB
+     - 229
+   * - crossed_slow_hot
+     - 112.0
+     - 88.2
+     - 13.3 at 44.7 GHz
+     - 46.1
+     - 124.7
+     - -9.03 dB
+     - 287
+   * - crossed_fast_cold
+     - 133.2
+     - 90.6
+     - 2.47 at 51.4 GHz
+     - 17.2
+     - 94.1
+     - -11.03 dB
+     - 416
+
+At every corner the lowest K of the sweep comes from every inductance at 2 times, near 50 GHz, and the highest \|delta\| (0.958) from 0.05 GHz, where the DC blocks leave both ports nearly open and \|delta\| tends to 1 from below. The kicks into the cascode bases decay more than 7700 times at every corner. The feed kicks decay slowest, because their charge leaves through the supply decoupling and the supply wire. The last window of the kick into match_out's cold end at fast_cold holds a slow tail of about 2 GHz.
+
+.. figure:: plots/stability_sweep.png
+
+   Rollett K from 0.05 to 200 GHz: the lowest over the 17 passes at each corner, and every pass at crossed_fast_cold (``doc/plots/stability_sweep.py`` from the rf bench folders of the sign-off run on commit 98c105e).
+
+The planted fault ``tests/faults/match_out_decoupling.patch`` draws match_out without the 10 pF and 1 ohm at its feed coil's cold end. The row stability_sweep_k catches it at four corners (K -1.19 at fast_cold with every inductance at 2 times, in the fault run of the same sign-off run).
+
+Retune for the feeds and leads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The retune aimed at a lowest S21 in band of 17.5 dB or more and S11 at -9 dB or less at every corner, with the S11 minimum inside the band, while every locked row, the spread goal, the board port case and the stability over the parasitics hold. Every attempt ran the frozen S-parameter and noise pass of the rf bench at the six corners and at slow_hot at 1.575 V, with the codes (34 at every corner) and headers of earlier rf bench runs, the extracted stage cells and the networks written from a parameter set, in a work folder outside the project. The search scripts are not part of the project.
+
+.. list-table:: Attempts
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - feeds and leads in place, coils folded, networks as before, cascode-base damping
+     - K of about 50 or more in band at every corner and the lowest S21 2.8 to 4.7 dB above the sign-off run on commit 3fd3101, but S11 -6.65 dB at slow_hot (-6.03 dB with the ports on the board) and the gain at 32 GHz 2.14 dB under tt at crossed_slow_hot. The input impedance had a real part of about 20 ohm across the band.
+   * - 2
+     - a simplex search over match_in and the stage 1 coil alone, with the branch windows
+     - stalled near S11 -6.3 dB on the board at slow_hot after 28 passes in two runs; a longer L1 helped S11 but pulled the shunt branch to 33 GHz, out of its window
+   * - 3
+     - steps of a minimax linear program on the sensitivities of every corner figure to 29 element values (coils, couplings, blocks, tank loads, feedback, emitter coils and their rppd), the windows as constraints, five steps
+     - S11 at most -8.69 dB, -7.86 dB on the board, spread 1.63 dB, lowest S21 17.92 dB, but with every inductance doubled K fell to 0.24 at 51 GHz at crossed_fast_cold
+   * - 4
+     - as 3 with K of the doubled pass as a constraint and the S11 minimum demanded inside the band, six steps
+     - the minimum stayed at 24 GHz (S11 there still 0.9 dB below its value at 32 GHz) while the spread grew to 2.53 dB at crossed_slow_hot, so the demand was dropped
+   * - 5
+     - as 3 with K of the doubled pass as a constraint, five steps, two coils moved back into their windows, then three steps with the windows tightened
+     - the circuit of the tables above, which the sign-off run on commit 98c105e gives as S11 at most -9.81 dB (-8.93 dB on the board), a spread of 1.63 dB, a noise figure of at most 5.66 dB and a lowest S21 of 17.24 dB (fast_cold)
+
+Two aims are missed. The lowest S21 in band is below 17.5 dB at fast_cold, slow_cold and crossed_slow_hot (17.2 to 17.5 dB, at 24 GHz), and the S11 minimum lies at the low edge of the band at every corner. Raising either cost the gain spread, which has 0.4 dB left to its goal, or the noise figure at crossed_slow_hot. The input P1dB at tt fell from -21.35 dBm to -24.36 dBm (p1db bench, sign-off runs on commits 3fd3101 and 98c105e), below the stretch figure of -22 dBm, because the feeds raised the gain at 32 GHz by about 2.3 dB ahead of an output stage that was not changed.
+
+Failures and fixes with the feeds and leads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cascode negatively resistive above 100 GHz
+   With the cascode-base strap (9 pH) in the RF level, the nominal pass gave K -670 at 170 GHz and \|delta\| 5 at fast_cold, and the straps at 2 times K -3600 at 105 GHz at tt. Without the strap the same circuit kept K above 47 up to 200 GHz, and the circuit before the feeds showed the same fault at fast_cold with 9 pH added (K -63 at 187 GHz). The common-base device with inductance in its base is negatively resistive where the strap dominates the bypass. Each bypass now returns through a damping rsil inside the stage cell (section Cascode-base damping).
+
+Damping too small with the collector leads doubled
+   5 ohm in every bypass held the estimates as drawn, but with stage 3's collector lead doubled K fell to -224 at 118 GHz at fast_cold, and the vcc bus at 0.5 times gave K -166 at 145 GHz at one of the six corners. Stages 2 and 3 need 8 ohm or more, and stage 1 could go without.
+
+Stage 1 undamped with the ports on the board
+   With no damping in stage 1 the board case gave K -14 at 187 GHz at fast_cold and crossed_fast_cold. 2 ohm in stage 1 holds K above 90 there and costs 0.3 dB of S11.
+
+Return of the drawn damping resistor
+   As first drawn, with 8 ohm (10 um by 10.2 um) in stages 2 and 3, the return from the bypass plate through the resistor and its strip to the mesh is about 21 um long, and with the straps at 2 times K fell to -4700 at 102.5 GHz at fast_cold. 12.5 ohm held every pass at the three corners tried (tt, fast_cold and crossed_fast_cold), so stages 2 and 3 got 13 ohm.
+
+Longer damping resistor shorted to the ground pin
+   At 10 um by 17.4 um the resistor's far end landed on mesh line 14, where the return stacks of the vb capacitors stand, and LVS found vss_cas shorted to vss in stages 2 and 3. A resistor 5 um wide and 8.05 um long gives the same 13 ohm and lands on line 15.
+
+Mesh over the replica emitter rsil
+   With the longer replica emitter rsil of the new emitter leads, the rsil body reached below the keep-out of its own strap, and mesh line 10 of the assembly would have run over it on Metal1 and Metal2. The cells themselves hold no mesh, so their DRC was clean. A keep-out on the body alone now clears it, since the far end is ground.
+
+Replica emitter rsil past the tap bar
+   Stage 2's replica emitter rsil needed 10.8 um at 10 um wide after the retune (its coil grew to 322.9 pH), which reaches the tap bar below it. The three replica emitter rsil are 5 um wide now.
+
+RF current further from eight replicas
+   With the replica emitter rsil at eight times the new emitter metal plus the old offset, rf_to_replica read 4.30% at crossed_fast_cold. The offset was lowered by 1.5 ohm in two steps (section Emitter path and replica ratio), which gave 2.77%.
+
+Doubled pass read before it was run
+   The first rf bench read the pass with every inductance doubled before the sweep deck that writes it had run, and stopped on the missing file at tt. The sweep deck runs first now.
+
+Worst mismatch sample of the replica error
+   The cal bench's four mismatch samples gave 4.97% at fast_cold (sample 4) in the sign-off run on commit 98c105e, against 3.03% at worst (slow_cold) on commit 3fd3101, within the limit of 6%. Sample 4 is the worst at all four corners (3.82% at tt). The bias chain and the comparators did not change, but the netlists gained devices, so the seeded draws are not those of the earlier run. The cause of the larger error was not isolated.
 
 Search logic verification
 -------------------------
@@ -1066,6 +1310,8 @@ Liberty cache shared between runs
 
 Real-number model
 -----------------
+
+The figures of this section are from the sign-off run on commit 3fd3101 and the records made on it, before the feeds, leads and retune of the RF path, except where a run of commit 98c105e is named. The model bench fits its own package at every corner of every run, and the datasheet gives the fit at tt, the check point and the records of commit 98c105e.
 
 ``model/luaten_model.sv`` describes the bias chain and the RF path in four packages, with every parameter in ``luaten_params`` (``model/luaten_params.sv``). The model bench writes that package at each corner, and the committed copy is the one fitted at tt (``make model-params``).
 
@@ -1436,4 +1682,4 @@ Array parameter in Icarus
    Icarus 13 refused an unpacked array parameter of strings in the records module. The two set names are a variable.
 
 Committed package fitted before the redrawn core
-   After the core was redrawn and the networks retuned, ``model/luaten_params.sv`` and the anchor of the linearity law still held the fit and the p1db figure of the first drawn core (RF_TO_REPLICA 1.013 against 1.021 now, S21 at 32 GHz at 4 mA a stage 22.73 against 22.85 dB, anchor -21.74 against -21.35 dBm). The model bench fits its own package at every corner, so the model rows did not see the old one, but the logic bench, the logic sweep and the records read the committed package. ``make model-params`` wrote the package again, and the anchor follows the sign-off run on commit 3fd3101.
+   After the core was redrawn and the networks retuned, ``model/luaten_params.sv`` and the anchor of the linearity law still held the fit and the p1db figure of the first drawn core (RF_TO_REPLICA 1.013 against 1.021 now, S21 at 32 GHz at 4 mA a stage 22.73 against 22.85 dB, anchor -21.74 against -21.35 dBm). The model bench fits its own package at every corner, so the model rows did not see the old one, but the logic bench, the logic sweep and the records read the committed package. ``make model-params`` wrote the package again, and the anchor follows the sign-off run on commit 3fd3101. After the feeds, leads and retune the same was done again: ``make model-params`` on the circuit of commit 98c105e (S21 at 32 GHz at 4 mA a stage 25.18 dB, RF_TO_REPLICA 1.017), and the anchor follows the p1db bench of the sign-off run on commit 98c105e (-24.36 dBm at 25.25 dB).

@@ -203,7 +203,7 @@ After the ground was made a named port and the package model went into every ben
    * - G2
      - Each feed coil's cold end carried 2 pF and met its stage's vcc pad at an ideal node. 50 pH there gave K -5.42 at tt and -6.29 at slow_hot (12 GHz).
      - serious
-     - Each feed coil's cold end is held at its network's own ground by 10 pF behind 1 ohm and reaches its stage's vcc pad through 3 ohm and a drawn feed lead of 78 pH, which the RF level carries. The lowest S21 in band rose by about 3 dB at every corner.
+     - Each feed coil's cold end is held at its network's own ground by 10 pF behind 1 ohm and reaches its stage's vcc pad through 3 ohm and a drawn feed lead of 78 pH, which the RF level carries. With the feeds alone the lowest S21 in band rose by 2.8 to 4.7 dB at the six corners; after the retune it is 17.24 dB at worst, against 15.27 dB before.
      - the sweep rows, the kick row and the planted fault in the feed network (match_out's cold end without its decoupling), which the row stability_sweep_k catches.
    * - G3
      - The ports were referenced at the die's ground pins and rf_out had no pad capacitance. With 20 pH signal bumps, both ports on the board and 20 fF on rf_out, S11 at slow_hot was -6.65 dB.

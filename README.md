@@ -18,52 +18,63 @@ Luaten is a 24 to 40 GHz low-noise amplifier for IHP SG13G2 that sets its own bi
 
 ## Results
 
-`signoff/luaten.toml` and `signoff/hbt_core.toml` both end SIGNOFF PASS. `signoff/pending` holds one row only: the I/Q output option of the specification, which is not built yet and which neither configuration judges. All figures below come from the whole sign-off run in `.ci/run` on commit 3fd3101. The three stage cells of the RF core are their layouts extracted with wire resistance. The inductances that extraction leaves out (straps, emitter path, plane, returns and vcc bus) are estimated from the drawing in the RF level. Every other block is simulated from its schematic. Every bench reaches the IP's ground and supplies through the package model (next section). The calibration figures come from the whole circuit on transistors after its own calibration, and the RF figures from the S-parameter and noise pass with the codes that calibration found. The model rows compare the real-number model, fitted at each corner, with the same circuit. crossed_slow_hot (ss MOS, hbt wcs, res and cap bcs, 1.425 V, 105 C) and crossed_fast_cold (ff MOS, hbt bcs, res and cap wcs, 1.575 V, -40 C) are the project's own corners, and every row that holds at every corner is judged there too. The reference manual is [doc/datasheet.rst](doc/datasheet.rst), and the design notes ([doc/design_notes.rst](doc/design_notes.rst)) keep the block measurements and every failure met.
+`signoff/luaten.toml` and `signoff/hbt_core.toml` both end SIGNOFF PASS. `signoff/pending` holds one row only: the I/Q output option of the specification, which is not built yet and which neither configuration judges. All figures below come from the whole sign-off run in `.ci/run` on commit 98c105e. The three stage cells of the RF core are their layouts extracted with wire resistance. The inductances that extraction leaves out (straps, emitter path, plane, returns and vcc bus) and every lead outside the core (the feed, signal and emitter leads of the floorplan) are estimated in the RF level. Every other block is simulated from its schematic. Every bench reaches the IP's ground and supplies through the package model (next section). The calibration figures come from the whole circuit on transistors after its own calibration, and the RF figures from the S-parameter and noise pass with the codes that calibration found. The model rows compare the real-number model, fitted at each corner, with the same circuit. crossed_slow_hot (ss MOS, hbt wcs, res and cap bcs, 1.425 V, 105 C) and crossed_fast_cold (ff MOS, hbt bcs, res and cap wcs, 1.575 V, -40 C) are the project's own corners, and every row that holds at every corner is judged there too. The reference manual is [doc/datasheet.rst](doc/datasheet.rst), and the design notes ([doc/design_notes.rst](doc/design_notes.rst)) keep the block measurements and every failure met.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | crossed_slow_hot | crossed_fast_cold | Status |
 |---|---|---|---|---|---|---|---|---|
 | calibration cycles | at most 120 | 97 | 97 | 97 | 97 | 97 | 97 | met |
-| replica error (%) | at most 6 | 0.87 | 0.43 | 0.16 | 1.40 | 0.31 | 1.36 | met |
-| replica error, 4 mismatch seeds a corner (%) | at most 6 | 1.41 | 3.03 | 1.50 | 2.16 | | | met, worst seed of each locked corner |
-| power (mW) | at most 40 | 24.1 | | | | | | met |
-| gain of a 32 GHz tone (dB) | at least 15 | 22.98 | 22.07 | 23.68 | 21.13 | 21.15 | 23.98 | met |
-| S21 from 24 to 40 GHz, lowest (dB) | at least 15 | 16.52 | 15.27 | 16.23 | 16.88 | 15.41 | 17.24 | met |
-| noise figure from 24 to 40 GHz, highest (dB) | at most 6 | 3.75 | 3.64 | 5.41 | 2.68 | 5.68 | 2.63 | met |
-| S11 from 24 to 40 GHz, highest (dB) | at most -7 | -8.56 | -7.73 | -7.24 | -9.31 | -7.37 | -9.30 | met |
-| Rollett K, 1 to 60 GHz, lowest | above 1 | 2.57 | 3.10 | 1.27 | 4.24 | 2.71 | 2.53 | met |
-| \|delta\|, 1 to 60 GHz, highest | below 1 | 0.913 | 0.906 | 0.906 | 0.920 | 0.917 | 0.910 | met |
-| K with every package, plane and vcc bus inductance doubled, lowest (own row) | above 1 | 4.23 | 4.51 | 3.28 | 5.65 | 5.51 | 3.31 | met |
-| \|delta\| with those inductances doubled, highest (own row) | below 1 | 0.906 | 0.897 | 0.898 | 0.914 | 0.909 | 0.903 | met |
-| S21 at 32 GHz (dB) | at least 15 | 22.96 | 22.06 | 23.68 | 21.10 | 21.14 | 23.95 | met |
-| spread of S21 at 32 GHz from tt (dB) | within 2 | | | | 1.86 | | | met |
-| replica loop phase margin, codes 0, 32, 63 (degrees) | at least 45 | 69.5 | 70.4 | 74.5 | 65.4 | 73.5 | 65.2 | met |
-| RF current against 8 times the replica, worst stage (%) | within 5 | 2.20 | 1.08 | 1.67 | 3.29 | 1.13 | 3.53 | met |
-| replica cascode collector-emitter, lowest (V) | at least 0.4 | 0.581 | 0.655 | 0.565 | 0.667 | 0.531 | 0.684 | met |
-| model against transistors, S21 at 32 GHz (dB) | at most 1 | 0.003 | 0.003 | 0.071 | 0.001 | 0.078 | 0.004 | met |
+| replica error (%) | at most 6 | 0.87 | 0.44 | 0.15 | 1.39 | 0.30 | 1.35 | met |
+| replica error, 4 mismatch seeds a corner (%) | at most 6 | 3.82 | 2.98 | 2.35 | 4.97 | | | met, worst seed of each locked corner |
+| power (mW) | at most 40 | 24.0 | | | | | | met |
+| gain of a 32 GHz tone (dB) | at least 15 | 25.25 | 24.50 | 24.74 | 23.67 | 23.56 | 25.66 | met |
+| S21 from 24 to 40 GHz, lowest (dB) | at least 15 | 18.02 | 17.49 | 18.65 | 17.24 | 17.44 | 18.30 | met |
+| noise figure from 24 to 40 GHz, highest (dB) | at most 6 | 3.79 | 3.57 | 5.57 | 2.63 | 5.66 | 2.51 | met |
+| S11 from 24 to 40 GHz, highest (dB) | at most -7 | -11.32 | -10.46 | -9.81 | -11.39 | -9.95 | -10.95 | met |
+| Rollett K, 1 to 60 GHz, lowest | above 1 | 115.6 | 114.3 | 69.4 | 194.7 | 112.0 | 132.1 | met |
+| \|delta\|, 1 to 60 GHz, highest | below 1 | 0.867 | 0.861 | 0.851 | 0.883 | 0.871 | 0.864 | met |
+| K over the parasitic sweep, 0.05 to 200 GHz, lowest (own row) | above 1 | 5.45 | 6.80 | 8.87 | 4.76 | 13.33 | 2.47 | met, every inductance at 2 times near 50 GHz |
+| \|delta\| over the parasitic sweep, highest (own row) | below 1 | 0.958 | 0.958 | 0.958 | 0.958 | 0.958 | 0.958 | met, at 0.05 GHz |
+| K with every inductance doubled, 1 to 60 GHz, lowest (own row) | above 1 | 5.45 | 6.80 | 8.87 | 4.76 | 13.33 | 2.47 | met |
+| \|delta\| with every inductance doubled, highest (own row) | below 1 | 0.870 | 0.868 | 0.856 | 0.885 | 0.875 | 0.867 | met |
+| S11 with the ports on the board, highest (dB, own row) | at most -7 | -10.50 | -9.62 | -8.93 | -11.01 | -9.03 | -11.03 | met |
+| K with the ports on the board, 0.05 to 200 GHz, lowest (own row) | above 1 | 133.8 | 132.5 | 74.1 | 98.9 | 124.7 | 94.1 | met |
+| kick decay, lowest of six kicks (own row) | at least 100 | 336 | 362 | 615 | 229 | 287 | 416 | met |
+| S21 at 32 GHz (dB) | at least 15 | 25.26 | 24.57 | 24.85 | 23.64 | 23.63 | 25.64 | met |
+| spread of S21 at 32 GHz from tt (dB) | within 2 | | | | 1.62 | 1.63 | | met |
+| replica loop phase margin, codes 0, 32, 63 (degrees) | at least 45 | 73.7 | 74.3 | 78.6 | 68.9 | 77.8 | 68.1 | met |
+| RF current against 8 times the replica, worst stage (%) | within 5 | 1.69 | 0.61 | 1.99 | 2.41 | 0.96 | 2.77 | met |
+| replica cascode collector-emitter, lowest (V) | at least 0.4 | 0.581 | 0.656 | 0.566 | 0.668 | 0.532 | 0.684 | met |
+| model against transistors, S21 at 32 GHz (dB) | at most 1 | 0.005 | 0.015 | 0.069 | 0.004 | 0.080 | 0.002 | met |
 | trim DAC bit-weight error, largest (LSB) | at most 0.5 | 0.026 | 0.036 | 0.028 | 0.029 | 0.028 | 0.029 | met |
 | failed checks of the logic bench | 0 | 0 | | | | | | met, Icarus |
 | unknown outputs after reset | 0 | 0 | | | | | | met, Icarus |
 | routing and DRC violations of the routed logic | 0 | 0 | | | | | | met, stock flow |
 | worst slack of the routed logic, slow / fast corner (ns) | at least 0 | 0.323 / 0.103 | | | | | | met, stock flow, 5% derate |
-| input P1dB at 32 GHz (dBm, stretch) | above -22 | -21.35 | | | | | | met, gates nothing |
+| input P1dB at 32 GHz (dBm, stretch) | above -22 | -24.36 | | | | | | missed, gates nothing |
 
-The margins are thin on three rows: the lowest S21 is 0.27 dB above its limit (slow_cold, at 24 GHz), the highest S11 0.24 dB below its limit (slow_hot, at 40 GHz) and the lowest K is 1.27 (slow_hot). The rows at 105 C and 1.575 V (slow_hot models) give a replica error of 1.28%, a lowest S21 of 16.35 dB and a replica cascode collector-emitter voltage of 0.488 V. A part calibrated at one end of the temperature range and run at the other, with its codes frozen (hold bench, ss at 1.425 V and ff at 1.575 V, both ways), keeps its replica within 1.63% of the target, a lowest S21 of at least 15.27 dB, and S21 at 32 GHz between 21.10 and 23.68 dB, within 1.86 dB of tt.
+The parasitic sweep runs the frozen S-parameter pass 17 times: the estimates as drawn, every inductance of the package and the RF level together at 0.5 and at 2 times, and each of seven groups (bumps, supply wires, plane, vcc bus with the feed leads, returns, emitter leads, straps with the signal leads) at 0.5 and 2 times in turn. The kick bench kicks 2 fC into each cascode base and each feed coil's cold end with the codes frozen, and compares the output's swing in the first 200 ps after the kick with that in the last 200 ps of 1 ns.
 
-The gain of the 32 GHz tone over the 16 mismatch samples lies between 20.06 and 24.39 dB, which includes the 10% area sigma that the kit gives every npn13G2 and that no replica loop can see. The drawn core passes its own configuration (`signoff run signoff/hbt_core.toml`): zero DRC errors and an LVS match on each of the three stage cells, and S21 at 32 GHz around the extracted stages with PTAT replica feeds of 22.89 dB (tt), 23.58 dB (slow_hot) and 21.06 dB (fast_cold). The search logic routes in the stock OpenROAD flow on sg13g2_stdcell to 266 cells in a core of 9435 um2. The flow's DRC deck also flags the global density rules over the block, which are left to the chip after its fill (design notes, Search logic layout). The four planted faults (an emitter coil entered tenfold, a DAC bit drawn at half its width, a replica drawn with two emitters, and stage 3 latching the comparator of stage 2) are each caught by their row.
+The input P1dB stretch figure is missed: the grounded feeds and the retune raised the gain at 32 GHz at tt by 2.3 dB ahead of an unchanged output stage, and P1dB at tt fell from -21.35 dBm (commit 3fd3101) to -24.36 dBm. The thinnest margins are the replica error of mismatch seed 4 at fast_cold (4.97% against 6%), the spread of S21 at 32 GHz (1.63 dB against 2 dB) and the noise figure at crossed_slow_hot (5.66 dB against 6 dB). At 105 C and 1.575 V with slow_hot models the replica error is 1.28%, the lowest S21 18.57 dB and the replica cascode collector-emitter voltage 0.489 V. A part calibrated at one end of the temperature range and run at the other, with its codes frozen (hold bench, ss at 1.425 V and ff at 1.575 V, both ways), keeps its replica within 1.63% of the target, a lowest S21 of at least 17.24 dB, and S21 at 32 GHz between 23.64 and 25.67 dB, within 1.62 dB of tt.
 
-Start-up and calibration from a supply ramp (vcc and vlogic rising with a 1 us time constant, iptat from zero), and with enable at the same time as iptat, were run on the schematic with the package model at the four locked corners outside CI (`make startup`, on the circuit of commit 3fd3101). Every run ended at codes 34 after 97 cycles. The design notes give the figures and the solver stall that a faster supply edge met at slow_cold in earlier runs.
+The gain of the 32 GHz tone over the 16 mismatch samples lies between 22.67 and 25.28 dB, which includes the 10% area sigma that the kit gives every npn13G2 and that no replica loop can see. The drawn core passes its own configuration (`signoff run signoff/hbt_core.toml`): zero DRC errors and an LVS match on each of the three stage cells, and S21 at 32 GHz around the extracted stages with PTAT replica feeds of 25.35 dB (tt), 24.96 dB (slow_hot) and 23.68 dB (fast_cold). The search logic routes in the stock OpenROAD flow on sg13g2_stdcell to 266 cells in a core of 9435 um2. The flow's DRC deck also flags the global density rules over the block, which are left to the chip after its fill (design notes, Search logic layout). The five planted faults (an emitter coil entered tenfold, a DAC bit drawn at half its width, a replica drawn with two emitters, stage 3 latching the comparator of stage 2, and match_out drawn without the decoupling of its feed coil) are each caught by their row.
+
+Start-up and calibration from a supply ramp (vcc and vlogic rising with a 1 us time constant, iptat from zero), and with enable at the same time as iptat, were run on the schematic with the package model at the four locked corners outside CI (`make startup`, on the circuit of commit 3fd3101, before the feeds, leads and cascode-base damping). Every run ended at codes 34 after 97 cycles. On the circuit of commit 98c105e the three cases were run again at tt only, and each ended at codes 34 after 97 cycles with a replica error of 0.88%. The design notes give the figures and the solver stall that a faster supply edge met at slow_cold in earlier runs.
 
 ![S21, S11 and noise figure at the six corners](doc/plots/rf_curves.png)
 
-The plot is written by `doc/plots/rf_curves.py` from the rf bench folders of the sign-off run on commit 3fd3101. The layout of the assembled core is drawn by `doc/plots/hbt_core_layout.py` from the built GDS (`make layout-plot`).
+![Rollett K over the parasitic sweep](doc/plots/stability_sweep.png)
+
+The plots are written by `doc/plots/rf_curves.py` and `doc/plots/stability_sweep.py` from the rf bench folders of the sign-off run on commit 98c105e. The layout of the assembled core is drawn by `doc/plots/hbt_core_layout.py` from the built GDS (`make layout-plot`).
 
 ![hbt_core layout](doc/plots/hbt_core_layout.png)
 
 ## Package and ground model
 
-The IP's ground is never node 0. Its ground pins are vss_in (two pins beside rf_in), vss1 to vss3 (two on each stage), vss_out (two beside rf_out) and vss (one under the bias blocks and the logic buffers). Inside the RF level the stage grounds are joined by the estimated inductance and resistance of the ground plane drawn under the core, and so are the pins beside rf_in and rf_out to the nearest stage. Every bench reaches the IP through `benches/package.spice`, the bench's model of the package: a flip-chip bump of 20 pH and 0.02 ohm from every ground pin to the board ground, and a wire of 0.5 nH and 0.2 ohm from each supply source to its pin. Each RF port of a bench is referenced at the ground pins beside it. The rows ground_margin_k and ground_margin_delta judge K and |delta| with every inductance of the package, the plane and the vcc bus doubled.
+The IP's ground is never node 0. Its ground pins are vss_in (two pins beside rf_in), vss1 to vss3 (two on each stage), vss_out (two beside rf_out) and vss (one under the bias blocks and the logic buffers). Inside the RF level the stage grounds are joined by the estimated inductance and resistance of the ground plane drawn under the core, and so are the pins beside rf_in and rf_out to the nearest stage. Every bench reaches the IP through `benches/package.spice`, the bench's model of the package: a flip-chip bump of 20 pH and 0.02 ohm from every ground pin to the board ground, and a wire of 0.5 nH and 0.2 ohm from each supply source to its pin. Each RF port of a bench is referenced at the ground pins beside it. A second port case puts both ports on the board, each behind a signal bump of 20 pH and 0.02 ohm (rows s11_board and k_board).
 
-Each stage has its own vcc pin with its decoupling beside it (9.6 pF behind 11 ohm of rppd), and a TopMetal2 bus joins the three. Each interstage and match_out carry 2 pF at the cold end of their feed coil.
+Stability does not rest on these estimates. K is not monotonic in them, so the rf bench sweeps them: every inductance of the package and the RF level at 0.5 and 2 times together, and each group at 0.5 and 2 times in turn, from 0.05 to 200 GHz (rows stability_sweep_k and stability_sweep_delta). The pass with everything doubled also gives the rows ground_margin_k and ground_margin_delta from 1 to 60 GHz.
+
+Each stage has its own vcc pin with its decoupling beside it (9.6 pF behind 11 ohm of rppd), and a TopMetal2 bus joins the three. The cold end of each feed coil (interstage, interstage2, match_out) is held at its own network's ground by 10 pF behind 1 ohm and is fed from its stage's vcc pad through 3 ohm and a drawn feed lead. Each cascode-base bypass returns through a damping rsil (2 ohm in stage 1, 13 ohm in stages 2 and 3), which keeps the cascode from turning negatively resistive above 100 GHz.
 
 ## Set-up
 
@@ -94,8 +105,8 @@ It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivl
 | `rtl/` | the calibration search cal_sar, its self-checking testbench and its reset test |
 | `flow/` | the stock OpenROAD flow for cal_sar: its configuration, SDC, hooks and `run.sh` |
 | `model/` | the real-number SystemVerilog model of the bias chain and the RF path, its fitted parameters at tt, its check top and its records |
-| `benches/` | sign-off benches (cal, rf, p1db, hold, loop, model, logic, flow and their decks), the package model, the start-up passes and block testbenches |
-| `luaten/` | tone, S-parameter and noise-figure reduction, calibration pass handling, the model fit and the flow report reader |
+| `benches/` | sign-off benches (cal, rf with its parasitic sweep and board port case, kick, p1db, hold, loop, model, logic, flow and their decks), the package model, the start-up passes and block testbenches |
+| `luaten/` | tone, S-parameter, stability-sweep and noise-figure reduction, the kick decay, calibration pass handling, the model fit and the flow report reader |
 | `tests/` | pytest tests, test cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | the datasheet, the design review, the design notes and the plots with their scripts |
@@ -125,4 +136,4 @@ The calibration bench runs in two passes. The first is the whole circuit on tran
 
 ## Run time
 
-In the whole sign-off run on commit 3fd3101, one calibration pass (the whole circuit on transistors with the logic co-simulated, 121 cycles after enable) took 2 min 2 s at tt with the extracted stage cells, beside other passes on 8 cores, and the frozen 2 ns tone pass 45 s. The model bench took 25 s at tt, the logic bench 7 s and the flow bench 1 min 53 s of wall time. In that `.ci/run` the spec check of `signoff/luaten.toml` took 16 min 17 s and its three faults 2 min 22 s, and `signoff/hbt_core.toml` took 50 s. The whole of `.ci/run` in a fresh clone with an empty HOME, from the Python package install to the printed open items, took 19 min 39 s on 8 cores and 107 CPU minutes, inside the 30 minutes that CI aims at.
+In the whole sign-off run on commit 98c105e, the rf bench took about 1 min 50 s at tt beside other passes on 8 cores: about 80 s for its calibration pass, 25 s for the 17 passes of the parasitic sweep and 2 s for the board port case, read from the times of its run folder's files. The kick bench took about 2 min 26 s at tt, 70 s of it for its six 1.2 ns transients. In that `.ci/run` the spec check of `signoff/luaten.toml` took 13 min 6 s and its four faults 7 min 58 s. The whole of `.ci/run` in a fresh clone with an empty HOME, from the Python package install to the printed open items, took 21 min 55 s on 8 cores and 120 CPU minutes (119 user, 1 system), inside the 30 minutes that CI aims at.
