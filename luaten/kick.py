@@ -29,5 +29,4 @@ def decay_ratio(time, output, kick_at, window=WINDOW, record=RECORD):
 
 
 def read_kick(path):
-    time, output = tone.read_columns(path, 2)
-    return time, output
+    return tone.read_columns(path, 2)

@@ -89,11 +89,8 @@ def delta(network):
 
 
 def stability_figures(network, stability=(1e9, 60e9)):
-    f = network.f
-    return {
-        "k_min": float(in_band(f, network.stability, *stability).min()),
-        "delta_max": float(in_band(f, delta(network), *stability).max()),
-    }
+    extremes = stability_extremes(network, stability)
+    return {"k_min": extremes["k_min"], "delta_max": extremes["delta_max"]}
 
 
 def stability_extremes(network, span):
@@ -116,7 +113,7 @@ SWEEP_SPAN = (50e6, 200e9)
 
 
 def sweep_cases():
-    """Name and file stem of each pass of the parasitic sweep, as the rf deck writes them."""
+    """Name and file stem of each pass of the parasitic sweep, as benches/sweep_pass.sp writes them."""
     cases = [("nominal", "sweep_nominal")]
     for scale in SWEEP_SCALES:
         for factor, word in SWEEP_FACTORS.items():
