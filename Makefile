@@ -4,7 +4,7 @@ STAGES := hbt_stage1 hbt_stage2 hbt_stage3
 CELLS := $(STAGES) match_in interstage interstage2 match_out bias_ref bias_dac strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout layout-plot venv test check tt blocks startup flow model-params records frozen-points records-plot logic-sweep clean
+.PHONY: all netlist rtl layout layout-plot venv test check tt blocks startup flow linearity model-params records frozen-points records-plot logic-sweep clean
 
 all: netlist rtl layout
 
@@ -139,6 +139,26 @@ startup: venv
 # the search logic through the stock flow, outside CI and sign-off; every run starts afresh
 flow:
 	flow/run.sh build/flow
+
+# input P1dB and two-tone IIP3 at 32 GHz on transistors with the codes frozen, outside CI: the
+# linearity bench at the corners of the model's linearity law and at fast_cold, which checks that law,
+# all four at once, on a thread each; then the law fitted to them
+LINEARITY_FIT := slow_cold tt slow_hot
+LINEARITY_CHECK := fast_cold
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+linearity: all venv
+	@mkdir -p build/linearity
+	@pids=""; for corner in $(LINEARITY_FIT) $(LINEARITY_CHECK); do \
+	  rm -rf build/linearity/$$corner; \
+	  signoff sim signoff/luaten.toml linearity --corner $$corner --out build/linearity/$$corner \
+	    > build/linearity/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	if [ $$status -ne 0 ]; then tail -n 5 build/linearity/*.log; exit 1; fi
+	$(PYTHON) benches/linearity_law.py build/linearity $(subst $(space),$(comma),$(LINEARITY_FIT)) \
+	  $(subst $(space),$(comma),$(LINEARITY_CHECK)) | tee build/linearity/law.txt
 
 # fitted model parameters of one corner, from the model bench
 MODEL_RUN := build/signoff/luaten.sim.model/spec/model

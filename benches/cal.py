@@ -17,7 +17,7 @@ def main():
 
     lines = [f".param celsius={corner['temp']}", f".param amplitude={tone.incident_volts(SOURCE_DBM):.6g}"]
     figures = sim.run(sim.deck("tone_pass.sp", folder, "tone_pass.sp", lines))
-    time, source, output = tone.read_columns(folder / "tone.txt", 3)
+    time, source, output, _ = tone.read_columns(folder / "tone.txt", 4)
 
     results = calibration.frozen_figures(first, figures)
     results["cycles"] = first["cycles"]

@@ -1,5 +1,4 @@
 import csv
-import importlib.util
 import os
 import pathlib
 import sys
@@ -7,12 +6,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from luaten import model, sim  # noqa: E402
-
-# the model bench's own code sets and deck, loaded from its file because benches/ is no package
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-model_bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(model_bench)
+from luaten import frozen, model, sim  # noqa: E402
 
 CODES = (34, 34, 34)
 TEMPERATURES = (-40.0, -6.5, 27.0, 66.0, 105.0)
@@ -30,7 +24,7 @@ def main():
     netlists = (source / "header.spice", source / "cells.spice")
     rows = []
     for celsius in TEMPERATURES:
-        point, = model_bench.simulate(output, netlists, f"frozen_{celsius:g}", celsius, [(CODES, True)])
+        point, = frozen.simulate(output, netlists, f"frozen_{celsius:g}", celsius, [(CODES, True)])
         rows.append({"celsius": celsius, "s21_32g_db": float(point["s21_db"][model.FREQUENCIES_GHZ.index(32)])})
     with open(output / "frozen.csv", "w", newline="") as table:
         writer = csv.DictWriter(table, fieldnames=list(rows[0]))

@@ -39,6 +39,19 @@ let replica3_vce = v(xana.xlna.xstage3.rep) - v(xana.xlna.xstage3.repe)
 let rf1_vce = v(xana.xlna.xstage1.mid) - v(xana.xlna.e1)
 let rf2_vce = v(xana.xlna.xstage2.mid) - v(xana.xlna.e2)
 let rf3_vce = v(xana.xlna.xstage3.mid) - v(xana.xlna.e3)
+* collector-base of each common-emitter and common-base device, positive when reverse-biased
+let rf1_vcb = v(xana.xlna.xstage1.mid) - v(xana.xlna.b1)
+let rf2_vcb = v(xana.xlna.xstage2.mid) - v(xana.xlna.b2)
+let rf3_vcb = v(xana.xlna.xstage3.mid) - v(xana.xlna.b3)
+let cascode1_vce = v(xana.xlna.c1) - v(xana.xlna.xstage1.mid)
+let cascode2_vce = v(xana.xlna.c2) - v(xana.xlna.xstage2.mid)
+let cascode3_vce = v(xana.xlna.c3) - v(xana.xlna.xstage3.mid)
+let cascode1_vcb = v(xana.xlna.c1) - v(xana.xlna.xstage1.cas)
+let cascode2_vcb = v(xana.xlna.c2) - v(xana.xlna.xstage2.cas)
+let cascode3_vcb = v(xana.xlna.c3) - v(xana.xlna.xstage3.cas)
+let cascode1_ic = @q.xana.xlna.xstage1.xqcb.qnpn13g2[ic]
+let cascode2_ic = @q.xana.xlna.xstage2.xqcb.qnpn13g2[ic]
+let cascode3_ic = @q.xana.xlna.xstage3.xqcb.qnpn13g2[ic]
 
 * port 1 driven, then port 2
 ac lin 119 1g 60g
@@ -69,6 +82,8 @@ setplot op1
 print replica1_op replica2_op replica3_op rf1_op rf2_op rf3_op
 print replica_cascode1_vce replica_cascode2_vce replica_cascode3_vce
 print replica1_vce replica2_vce replica3_vce rf1_vce rf2_vce rf3_vce
+print rf1_vcb rf2_vcb rf3_vcb cascode1_vce cascode2_vce cascode3_vce
+print cascode1_vcb cascode2_vcb cascode3_vcb cascode1_ic cascode2_ic cascode3_ic
 .endc
 
 .end

@@ -32,14 +32,16 @@ let replica1_vce = v(xana.xlna.xstage1.rep) - v(xana.xlna.xstage1.repe)
 let replica2_vce = v(xana.xlna.xstage2.rep) - v(xana.xlna.xstage2.repe)
 let replica3_vce = v(xana.xlna.xstage3.rep) - v(xana.xlna.xstage3.repe)
 
-save v(rf_src) v(vss_in) v(rf_out) v(vss_out)
+save v(rf_src) v(vss_in) v(rf_out) v(vss_out) v(xana.xlna.c3) v(xana.xlna.xstage3.cas)
 tran 0.5p 2n 0 0.5p
-linearize v(rf_src) v(vss_in) v(rf_out) v(vss_out)
+linearize v(rf_src) v(vss_in) v(rf_out) v(vss_out) v(xana.xlna.c3) v(xana.xlna.xstage3.cas)
 let source = v(rf_src) - v(vss_in)
 let output = v(rf_out) - v(vss_out)
+* collector-base of the output cascode device, positive when reverse-biased
+let output_cb_vcb = v(xana.xlna.c3) - v(xana.xlna.xstage3.cas)
 set wr_singlescale
 set wr_vecnames
-wrdata tone.txt source output
+wrdata tone.txt source output output_cb_vcb
 
 * operating points printed last, so that no solver note from the transient
 * lands inside a buffered line of the log

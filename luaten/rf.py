@@ -158,8 +158,25 @@ def figures(network, noise_frequency, noise_db, band=(24e9, 40e9), stability=(1e
         "s21_min_db": float(in_band(f, s21_db, *band).min()),
         "s21_max_db": float(in_band(f, s21_db, *band).max()),
         "s11_max_db": float(in_band(f, s11_db, *band).max()),
+        "s22_max_db": float(in_band(f, network.s_db[:, 1, 1], *band).max()),
         "nf_max_db": float(in_band(noise_frequency, noise_db, *band).max()),
         **stability_figures(network, stability),
         "s21_32g_db": at(f, s21_db, tone),
         "nf_32g_db": at(noise_frequency, noise_db, tone),
     }
+
+
+STAGES = (1, 2, 3)
+DEVICE_TERMS = ("rf{}_op", "rf{}_vce", "rf{}_vcb", "cascode{}_ic", "cascode{}_vce", "cascode{}_vcb")
+
+
+def operating_points(figures):
+    """Collector current, collector-emitter and collector-base voltage of every common-emitter (rf) and
+    common-base (cascode) device, and the collector-base of the output cascode device."""
+    names = [term.format(stage) for stage in STAGES for term in DEVICE_TERMS]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ValueError(f"the rf pass printed no {', '.join(missing)}")
+    points = {name: figures[name] for name in names}
+    points["output_cb_vcb_min"] = figures["cascode3_vcb"]
+    return points

@@ -83,6 +83,19 @@ def test_worst_gain_and_match_in_both_orders(rising):
     assert figures["s21_min_db"] == pytest.approx(20 * np.log10(10 * ramp[band].min()))
     assert figures["s11_max_db"] == pytest.approx(20 * np.log10(ramp[band].max() / 2))
     assert figures["nf_max_db"] == pytest.approx(3 + ramp[band].max())
+    assert figures["s22_max_db"] < -100
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_worst_output_match_in_both_orders(rising):
+    count = 119
+    ramp = np.linspace(0.2, 0.6, count)
+    if not rising:
+        ramp = ramp[::-1]
+    frequency = np.linspace(1e9, 60e9, count)
+    band = (frequency >= 24e9) & (frequency <= 40e9)
+    figures = rf.figures(network(np.full(count, 5.0), s22=ramp), frequency, np.zeros(count))
+    assert figures["s22_max_db"] == pytest.approx(20 * np.log10(ramp[band].max()))
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -212,3 +225,26 @@ def test_board_figures_known_answer():
     assert figures["s11_board_max_db"] == pytest.approx(20 * np.log10(0.4))
     assert figures["k_board_min"] == pytest.approx(rollett(0.4, 0.2, 0.02, 4.0))
     assert figures["delta_board_max"] == pytest.approx(abs(0.08 - 0.08))
+
+
+def device_figures(output_vcb):
+    figures = {}
+    for stage in rf.STAGES:
+        for index, term in enumerate(rf.DEVICE_TERMS):
+            figures[term.format(stage)] = stage + index / 10
+    figures["cascode3_vcb"] = output_vcb
+    return figures
+
+
+def test_operating_points_name_every_device_and_the_output_cascode():
+    points = rf.operating_points(device_figures(-0.012))
+    assert len(points) == 3 * len(rf.DEVICE_TERMS) + 1
+    assert points["output_cb_vcb_min"] == -0.012
+    assert points["rf2_vce"] == pytest.approx(2.1)
+
+
+def test_operating_points_with_a_device_missing_fail():
+    figures = device_figures(0.3)
+    del figures["cascode2_vce"]
+    with pytest.raises(ValueError, match="cascode2_vce"):
+        rf.operating_points(figures)

@@ -46,7 +46,7 @@ def test_only_the_last_periods_count():
 
 def test_short_record_fails():
     time = record(0.2e-9)
-    with pytest.raises(ValueError, match="periods"):
+    with pytest.raises(ValueError, match="less than"):
         tone.amplitude(time, np.sin(2 * np.pi * TONE * time), TONE, 16)
 
 
@@ -102,3 +102,49 @@ def test_compression_point_needs_rising_powers():
 def test_incident_wave_of_a_source():
     assert tone.incident_volts(-40) == pytest.approx(3.1623e-3, rel=1e-4)
     assert tone.incident_volts(0) == pytest.approx(0.31623, rel=1e-4)
+
+
+TONES = (32.0e9, 32.1e9)
+PRODUCTS = (31.9e9, 32.2e9)
+SPAN = 10e-9
+
+
+def two_tone_record(levels, settle=1.5e-9):
+    """Two tones and their third-order products at the given peak amplitudes, after a settling start."""
+    time = np.arange(0, settle + SPAN + STEP / 2, STEP)
+    signal = sum(level * np.cos(2 * np.pi * frequency * time + phase)
+                 for level, frequency, phase in zip(levels, TONES + PRODUCTS, (0.1, 0.9, 2.0, -1.3)))
+    return time, signal + 0.05
+
+
+def test_two_tones_and_products_are_told_apart():
+    time, signal = two_tone_record((0.2, 0.19, 2e-4, 3e-4))
+    found = tone.amplitudes(time, signal, TONES + PRODUCTS, SPAN)
+    assert found == pytest.approx([0.2, 0.19, 2e-4, 3e-4], rel=1e-6)
+
+
+def test_a_second_harmonic_leaks_little_into_the_products():
+    time, signal = two_tone_record((0.2, 0.2, 0, 0))
+    signal = signal + 0.02 * np.cos(2 * np.pi * 2 * TONES[0] * time)
+    assert max(tone.amplitudes(time, signal, PRODUCTS, SPAN)) < 1e-5
+
+
+def test_a_component_off_the_half_period_grid_fails():
+    time, signal = two_tone_record((0.2, 0.2, 0, 0))
+    with pytest.raises(ValueError, match="whole number of periods"):
+        tone.amplitudes(time, signal, (32.02e9,), SPAN)
+
+
+def test_power_of_a_known_sine():
+    assert tone.power_dbm(np.sqrt(2 * 50 * 1e-3)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_intercept_of_a_memoryless_cubic():
+    # y = a x - b x^3 with two tones of amplitude v: IM3 at 3 b v^3 / 4, fundamentals at about a v
+    a, b, v = 10.0, 4.0, 2e-3
+    fundamental = tone.power_dbm(a * v)
+    product = tone.power_dbm(0.75 * b * v ** 3)
+    input_dbm = tone.power_dbm(v)
+    # the intercept's amplitude is sqrt(4 a / (3 b))
+    assert tone.intercept_dbm(input_dbm, fundamental, product) == pytest.approx(
+        tone.power_dbm(np.sqrt(4 * a / (3 * b))), abs=1e-9)
