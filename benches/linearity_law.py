@@ -6,7 +6,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from luaten import linearity, model, sim  # noqa: E402
 
 SHOWN = ("celsius", "code1", "code2", "code3", "output_stage_ma", "sweep_gain_m40", "ip1db_dbm",
-         "output_cb_vcb_low_at_p1db", "iip3_dbm", "iip3_m40", "im3_slope", "iip3_over_ip1db_db")
+         "output_cb_vcb_low_at_p1db", "iip3_dbm", "iip3_dbm_m40", "im3_slope", "iip3_over_ip1db_db")
 
 
 def read_record(folder, corner):
@@ -34,9 +34,8 @@ def main():
         print(",".join([corner, *(f"{record[name]:.4g}" for name in SHOWN),
                         f"{derived['op1db_dbm']:.4g}", f"{derived['oip3_dbm']:.4g}"]))
     law = linearity.fit_law([records[corner] for corner in fit], model.NOMINAL_MA)
-    print(f"law fitted at {', '.join(fit)}: a value at {model.NOMINAL_MA:g} mA, a slope against 20 log10 of the "
-          f"output stage current over {model.NOMINAL_MA:g} mA and a term in the temperature from "
-          f"{model.REFERENCE_CELSIUS:g} C")
+    print(f"law fitted at {', '.join(fit)}: 20 log10 of the output stage current over {model.NOMINAL_MA:g} mA "
+          f"and a quadratic in the temperature from {model.REFERENCE_CELSIUS:g} C")
     for figure, terms in law.items():
         print(f"{figure}: " + ", ".join(f"{name} {terms[name]:.5g}" for name in (*linearity.LAW_TERMS, "rms_db")))
     for corner in check:

@@ -181,6 +181,17 @@ After the core was drawn, a fresh clone's sign-off run was read together with th
      - Each stage cell has its own vcc pin with its decoupling beside it. A TopMetal2 bus joins the three pins, and its estimated resistance and inductance from the IP's vcc pin to each stage are in the RF level.
      - rows rollett_k, delta, ground_margin_k and ground_margin_delta.
 
+   * - D4
+     - Under the kit's HBT area mismatch, a 10% sigma for every npn13G2 instance whatever its Nx, the RF current against 8 times the replica was off by -24% to +18% over seeds 1 to 12 at slow_cold, while the replica error read at most 3.06%. The row rf_to_replica was reported as met from the nominal corners alone. The gain at 32 GHz over the same seeds stayed within -0.8 and +0.4 dB of the nominal run, and no bench showed it.
+     - moderate
+     - The cal bench prints the RF current against its replica and the gain at 32 GHz for each mismatch seed. The RF current error of the seeds is a stretch row, because no replica loop can see an area error of the RF device against its replica, and the datasheet says that the loop calibrates the replica, not the RF current. Splitting the RF device into eight unit instances was tried on the extracted netlist and cut the ratio's sigma from about 11% to 6 to 8%. It is not drawn, because the eight cells triple the width of the RF pair (design notes, section RF current under mismatch).
+     - own stretch row rf_to_replica_seeds, own rows gain_32g_seeds_lowest and gain_32g_seeds_highest, and the goal seeds_gain_32g_spread_db of at most 3 dB (cal bench, four seeds at the four locked corners).
+   * - D5
+     - The output cascode's base sat at vcc, so its collector-base was about 0 V at slow_cold and slightly forward at slow_hot before any swing. The input P1dB was measured at tt only, the model's IIP3 was the input P1dB plus 9.64 dB by assumption, and S22 was printed nowhere.
+     - moderate
+     - ``make linearity`` runs the input P1dB and a two-tone IIP3 (32 and 32.1 GHz) on transistors with frozen codes at slow_cold, tt, slow_hot and fast_cold. The model's law is fitted to the first three and checked against fast_cold. The rf bench prints S22 and the operating point of every common-emitter and common-base device. The output stage's headroom is not met. On a 1.425 V supply the two collector-base voltages of a cascode add up to about -0.4 V at -40 C, and lowering the cascode base compressed the stage sooner. A common-emitter output stage would put about 1.4 V on the RF device, so the device heats past its replica and nears the card's 1.6 V collector-emitter limit before any swing (design notes, section Output stage headroom).
+     - own row output_cb_vcb, listed on ``signoff/pending`` with its three attempts; own stretch row s22; the records of ``make linearity`` in the design notes.
+
 Review of the ground model
 --------------------------
 

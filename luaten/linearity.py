@@ -54,7 +54,7 @@ def two_tone(folder, corner, power_dbm):
     }
 
 
-LAW_TERMS = ("nominal_dbm", "slope", "tc_db_per_k")
+LAW_TERMS = ("nominal_dbm", "tc1_db_per_k", "tc2_db_per_k2")
 
 
 def output_figures(record):
@@ -63,31 +63,36 @@ def output_figures(record):
     return {"op1db_dbm": record["ip1db_dbm"] + gain - 1.0, "oip3_dbm": record["iip3_dbm"] + gain}
 
 
-def law_columns(currents_ma, celsius, nominal_ma):
-    """Columns of the linearity law: a constant, 20 log10 of the output stage current over nominal_ma, and the
-    temperature from model.REFERENCE_CELSIUS."""
+def current_term_db(currents_ma, nominal_ma):
+    """The output stage's share of the law: a class-A output whose power goes as the square of its current."""
     currents_ma = np.asarray(currents_ma, float)
     if np.any(currents_ma <= 0):
         raise ValueError("an output stage current is not positive")
+    return 20 * np.log10(currents_ma / nominal_ma)
+
+
+def temperature_columns(celsius):
     offsets = np.asarray(celsius, float) - model.REFERENCE_CELSIUS
-    return [np.ones(currents_ma.size), 20 * np.log10(currents_ma / nominal_ma), offsets]
+    return [np.ones(offsets.size), offsets, offsets ** 2]
 
 
 def fit_law(records, nominal_ma):
-    """Output P1dB and output intercept against the output stage current and the temperature, each with its
-    rms residual in dB (zero when three records fix the three terms)."""
+    """Output P1dB and output intercept, each as 20 log10 of the output stage current over nominal_ma plus a
+    quadratic in the temperature from model.REFERENCE_CELSIUS, with the rms residual of each fit in dB (zero
+    when three records fix the three terms)."""
     if len(records) < len(LAW_TERMS):
         raise ValueError(f"the law needs records at {len(LAW_TERMS)} corners or more")
-    columns = law_columns([record["output_stage_ma"] for record in records],
-                          [record["celsius"] for record in records], nominal_ma)
+    currents = current_term_db([record["output_stage_ma"] for record in records], nominal_ma)
+    columns = temperature_columns([record["celsius"] for record in records])
     law = {}
     for figure in ("op1db_dbm", "oip3_dbm"):
-        values = [output_figures(record)[figure] for record in records]
+        values = np.array([output_figures(record)[figure] for record in records]) - currents
         terms, rms = model.least_squares(columns, values, LAW_TERMS)
         law[figure] = {**terms, "rms_db": rms}
     return law
 
 
 def law_value(terms, current_ma, celsius, nominal_ma):
-    columns = law_columns([current_ma], [celsius], nominal_ma)
-    return float(sum(terms[name] * column[0] for name, column in zip(LAW_TERMS, columns)))
+    columns = temperature_columns([celsius])
+    return float(current_term_db([current_ma], nominal_ma)[0]
+                 + sum(terms[name] * column[0] for name, column in zip(LAW_TERMS, columns)))

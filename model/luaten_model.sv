@@ -150,28 +150,39 @@ endpackage
 package luaten_linearity_law;
     import luaten_bias_law::*, luaten_rf_law::*;
 
-    // anchor: the p1db bench at tt in the sign-off run on commit 98c105e, -24.36 dBm input P1dB
-    // at a small-signal gain of 25.25 dB, with the codes its calibration found (34 on every stage)
-    localparam real ANCHOR_IP1DB_DBM = -24.36;
-    localparam real ANCHOR_GAIN_DB = 25.25;
-    localparam logic [5:0] ANCHOR_CODE = 6'd34;
-    localparam real ANCHOR_CELSIUS = 27.0;
+    // the output P1dB and the output intercept go as the square of the output stage current, as for a
+    // class-A output, times a quadratic in the temperature from 27 C that carries the headroom of the
+    // cascode. Fitted by benches/linearity_law.py to the records of make linearity on commit 55daa1d
+    // (input P1dB and two-tone IIP3 on transistors, codes frozen at 34, extracted stage cells) at
+    // slow_cold, tt and slow_hot, which fix the three terms. The law has no supply term: at fast_cold
+    // (1.575 V) the transistors' output P1dB is 5.5 dB and their output intercept 2.2 dB above it.
+    localparam real OP1DB_NOMINAL_DBM = -0.2392;
+    localparam real OP1DB_TC1_DB_PER_K = -0.010163;
+    localparam real OP1DB_TC2_DB_PER_K2 = -4.1256e-4;
+    localparam real OIP3_NOMINAL_DBM = 8.2378;
+    localparam real OIP3_TC1_DB_PER_K = -0.021646;
+    localparam real OIP3_TC2_DB_PER_K2 = -4.6521e-4;
 
-    // a memoryless cubic puts the input intercept 9.64 dB above the input P1dB
-    localparam real IIP3_OVER_IP1DB_DB = 9.64;
-
-    // the output stage limits first, so the output P1dB follows the square of its current
-    function automatic real op1db_dbm(input real i3_ma);
-        return ANCHOR_IP1DB_DBM + ANCHOR_GAIN_DB - 1.0
-             + 20.0 * $log10(i3_ma / rf_ma(ANCHOR_CODE, ANCHOR_CELSIUS));
+    function automatic real output_law_dbm(input real nominal_dbm, tc1, tc2, i3_ma, celsius);
+        return nominal_dbm + 20.0 * $log10(i3_ma / NOMINAL_MA) + tc1 * (celsius - 27.0) + tc2 * (celsius - 27.0) ** 2;
     endfunction
 
+    function automatic real op1db_dbm(input real i3_ma, celsius);
+        return output_law_dbm(OP1DB_NOMINAL_DBM, OP1DB_TC1_DB_PER_K, OP1DB_TC2_DB_PER_K2, i3_ma, celsius);
+    endfunction
+
+    function automatic real oip3_dbm(input real i3_ma, celsius);
+        return output_law_dbm(OIP3_NOMINAL_DBM, OIP3_TC1_DB_PER_K, OIP3_TC2_DB_PER_K2, i3_ma, celsius);
+    endfunction
+
+    // input figures: the output P1dB less the gain, which is 1 dB compressed there, and the output
+    // intercept less the small-signal gain
     function automatic real ip1db_dbm(input logic [5:0] code1, code2, code3, input real celsius);
-        return op1db_dbm(rf_ma(code3, celsius)) - s21_at_codes_db(32.0, code1, code2, code3, celsius) + 1.0;
+        return op1db_dbm(rf_ma(code3, celsius), celsius) - s21_at_codes_db(32.0, code1, code2, code3, celsius) + 1.0;
     endfunction
 
     function automatic real iip3_dbm(input logic [5:0] code1, code2, code3, input real celsius);
-        return ip1db_dbm(code1, code2, code3, celsius) + IIP3_OVER_IP1DB_DB;
+        return oip3_dbm(rf_ma(code3, celsius), celsius) - s21_at_codes_db(32.0, code1, code2, code3, celsius);
     endfunction
 
 endpackage
