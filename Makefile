@@ -4,7 +4,7 @@ STAGES := hbt_stage1 hbt_stage2 hbt_stage3
 CELLS := $(STAGES) match_in interstage interstage2 match_out bias_ref bias_dac strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout layout-plot venv test check tt blocks startup flow linearity model-params records frozen-points records-plot logic-sweep clean
+.PHONY: all netlist rtl layout layout-plot venv test check tt blocks startup flow linearity linearity-plot model-params records frozen-points records-plot logic-sweep clean
 
 all: netlist rtl layout
 
@@ -159,6 +159,9 @@ linearity: all venv
 	if [ $$status -ne 0 ]; then tail -n 5 build/linearity/*.log; exit 1; fi
 	$(PYTHON) benches/linearity_law.py build/linearity $(subst $(space),$(comma),$(LINEARITY_FIT)) \
 	  $(subst $(space),$(comma),$(LINEARITY_CHECK)) | tee build/linearity/law.txt
+
+linearity-plot:
+	$(PYTHON) doc/plots/linearity.py build/linearity
 
 # fitted model parameters of one corner, from the model bench
 MODEL_RUN := build/signoff/luaten.sim.model/spec/model

@@ -169,7 +169,7 @@ Enable falling before done returns the codes to mid-scale, and the next rising e
 Electrical characteristics
 --------------------------
 
-Every figure below is from the whole sign-off run of ``.ci/run`` on commit 98c105e (``signoff run signoff/luaten.toml``, SIGNOFF PASS). Each row is judged at every corner where it has a figure. The calibration rows come from the whole circuit on transistors with cal_sar co-simulated, and the RF rows from the S-parameter and noise pass with the codes that its own calibration found. In both, the three stage cells are their layouts extracted with wire resistance, with the straps, emitter path, plane, returns and vcc bus that extraction leaves out estimated from the drawing and every lead of the RF path's floorplan estimated from its length, width and layer, every other block is simulated from its schematic, and the package model of the section above is in place. The model rows compare the fitted model with the same circuit.
+Every figure below is from the whole sign-off run of ``.ci/run`` on commit dda10b8 (``signoff run signoff/luaten.toml``, SIGNOFF OPEN, with the own row output_cb_vcb as its one open item). Its circuit is that of commit 98c105e, and every figure that the two runs share is the same. Each row is judged at every corner where it has a figure. The calibration rows come from the whole circuit on transistors with cal_sar co-simulated, and the RF rows from the S-parameter and noise pass with the codes that its own calibration found. In both, the three stage cells are their layouts extracted with wire resistance, with the straps, emitter path, plane, returns and vcc bus that extraction leaves out estimated from the drawing and every lead of the RF path's floorplan estimated from its length, width and layer, every other block is simulated from its schematic, and the package model of the section above is in place. The model rows compare the fitted model with the same circuit.
 
 .. list-table:: Sign-off figures at every corner
    :header-rows: 1
@@ -334,6 +334,22 @@ Every figure below is from the whole sign-off run of ``.ci/run`` on commit 98c10
      - 2.41
      - 0.96
      - 2.77
+   * - Output cascode collector-base (V, unmet)
+     - at least 0.38
+     - -0.011
+     - -0.007
+     - -0.004
+     - -0.009
+     - -0.004
+     - -0.011
+   * - S22 from 24 to 40 GHz, highest (dB, stretch)
+     - at most -10
+     - -5.63
+     - -5.54
+     - -4.81
+     - -6.57
+     - -5.73
+     - -5.60
    * - Replica cascode VCE, lowest (V)
      - at least 0.4
      - 0.581
@@ -383,7 +399,7 @@ The parasitic sweep runs the frozen S-parameter pass from 0.05 to 200 GHz with t
 Mismatch
 --------
 
-The cal bench runs four fixed-seed mismatch samples at each locked corner, with every device drawn from the kit's mismatch models, HBTs included (sign-off run on commit 98c105e). The kit gives every npn13G2 a 10% area sigma, which no replica loop can see, so the gain spreads more than the replica error.
+The loop calibrates the replica, not the RF current. Each stage's search trims its DAC until the replica carries its PTAT target, and the RF device follows the replica through the shared base line at eight times its area. The kit gives every npn13G2 instance its own area draw with a 10% sigma, whatever its Nx. The RF device (one instance of Nx=8) and its replica (one of Nx=1) therefore carry independent errors, which no replica loop can see. The cal bench runs four fixed-seed mismatch samples at each locked corner, with every device drawn from the kit's mismatch models, HBTs included (sign-off run on commit dda10b8).
 
 .. list-table:: Mismatch samples 1 to 4, whole circuit on transistors, extracted stage cells
    :header-rows: 1
@@ -391,25 +407,78 @@ The cal bench runs four fixed-seed mismatch samples at each locked corner, with 
    * - Corner
      - Gain of a 32 GHz tone
      - Replica error after calibration
+     - RF current against 8 times the replica, stages 1, 2, 3
+     - Worst RF current error of a sample
    * - tt
      - 24.22 to 25.28 dB
      - 0.81 to 3.82%
+     - 0.81 to 1.10, 0.90 to 1.00, 0.82 to 1.19
+     - 8.0 to 19.2%
    * - slow_cold
      - 23.46 to 24.49 dB
      - 1.50 to 2.98%
+     - 0.79 to 1.10, 0.88 to 0.98, 0.81 to 1.18
+     - 9.2 to 20.6%
    * - slow_hot
      - 23.99 to 24.67 dB
      - 0.76 to 2.35%
+     - 0.85 to 1.08, 0.92 to 1.01, 0.86 to 1.14
+     - 6.6 to 15.1%
    * - fast_cold
      - 22.67 to 23.86 dB
      - 0.66 to 4.97%
+     - 0.79 to 1.13, 0.88 to 0.99, 0.80 to 1.23
+     - 8.6 to 22.6%
 
-Every sample meets the replica error limit of 6% and the gain limit of 15 dB.
+Every sample meets the replica error limit of 6% and the gain limit of 15 dB. The RF current of a sample is up to 22.6% away from eight times its replica (own stretch row rf_to_replica_seeds, at most 5%, missed, gating nothing). The gain moves less than the current, because the tank loads set most of it: the samples lie between 22.67 and 25.28 dB, at most 2.58 dB from the 25.25 dB of the same bench at tt without mismatch (goal seeds_gain_32g_spread_db, at most 3 dB, met). The same seed draws alike at every corner, so the four samples are four draws seen at four corners. An RF device of eight unit instances would cut the current's sigma by about a quarter. It is not drawn (design notes, section RF current under mismatch).
+
+Linearity and output
+--------------------
+
+``make linearity`` runs the input P1dB and a two-tone IIP3 at 32 GHz into the 50 ohm output, on transistors with the codes that each corner's calibration finds frozen, with the extracted stage cells and the package model (design notes, section Linearity at three corners). The figures below are from its run on commit 55daa1d, whose circuit is that of the sign-off run. The two tones are at 32 and 32.1 GHz, and the IIP3 is read from the run at -46 dBm a tone, where the third-order products rise 2.8 to 3.2 dB for each dB of the tones.
+
+.. list-table:: Linearity at 32 GHz, make linearity on commit 55daa1d, codes 34
+   :header-rows: 1
+
+   * - Corner
+     - Gain at -40 dBm
+     - Input P1dB
+     - Output P1dB
+     - IIP3
+     - Output intercept
+   * - slow_cold (1.425 V, -40 C)
+     - 24.50 dB
+     - -27.22 dBm
+     - -3.72 dBm
+     - -19.21 dBm
+     - 5.29 dBm
+   * - tt (1.5 V, 27 C)
+     - 25.25 dB
+     - -24.36 dBm
+     - -0.11 dBm
+     - -16.88 dBm
+     - 8.37 dBm
+   * - slow_hot (1.425 V, 105 C)
+     - 24.74 dB
+     - -25.23 dBm
+     - -1.49 dBm
+     - -18.97 dBm
+     - 5.77 dBm
+   * - fast_cold (1.575 V, -40 C)
+     - 23.67 dB
+     - -20.56 dBm
+     - +2.11 dBm
+     - -15.92 dBm
+     - 7.75 dBm
+
+Compression follows the supply. The output stage is a cascode whose base sits at vcc, and on a 1.425 V supply the collector-base voltages of its two devices add up to about -0.4 V at -40 C. The cascode device's collector-base sits near 0 V at every corner before any swing (row output_cb_vcb, unmet), and at the input P1dB it is 0.26 V (slow_cold) to 0.50 V (fast_cold) forward. The design notes (section Output stage headroom) record why neither a lower cascode base nor a common-emitter output stage was taken. The stretch figure of the input P1dB (above -22 dBm at tt) is missed, and so are the design aims of -18 dBm at tt and -22 dBm at slow_cold.
+
+A mixer that follows sees S22 of -5.63 dB at 24 GHz at tt and -7.0 to -7.5 dB from 30 to 40 GHz. The highest S22 in band is -4.81 dB (slow_hot) to -6.57 dB (fast_cold) over the six corners (own stretch row s22, at most -10 dB, missed, gating nothing). match_out is a single section, and the design notes (section Output match) give what flattening it would cost in gain.
 
 Frozen codes over temperature
 -----------------------------
 
-The codes are frozen once done rises, and the bias keeps tracking temperature through iptat. The hold bench calibrates the whole circuit at one end of the temperature range, ties the codes and runs the replica operating point and the S-parameter pass at the other end, at slow and fast process with their own supplies (sign-off run on commit 98c105e, extracted stage cells). The search finds code 34 on every stage at both ends at either process.
+The codes are frozen once done rises, and the bias keeps tracking temperature through iptat. The hold bench calibrates the whole circuit at one end of the temperature range, ties the codes and runs the replica operating point and the S-parameter pass at the other end, at slow and fast process with their own supplies (sign-off run on commit dda10b8, extracted stage cells). The search finds code 34 on every stage at both ends at either process.
 
 .. list-table:: Codes frozen at one end of the range, run at the other
    :header-rows: 1
@@ -463,7 +532,7 @@ Real-number model
    * - S21 and NF at 24, 28, 32, 36 and 40 GHz
      - a constant, a coefficient a stage times ln(stage current / 4 mA), and a linear and a quadratic term in the temperature from 27 C
    * - input P1dB and IIP3 at 32 GHz
-     - output P1dB following the square of the stage 3 current, anchored on the p1db bench at tt and 27 C; IIP3 9.64 dB above the input P1dB
+     - output P1dB and output intercept as the square of the stage 3 current times a quadratic in temperature, fitted to make linearity at slow_cold, tt and slow_hot; no supply term
 
 .. list-table:: Fitted parameters at tt (model bench at tt, sign-off run on commit 98c105e)
    :header-rows: 1
@@ -491,7 +560,7 @@ Real-number model
 
 The parameters of the other corners are tabled in the design notes (section Real-number model). The model bench checks the model against the transistors at codes 22, 41 and 53 and at a temperature that the fit does not use, halfway between 27 C and its second fit temperature.
 
-.. list-table:: Model against transistors at the check point (sign-off run on commit 98c105e)
+.. list-table:: Model against transistors at the check point (sign-off run on commit dda10b8)
    :header-rows: 1
 
    * - Corner
@@ -536,7 +605,7 @@ The largest DAC bit-weight error from the same fits (row dac_dnl, at most 0.5 LS
 
    S21 at 32 GHz against temperature with the codes frozen, from the model (``make records-plot``) with the packages of tt, ss and ff, from the hold bench on transistors with the extracted stage cells, calibrated at the other end of the range (filled, sign-off run on commit 98c105e), and from the transistors with every code tied at 34 at five temperatures (open, ``make frozen-points`` on the circuit of commit 98c105e). The model stays within 0.06 dB of every transistor point.
 
-The records of the model (``make records`` on the circuit of commit 98c105e, with the packages that the model bench fits there and the linearity law anchored on its sign-off run) give the following at 32 GHz with the codes frozen at 34, which ``ideal_code`` keeps at both -40 and 105 C at every corner. The P1dB and IIP3 law has been compared with a transistor run only at its anchor (tt, 27 C).
+The records of the model give the following at 32 GHz with the codes frozen at 34, which ``ideal_code`` keeps at both -40 and 105 C at every corner. They come from ``make records`` on commit dda10b8, with the packages that the model bench fits on that circuit and the linearity law fitted to ``make linearity`` at slow_cold, tt and slow_hot (design notes, section Linearity at three corners).
 
 .. list-table:: Model records, codes frozen at 34
    :header-rows: 1
@@ -551,28 +620,28 @@ The records of the model (``make records`` on the circuit of commit 98c105e, wit
      - 24.48 / 25.88 dB
      - 17.45 / 18.64 dB
      - 2.25 / 3.50 dB
-     - -25.86 / -22.89 dBm
-     - -16.22 / -13.25 dBm
+     - -26.97 / -26.12 dBm
+     - -18.96 / -19.86 dBm
    * - slow_cold
      - 24.59 / 24.83 dB
      - 17.52 / 18.65 dB
      - 2.55 / 4.04 dB
-     - -25.95 / -21.87 dBm
-     - -16.31 / -12.23 dBm
+     - -27.22 / -25.27 dBm
+     - -19.21 / -19.01 dBm
    * - slow_hot
      - 24.58 / 24.84 dB
      - 17.51 / 18.65 dB
      - 2.55 / 4.04 dB
-     - -25.94 / -21.88 dBm
-     - -16.30 / -12.24 dBm
+     - -27.21 / -25.28 dBm
+     - -19.20 / -19.02 dBm
    * - fast_cold
      - 23.66 / 25.65 dB
      - 17.25 / 18.51 dB
      - 2.04 / 3.12 dB
-     - -25.07 / -22.63 dBm
-     - -15.43 / -12.99 dBm
+     - -26.00 / -25.69 dBm
+     - -17.99 / -19.43 dBm
 
-By the model, the input P1dB is below the stretch figure of -22 dBm over the whole range with the tt and ff packages, and reaches it only at 105 C with the ss packages. The p1db bench runs at tt alone.
+By the model, the input P1dB is below the stretch figure of -22 dBm over the whole range with every package, and it is highest between 35 and 50 C (-24.3 to -23.5 dBm). The law has no supply term. At fast_cold (1.575 V) the transistors give an input P1dB of -20.56 dBm and an IIP3 of -15.92 dBm, 5.4 and 2.1 dB above the model's records with the ff package at -40 C, which therefore read low.
 
 Search logic
 ------------
@@ -641,9 +710,9 @@ The flow's DRC deck also reports 13 global density and coverage errors over the 
 Layout
 ------
 
-The core is drawn in Magic from ``layout/hbt_stage.tcl`` with the kit's PCells as three stage cells, hbt_stage1 to hbt_stage3, each 172 um by 197.8 um (34022 um2), and an assembly that abuts them on one Metal1 and Metal2 ground mesh (3 um lines on an 8.6 um pitch) and joins their vcc pads on a TopMetal2 bus, 516 um by 197.8 um in all. Each stage cell has two TopMetal2 ground pins and a vcc pad with its 9.6 pF of decoupling beside it, wide base, cascode-base and collector straps, and its replica beside the RF pair on one thermal island. Each cascode-base bypass returns through its damping rsil (2 ohm in stage 1, 13 ohm in stages 2 and 3). In the sign-off run on commit 98c105e (``signoff run signoff/hbt_core.toml``), each stage cell has zero DRC errors in the kit's KLayout deck and an LVS match of 21 devices and 8 ports, with the pieces of vss joined by the level above. Every RF row of the sign-off runs on the stage cells extracted with wire resistance. The inductances that extraction leaves out (base, collector and cascode-base straps, emitter path, bypass returns, plane and vcc bus) are estimated from the drawing in the RF level, and the leads outside the core from a floorplan of the RF path (design notes, section Floorplan). The coils, the trim blocks and the comparators are not drawn.
+The core is drawn in Magic from ``layout/hbt_stage.tcl`` with the kit's PCells as three stage cells, hbt_stage1 to hbt_stage3, each 172 um by 197.8 um (34022 um2), and an assembly that abuts them on one Metal1 and Metal2 ground mesh (3 um lines on an 8.6 um pitch) and joins their vcc pads on a TopMetal2 bus, 516 um by 197.8 um in all. Each stage cell has two TopMetal2 ground pins and a vcc pad with its 9.6 pF of decoupling beside it, wide base, cascode-base and collector straps, and its replica beside the RF pair on one thermal island. Each cascode-base bypass returns through its damping rsil (2 ohm in stage 1, 13 ohm in stages 2 and 3). In the sign-off run on commit dda10b8 (``signoff run signoff/hbt_core.toml``), each stage cell has zero DRC errors in the kit's KLayout deck and an LVS match of 21 devices and 8 ports, with the pieces of vss joined by the level above. Every RF row of the sign-off runs on the stage cells extracted with wire resistance. The inductances that extraction leaves out (base, collector and cascode-base straps, emitter path, bypass returns, plane and vcc bus) are estimated from the drawing in the RF level, and the leads outside the core from a floorplan of the RF path (design notes, section Floorplan). The coils, the trim blocks and the comparators are not drawn.
 
-.. list-table:: Core bench, extracted stage cells with PTAT replica feeds and the package model (sign-off run on commit 98c105e)
+.. list-table:: Core bench, extracted stage cells with PTAT replica feeds and the package model (sign-off run on commit dda10b8)
    :header-rows: 1
 
    * - Corner
@@ -670,12 +739,13 @@ The core is drawn in Magic from ``layout/hbt_stage.tcl`` with the kit's PCells a
 Open items
 ----------
 
-Both configurations end SIGNOFF PASS. ``signoff/pending`` holds one row: the I/Q output option of the specification, which is not built yet. The following limits of the verification remain.
+``signoff/hbt_core.toml`` ends SIGNOFF PASS, and ``signoff/luaten.toml`` ends SIGNOFF OPEN on one own row. ``signoff/pending`` holds two rows: the I/Q output option of the specification, which is not built yet, and the output cascode's collector-base (own row output_cb_vcb), which sits near 0 V at every corner against the 0.38 V that the swing at the input P1dB needs. The following limits of the verification remain.
 
 - Start-up from a supply ramp is shown on the schematic with a supply time constant of 1 us at tt on the circuit of commit 98c105e and at the four locked corners on the circuit of commit 3fd3101, before the feeds and leads (``make startup``). A faster supply edge at slow_cold stops the solver on a cold replica cascode, so it is not shown there.
 - The inductance of the straps, returns, plane, vcc bus and leads is estimated from the drawing and the floorplan, not extracted or simulated in EM, and the coupling between leads is in no model. The package is a model of bumps and wires. Stability is judged with every estimate from 0.5 to 2 times.
 - The thinnest margins are the replica error of one mismatch sample (4.97% at fast_cold), the spread of S21 at 32 GHz (1.63 dB) and the noise figure at crossed_slow_hot (5.66 dB).
-- The input P1dB at tt is -24.36 dBm, below the stretch figure of -22 dBm.
-- The P1dB and IIP3 law of the model is anchored at tt and 27 C and has not been compared with a transistor run elsewhere. By the model the input P1dB is below -22 dBm over the whole range but at 105 C with the ss packages.
+- The input P1dB at tt is -24.36 dBm, below the stretch figure of -22 dBm, and -27.22 dBm at slow_cold. The output stage has no headroom on a 1.425 V supply (section Linearity and output).
+- The RF current of the mismatch samples is up to 22.6% from eight times its replica, and S22 is -4.81 to -6.57 dB at its highest. Both stretch rows are missed.
+- The P1dB and IIP3 law of the model is fitted at slow_cold, tt and slow_hot and has no supply term. At fast_cold the transistors' input P1dB is 5.4 dB above the model's.
 - The coils, the trim blocks and the comparators are not drawn. The pads at rf_in and rf_out are an assumed 20 fF each.
 - The global density rules of the routed logic are left to the chip.

@@ -596,6 +596,18 @@ Open points
 Supply start-up
    Start-up and calibration from a supply ramp are shown on the schematic at the four locked corners with a supply time constant of 1 us on the circuit of commit 3fd3101, and at tt alone on that of commit 98c105e (section Start-up on transistors). A faster supply edge at slow_cold stops the solver, so start-up under a supply edge faster than about 1 us is not shown at that corner. The crossed corners were not run.
 
+Output stage headroom
+   The output cascode's collector-base sits near 0 V at every corner, against the 0.38 V of reverse bias that the swing at the input P1dB needs (own row output_cb_vcb, on ``signoff/pending``). On a 1.425 V supply the two devices of a cascode cannot both be reverse-biased, and the attempts of section Output stage headroom either compressed sooner or broke the replica ratio. The input P1dB misses its aims at tt and slow_cold (section Linearity at three corners).
+
+RF current under mismatch
+   The RF current error over the mismatch seeds misses its stretch figure of 5%. An RF device of eight unit instances cut its sigma by a quarter on the extracted netlist, and it is not drawn (section RF current under mismatch).
+
+Output match
+   S22 misses its stretch figure of -10 dB. Meeting it would need a second section in match_out (section Output match).
+
+Linearity law without the supply
+   The model's linearity law is fitted at slow_cold, tt and slow_hot and has no supply term, so at fast_cold it reads the output P1dB 5.5 dB low.
+
 Pad capacitance
    The shunt branch of match_in is tuned with an assumed 20 fF pad at rf_in, and rf_out carries the same estimate. Both must be replaced by the pads' extracted values once the pads are drawn.
 
@@ -997,6 +1009,248 @@ Doubled pass read before it was run
 Worst mismatch sample of the replica error
    The cal bench's four mismatch samples gave 4.97% at fast_cold (sample 4) in the sign-off run on commit 98c105e, against 3.03% at worst (slow_cold) on commit 3fd3101, within the limit of 6%. Sample 4 is the worst at all four corners (3.82% at tt). The bias chain and the comparators did not change, but the netlists gained devices, so the seeded draws are not those of the earlier run. The cause of the larger error was not isolated.
 
+Mismatch, output headroom and linearity
+---------------------------------------
+
+This section covers what the output and the calibration deliver to the mixer that will hang on the LNA: the RF current under the kit's mismatch, the output stage's headroom, the input P1dB and IIP3 at three corners and the output match.
+
+RF current under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit draws one area factor for each npn13G2 instance, with a 10% sigma whatever its Nx (``agauss(1, 0.1)`` on the area of ``sg13g2_hbt_mod_mismatch.lib``), and the area scales the saturation current, the currents and the capacitances. The RF device of each stage is one instance of Nx=8 and its replica one of Nx=1, so the mirror ratio carries two independent draws of 10%. The loop trims the replica to its PTAT target and cannot see the draw of the RF device. The base resistors take out part of the error: an area error moves the base current, and RB drops it, which degenerates the mirror by about gm RB / beta, or 0.45 at -40 C and 0.9 at 105 C.
+
+``signoff sim signoff/luaten.toml cal --corner slow_cold --samples 4`` on commit a00f7bc (whole circuit on transistors, extracted stage cells) gave an RF current error against 8 times the replica of 9.25 to 20.60% over samples 1 to 4, with stage ratios of 0.794 to 1.096, 0.882 to 0.984 and 0.807 to 1.184. The replica error after calibration was 1.50 to 2.98%. The gain of a 32 GHz tone was 23.46 to 24.49 dB, against 24.50 dB without mismatch. The gain moves less than the current, because the tank loads set most of the gain and gm only part of it. The sign-off run's figures for the four locked corners are in the datasheet (section Mismatch).
+
+Attempts to reduce the error were run on the operating point alone, with the codes at 34 and no calibration, over seeds 1 to 40. Each ran in a copy of that run folder, with the extracted stage cells edited there. At a fixed code the ratio is what the calibration leaves, since the search moves the replica and the RF device together. The figures are the sigma of each stage's ratio and the worst stage error over the 40 seeds.
+
+.. list-table:: RF current against 8 times the replica under mismatch, 40 seeds, codes 34, extracted stage cells
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - Sigma of stages 1, 2, 3
+     - Worst error
+     - Median of each seed's worst
+   * - 1. as drawn (one Nx=8 RF device)
+     - slow_cold
+     - 11.0, 10.5, 11.6%
+     - 40.6%
+     - 14.4%
+   * -
+     - tt
+     - 10.8, 10.3, 11.3%
+     - 40.4%
+     - 13.9%
+   * - 2. RF device as eight Nx=1 instances
+     - slow_cold
+     - 8.1, 5.8, 8.1%
+     - 20.2%
+     - 10.4%
+   * -
+     - tt
+     - 7.9, 5.7, 7.9%
+     - 20.4%
+     - 9.6%
+   * - 3. RB and RBR twice as long
+     - slow_cold
+     - 9.6, 9.1, 10.0%
+     - 34.7%
+     - 12.4%
+   * - 4. attempts 2 and 3 together
+     - slow_cold
+     - 7.1, 5.1, 7.0%
+     - 18.0%
+     - 8.8%
+
+The unit instances do what the kit's per-instance draw predicts: sqrt(1/8 + 1) against sqrt(2) leaves about 0.75 of the sigma. What remains is the replica's own draw, since the replica is a single instance. A replica of several units would carry several times its current, so it would need a new DAC range and new targets. None of the attempts is adopted. An npn13G2 cell of Nx=1 is 6.7 um by 7.1 um with its own isolation, against 19.65 um for the whole Nx=8 cell. Eight of them would triple the width of the CE-CB pair, lengthen the base, emitter and collector straps that the RF level estimates, and change the extracted parasitics, so they need a redraw and a retune. Longer base resistors take out 13% of the sigma and drop more base current, which moves with beta from 260 to 800 over the corners. The stretch row rf_to_replica_seeds (at most 5%) is missed and gates nothing. The goal seeds_gain_32g_spread_db bounds what the mismatch does to the gain.
+
+Output stage headroom
+~~~~~~~~~~~~~~~~~~~~~
+
+The collector of each cascode device sits at vcc less the drop of its feed, and its base at vcc less the drop of its base current in RCAS. The collector-base voltages of the two devices of a stage therefore add up to about vcc - 2 Vbe. The rf bench prints both for every stage (figures rf1_vcb to rf3_vcb and cascode1_vcb to cascode3_vcb, positive when reverse-biased). A tone pass at slow_cold on commit a00f7bc gave -0.383 V on the common-emitter device of stage 3 and -0.007 V on its cascode, -0.39 V together. At tt the rf bench gives -0.203 V and -0.011 V for stage 3, on the circuit of commit a00f7bc. Any reverse bias given to the cascode is taken from the common-emitter device's collector-emitter voltage, which is 0.52 V at slow_cold.
+
+The npn13G2 card was run alone to see how far that voltage can fall: Nx=8 at 4 mA, the current gain at 32 GHz against the collector-emitter voltage.
+
+.. list-table:: Current gain at 32 GHz of npn13G2 Nx=8 at 4 mA, device alone
+   :header-rows: 1
+
+   * - Collector-emitter
+     - wcs, -40 C
+     - typ, 27 C
+     - wcs, 105 C
+   * - 0.15 V
+     - 5.47
+     - 5.21
+     - 2.92
+   * - 0.20 V
+     - 6.69
+     - 6.42
+     - 4.00
+   * - 0.30 V
+     - 7.02
+     - 6.88
+     - 4.59
+   * - 0.50 V
+     - 7.43
+     - 7.36
+     - 5.11
+   * - 1.40 V
+     - 7.86
+     - 7.82
+     - 5.69
+
+Three attempts were made. Each ran the 32 GHz tone pass with the codes of the sign-off circuit, with an ideal element put into a copy of the extracted stage 3 cell and the networks as they are.
+
+.. list-table:: Output stage attempts, tone passes at slow_cold and tt, stage 3 changed
+   :header-rows: 1
+
+   * - Attempt
+     - Output collector-base at the operating point
+     - Common-emitter collector-emitter
+     - Gain at -40 dBm
+     - Gain at -24 dBm
+     - RF current against 8 times the replica, stage 3
+   * - as drawn
+     - -0.007 V / -0.011 V
+     - 0.52 V / 0.64 V
+     - 24.50 / 25.25 dB
+     - 22.69 / 24.19 dB
+     - 1.006 / 1.017
+   * - 1. 15 kohm from the cascode base to ground
+     - +0.088 V / +0.082 V
+     - 0.42 V / 0.55 V
+     - 24.47 / 25.23 dB
+     - 21.97 / 23.86 dB
+     - 0.997 / 1.008
+   * - 2. 5 kohm from the cascode base to ground
+     - +0.246 V / +0.237 V
+     - 0.27 V / 0.40 V
+     - 24.39 / 25.20 dB
+     - 19.76 / 22.62 dB
+     - 0.984 / 0.994
+   * - 3. common-emitter output (cascode device shorted)
+     - +0.508 V at slow_cold (the RF device's own)
+     - 1.41 V at slow_cold
+     - 23.53 / 24.31 dB
+     - 22.87 / 23.94 dB
+     - 1.099 / 1.132
+
+Each cell reads slow_cold / tt. Lowering the cascode base compresses the stage sooner. The common-emitter device's base swings up while its collector is held, so it runs into saturation, and the stage is 2.5 to 4.6 dB compressed at -24 dBm at slow_cold against 1.8 dB as drawn. The 5 kohm divider on all three stages gave 24.28 and 19.60 dB at slow_cold. The common-emitter output stage compresses far later: 0.66 and 1.44 dB at -24 and -20 dBm at slow_cold, and 0.37 and 0.81 dB at tt, where the -20 dBm figure is 23.50 dB, with the networks not retuned. It fails on two other counts:
+
+- It puts about 1.4 V on an Nx=8 device at 4 mA, 1750 K/W by the card, while the replica dissipates about a third of the RF device's power density at 0.5 V. The RF device runs hotter than its replica, and its current is 9.9% (slow_cold) and 13.2% (tt) above eight times the replica, against the locked 5% of rf_to_replica. With the replica's collector on vb, so that it too sits near 1.2 V, the errors were 4.8% and 8.3%.
+- On a 1.575 V supply its collector-emitter voltage sits within 0.05 V of the card's 1.6 V limit (vce_max) before any swing, and the collector swings above vcc. The high-voltage npn13G2v (vce_max 2.2 V) gives a current gain of only 3.0 at 32 GHz at 1.4 V, against 7.8 for npn13G2.
+
+The row output_cb_vcb (own, at least 0.38 V, the peak collector-base swing of the output cascode at the input P1dB at tt) is therefore missed and stays on ``signoff/pending``. Reaching it would take a supply of about 2 Vbe + 0.4 V plus the swing, or an output device that holds 2.2 V with the current gain of npn13G2.
+
+Linearity at three corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make linearity`` runs the linearity bench (``benches/linearity.py``) at slow_cold, tt, slow_hot and fast_cold, four runs at once on a thread each. Each run calibrates the whole circuit on transistors, freezes the codes that the search finds and drives a 32 GHz tone from 50 ohm into the 50 ohm output. The tone rises from -40 dBm until the gain has fallen by 1.5 dB, and the input P1dB is interpolated on that sweep. Each tone pass also records the lowest collector-base voltage of the output cascode device over the last 16 periods. Two tones at 32 and 32.1 GHz, each at -46 dBm and then at -40 dBm, run for 1.5 ns of settling and a 10 ns record (``benches/twotone_pass.sp``). Each tone, each third-order product (31.9 and 32.2 GHz) and every harmonic and other product falls on the 100 MHz grid of the record, so each is read by correlation over the record. The IIP3 is each tone's input power plus half the ratio of the weaker output tone to the stronger product. ``benches/linearity_law.py`` tables the records and fits the model's law to them.
+
+.. list-table:: make linearity on commit 55daa1d, transistors, extracted stage cells, codes 34 at every corner
+   :header-rows: 1
+
+   * - Corner
+     - Output stage current
+     - Gain at -40 dBm
+     - Input P1dB
+     - Output P1dB
+     - Output collector-base, lowest at P1dB
+     - IIP3, -46 dBm a tone
+     - IIP3, -40 dBm a tone
+     - Products' slope
+     - IIP3 less input P1dB
+   * - slow_cold
+     - 3.07 mA
+     - 24.50 dB
+     - -27.22 dBm
+     - -3.72 dBm
+     - -0.259 V
+     - -19.21 dBm
+     - -19.73 dBm
+     - 3.16
+     - 8.01 dB
+   * - tt
+     - 4.06 mA
+     - 25.25 dB
+     - -24.36 dBm
+     - -0.11 dBm
+     - -0.386 V
+     - -16.88 dBm
+     - -17.33 dBm
+     - 3.14
+     - 7.48 dB
+   * - slow_hot
+     - 5.07 mA
+     - 24.74 dB
+     - -25.23 dBm
+     - -1.49 dBm
+     - -0.299 V
+     - -18.97 dBm
+     - -18.45 dBm
+     - 2.82
+     - 6.26 dB
+   * - fast_cold
+     - 3.18 mA
+     - 23.67 dB
+     - -20.56 dBm
+     - +2.11 dBm
+     - -0.499 V
+     - -15.92 dBm
+     - -16.26 dBm
+     - 3.11
+     - 4.64 dB
+
+The products rise 2.8 to 3.2 dB for each dB of the tones between -46 and -40 dBm, so the intercept of the lower run stands. The tt input P1dB equals that of the p1db bench in the sign-off run on commit 98c105e (-24.36 dBm). The aims are missed: -24.36 dBm at tt against -18 dBm, and -27.22 dBm at slow_cold against -22 dBm. Compression follows the supply more than the current. fast_cold, at 1.575 V, compresses 6.7 dB later than slow_cold at about the same current and temperature, and the output cascode's collector-base reaches -0.26 to -0.50 V of forward bias at the P1dB. The input P1dB is the output P1dB less the gain plus 1 dB. With the output P1dB of -0.11 dBm at tt, an input P1dB of -18 dBm would need 18.9 dB of gain at 32 GHz, 6.4 dB less. The lowest S21 in band would then fall from 17.24 to about 11 dB at fast_cold, below the locked 15 dB. The aims are therefore out of reach for this output stage without giving up a locked row (section Output stage headroom). The common-emitter trial, which stays near 23.5 dB at -20 dBm at tt, shows how much an output stage with headroom would gain.
+
+The model's linearity law (``luaten_linearity_law`` in ``model/luaten_model.sv``) is fitted to the records at slow_cold, tt and slow_hot. Both the output P1dB and the output intercept go as the square of the output stage current, as for a class-A output, times a quadratic in the temperature from 27 C that carries the headroom. Three records fix three terms, so the law meets them exactly. The input P1dB is the output P1dB less the model's S21 plus 1 dB, and the IIP3 is the output intercept less the S21. The law has no supply term. At fast_cold the transistors' output P1dB is 5.5 dB and their output intercept 2.2 dB above it (law -3.41 and 5.60 dBm, transistors 2.11 and 7.75 dBm). The law replaces one anchored on the tt P1dB with an IIP3 9.64 dB above it. The records give 4.6 to 8.0 dB between them.
+
+Failures and fixes with the linearity bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two tones off the record's grid
+   The first two-tone deck set the tones at 31.95 and 32.05 GHz, each half a bin off the 100 MHz grid of the 10 ns record. The tones and their products were orthogonal among themselves, but the offset and the harmonics, which sit on the grid, were not. A unit test with an offset of 0.05 read a product of 2e-4 as 1.6e-4. The tones moved to 32 and 32.1 GHz, where every component falls on the grid, and the reader checks that each frequency holds a whole number of periods.
+
+A figure read under the wrong name
+   The first fit after ``make linearity`` stopped, because it asked for a figure the bench prints as iip3_dbm_m40, not iip3_m40. It fails rather than fits without the figure. The name was corrected and the fit rerun on the same records.
+
+A law that read current and temperature apart
+   The first law had a free slope in the output stage current and a linear term in temperature. It met the three records with a slope of 6.14 dB per dB of current, because with frozen codes the current follows PTAT, so current and temperature move together across the three corners and the fit cannot tell them apart. Such a law would move the P1dB by 14 dB for a code 30% away from the calibrated one. The current term is now fixed as its square, and the three records fix a quadratic in temperature.
+
+Operating points without ports
+   The first mismatch decks for the RF current left the 50 ohm port resistors out, the trap that the first ``hold_op.sp`` met. rf_in and rf_out then floated at DC, and every operating point came out as NaN. The port resistors were put back.
+
+Output match
+~~~~~~~~~~~~
+
+The rf bench prints S22 from 24 to 40 GHz (own stretch row s22, at most -10 dB). match_out is one shunt coil with its damping rppd and rsil in series across it (about 155 ohm), and one series cap_cmim to rf_out. At tt, on the circuit of commit a00f7bc, S22 is -5.63 dB at 24 GHz and -7.0 to -7.5 dB from 30 to 40 GHz. Z22 runs from 29 + j42 ohm at 24 GHz to 123 ohm at 38 GHz. One attempt put an ideal resistor across the coil, in a copy of the tt run folder:
+
+.. list-table:: S22 against an added resistor across match_out's coil, rf pass at tt
+   :header-rows: 1
+
+   * - Added resistor
+     - Highest S22
+     - Lowest S21
+     - S21 at 32 GHz
+   * - none
+     - -5.63 dB
+     - 18.02 dB
+     - 25.26 dB
+   * - 300 ohm
+     - -7.32 dB
+     - 17.27 dB
+     - 24.33 dB
+   * - 150 ohm
+     - -8.73 dB
+     - 16.57 dB
+     - 23.48 dB
+   * - 100 ohm
+     - -9.69 dB
+     - 15.92 dB
+     - 22.72 dB
+
+Even 100 ohm leaves S22 above -10 dB and costs 2.1 dB of the lowest S21. fast_cold has only 2.24 dB to the locked 15 dB, so that loss would use all of it. A flat 50 ohm across the band needs a second section in match_out, which would be retuned with the drawn coils. The stretch row is missed and gates nothing.
+
 Search logic verification
 -------------------------
 
@@ -1319,7 +1573,7 @@ The bias law gives the DAC current of a code as the LSB times the code's weight 
 
 The RF law gives S21 and the noise figure in dB at 24, 28, 32, 36 and 40 GHz as a constant, plus a coefficient for each stage times the natural log of that stage's RF current over 4 mA, plus a linear and a quadratic term in the temperature from 27 C. Between the five frequencies the model interpolates linearly, and the lowest gain of the band is taken over the five points only. ``s21_at_codes_db`` and ``nf_at_codes_db`` take the three codes and the temperature through the bias law.
 
-The linearity law at 32 GHz assumes that the output stage compresses first, so the output P1dB follows the square of the stage 3 current. It is anchored on the p1db bench at tt in the sign-off run on commit 3fd3101 (-21.35 dBm input P1dB at a small-signal gain of 22.99 dB, codes 34, 27 C), and the input P1dB is the output P1dB less the model's S21 plus 1 dB. IIP3 is put 9.64 dB above the input P1dB, as for a memoryless cubic. Neither law has been compared with a transistor run away from its anchor.
+The linearity law at 32 GHz (package ``luaten_linearity_law``) takes the output P1dB and the output intercept as the square of the output stage current times a quadratic in the temperature. It is fitted to the records of ``make linearity`` at slow_cold, tt and slow_hot (section Linearity at three corners), which it meets exactly. The input P1dB is the output P1dB less the model's S21 plus 1 dB, and the IIP3 is the output intercept less the S21. At fast_cold the law reads the transistors' output P1dB 5.5 dB low and their output intercept 2.2 dB low, because it has no supply term.
 
 Fit
 ~~~
@@ -1558,7 +1812,7 @@ The LSB is the mean step, so the missing 4 LSB shrink it by 59/63 and every othe
 Long records
 ~~~~~~~~~~~~
 
-``make records`` runs ``model/luaten_records.sv`` in Icarus with the package of tt, slow_cold, slow_hot and fast_cold from 5 C steps between -40 and 105 C, and writes ``build/records/CORNER.csv``. The figures below were made on commit 3fd3101 with the packages that the model bench fits there, and with the linearity law anchored on that commit's sign-off run. The codes are those that ``ideal_code`` keeps at -40 C and at 105 C. They are 34 at both ends at all four corners, so the two frozen sets give the same records. The figures below are from the model alone.
+``make records`` runs ``model/luaten_records.sv`` in Icarus with the package of tt, slow_cold, slow_hot and fast_cold from 5 C steps between -40 and 105 C, and writes ``build/records/CORNER.csv``. The figures below were made on commit dda10b8, with the packages that the model bench fits on that circuit and the linearity law fitted to ``make linearity``. The codes are those that ``ideal_code`` keeps at -40 C and at 105 C. They are 34 at both ends at all four corners, so the two frozen sets give the same records. The figures below are from the model alone.
 
 .. list-table:: Records of the model, codes frozen at 34
    :header-rows: 1
@@ -1570,31 +1824,31 @@ Long records
      - Input P1dB at 32 GHz, -40 / 105 C
      - IIP3 at 32 GHz, -40 / 105 C
    * - tt
-     - 21.82 / 23.97 dB
-     - 15.97 / 16.99 dB
-     - 2.55 / 3.77 dB
-     - -22.44 / -20.26 dBm
-     - -12.80 / -10.62 dBm
+     - 24.48 / 25.88 dB
+     - 17.45 / 18.64 dB
+     - 2.25 / 3.50 dB
+     - -26.97 / -26.12 dBm
+     - -18.96 / -19.86 dBm
    * - slow_cold
-     - 22.09 / 23.66 dB
-     - 15.30 / 16.22 dB
-     - 2.86 / 4.30 dB
-     - -22.68 / -19.98 dBm
-     - -13.04 / -10.34 dBm
+     - 24.59 / 24.83 dB
+     - 17.52 / 18.65 dB
+     - 2.55 / 4.04 dB
+     - -27.22 / -25.27 dBm
+     - -19.21 / -19.01 dBm
    * - slow_hot
-     - 22.08 / 23.67 dB
-     - 15.29 / 16.23 dB
-     - 2.87 / 4.30 dB
-     - -22.67 / -19.99 dBm
-     - -13.03 / -10.35 dBm
+     - 24.58 / 24.84 dB
+     - 17.51 / 18.65 dB
+     - 2.55 / 4.04 dB
+     - -27.21 / -25.28 dBm
+     - -19.20 / -19.02 dBm
    * - fast_cold
-     - 21.12 / 23.62 dB
-     - 16.98 / 18.14 dB
-     - 2.33 / 3.39 dB
-     - -21.77 / -19.87 dBm
-     - -12.13 / -10.23 dBm
+     - 23.66 / 25.65 dB
+     - 17.25 / 18.51 dB
+     - 2.04 / 3.12 dB
+     - -26.00 / -25.69 dBm
+     - -17.99 / -19.43 dBm
 
-S21 at 32 GHz rises steadily with temperature at every corner, and the lowest gain stays above the specification's 15 dB, by 0.29 dB at -40 C with the packages of slow_cold and slow_hot. The input P1dB is at or below the stretch figure of -22 dBm from -40 to -20 C with the package of tt and from -40 to -5 C with those of slow_cold and slow_hot, and never with that of fast_cold, so by the model the input P1dB falls short of the stretch figure when cold, where the p1db bench (tt, 27 C) does not run.
+S21 at 32 GHz rises with temperature at every corner, and the lowest gain stays above the specification's 15 dB. By the model the input P1dB stays below the stretch figure of -22 dBm over the whole range with every package, highest between 35 and 50 C (-24.3 to -23.5 dBm). At slow_cold and slow_hot the records at -40 and 105 C repeat the transistor records that the law was fitted to, since the ss packages barely differ.
 
 The hold bench of the sign-off run on commit 3fd3101 (extracted stage cells) calibrated at one end of the range and ran at the other with codes 34 every time. Against the model with the package of the same process and supply:
 

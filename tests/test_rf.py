@@ -79,23 +79,11 @@ def test_worst_gain_and_match_in_both_orders(rising):
         ramp = ramp[::-1]
     frequency = np.linspace(1e9, 60e9, count)
     band = (frequency >= 24e9) & (frequency <= 40e9)
-    figures = rf.figures(network(10 * ramp, s11=ramp / 2, s12=ramp / 100), frequency, 3 + ramp)
+    figures = rf.figures(network(10 * ramp, s11=ramp / 2, s22=ramp / 3, s12=ramp / 100), frequency, 3 + ramp)
     assert figures["s21_min_db"] == pytest.approx(20 * np.log10(10 * ramp[band].min()))
     assert figures["s11_max_db"] == pytest.approx(20 * np.log10(ramp[band].max() / 2))
     assert figures["nf_max_db"] == pytest.approx(3 + ramp[band].max())
-    assert figures["s22_max_db"] < -100
-
-
-@pytest.mark.parametrize("rising", [True, False])
-def test_worst_output_match_in_both_orders(rising):
-    count = 119
-    ramp = np.linspace(0.2, 0.6, count)
-    if not rising:
-        ramp = ramp[::-1]
-    frequency = np.linspace(1e9, 60e9, count)
-    band = (frequency >= 24e9) & (frequency <= 40e9)
-    figures = rf.figures(network(np.full(count, 5.0), s22=ramp), frequency, np.zeros(count))
-    assert figures["s22_max_db"] == pytest.approx(20 * np.log10(ramp[band].max()))
+    assert figures["s22_max_db"] == pytest.approx(20 * np.log10(ramp[band].max() / 3))
 
 
 @pytest.mark.parametrize("rising", [True, False])

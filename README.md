@@ -18,7 +18,7 @@ Luaten is a 24 to 40 GHz low-noise amplifier for IHP SG13G2 that sets its own bi
 
 ## Results
 
-`signoff/luaten.toml` and `signoff/hbt_core.toml` both end SIGNOFF PASS. `signoff/pending` holds one row only: the I/Q output option of the specification, which is not built yet and which neither configuration judges. All figures below come from the whole sign-off run in `.ci/run` on commit 98c105e. The three stage cells of the RF core are their layouts extracted with wire resistance. The inductances that extraction leaves out (straps, emitter path, plane, returns and vcc bus) and every lead outside the core (the feed, signal and emitter leads of the floorplan) are estimated in the RF level. Every other block is simulated from its schematic. Every bench reaches the IP's ground and supplies through the package model (next section). The calibration figures come from the whole circuit on transistors after its own calibration, and the RF figures from the S-parameter and noise pass with the codes that calibration found. The model rows compare the real-number model, fitted at each corner, with the same circuit. crossed_slow_hot (ss MOS, hbt wcs, res and cap bcs, 1.425 V, 105 C) and crossed_fast_cold (ff MOS, hbt bcs, res and cap wcs, 1.575 V, -40 C) are the project's own corners, and every row that holds at every corner is judged there too. The reference manual is [doc/datasheet.rst](doc/datasheet.rst), and the design notes ([doc/design_notes.rst](doc/design_notes.rst)) keep the block measurements and every failure met.
+`signoff/hbt_core.toml` ends SIGNOFF PASS. `signoff/luaten.toml` ends SIGNOFF OPEN, which is not a sign-off: every locked row holds at every corner, and its one failure is the project's own row output_cb_vcb. That row asks the output cascode's collector-base to be reverse-biased by the 0.38 V of its swing at the input P1dB. It sits near 0 V, and three recorded attempts show it out of reach on a 1.425 V supply. `signoff/pending` holds that row and the I/Q output option of the specification, which is not built yet and which neither configuration judges. All figures below come from the whole sign-off run in `.ci/run` on commit dda10b8. Its circuit is that of commit 98c105e, and every figure that the two runs share is the same. The three stage cells of the RF core are their layouts extracted with wire resistance. The inductances that extraction leaves out (straps, emitter path, plane, returns and vcc bus) and every lead outside the core (the feed, signal and emitter leads of the floorplan) are estimated in the RF level. Every other block is simulated from its schematic. Every bench reaches the IP's ground and supplies through the package model (next section). The calibration figures come from the whole circuit on transistors after its own calibration, and the RF figures from the S-parameter and noise pass with the codes that calibration found. The model rows compare the real-number model, fitted at each corner, with the same circuit. crossed_slow_hot (ss MOS, hbt wcs, res and cap bcs, 1.425 V, 105 C) and crossed_fast_cold (ff MOS, hbt bcs, res and cap wcs, 1.575 V, -40 C) are the project's own corners, and every row that holds at every corner is judged there too. The reference manual is [doc/datasheet.rst](doc/datasheet.rst), and the design notes ([doc/design_notes.rst](doc/design_notes.rst)) keep the block measurements and every failure met.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | crossed_slow_hot | crossed_fast_cold | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -51,10 +51,15 @@ Luaten is a 24 to 40 GHz low-noise amplifier for IHP SG13G2 that sets its own bi
 | routing and DRC violations of the routed logic | 0 | 0 | | | | | | met, stock flow |
 | worst slack of the routed logic, slow / fast corner (ns) | at least 0 | 0.323 / 0.103 | | | | | | met, stock flow, 5% derate |
 | input P1dB at 32 GHz (dBm, stretch) | above -22 | -24.36 | | | | | | missed, gates nothing |
+| RF current against 8 times the replica, 4 mismatch seeds a corner (%, stretch) | within 5 | 19.2 | 20.6 | 15.1 | 22.6 | | | missed, gates nothing; worst seed of each locked corner |
+| gain of a 32 GHz tone, 4 mismatch seeds a corner, lowest (dB, own row) | at least 15 | 24.22 | 23.46 | 23.99 | 22.67 | | | met |
+| spread of that gain from tt without mismatch (dB, own goal) | within 3 | | | | 2.58 | | | met |
+| S22 from 24 to 40 GHz, highest (dB, own stretch row) | at most -10 | -5.63 | -5.54 | -4.81 | -6.57 | -5.73 | -5.60 | missed, gates nothing |
+| output cascode collector-base at its operating point (V, own row) | at least 0.38 | -0.011 | -0.007 | -0.004 | -0.009 | -0.004 | -0.011 | missed, on `signoff/pending` |
 
 The parasitic sweep runs the frozen S-parameter pass 17 times: the estimates as drawn, every inductance of the package and the RF level together at 0.5 and at 2 times, and each of seven groups (bumps, supply wires, plane, vcc bus with the feed leads, returns, emitter leads, straps with the signal leads) at 0.5 and 2 times in turn. The kick bench kicks 2 fC into each cascode base and each feed coil's cold end with the codes frozen, and compares the output's swing in the first 200 ps after the kick with that in the last 200 ps of 1 ns.
 
-The input P1dB stretch figure is missed: the grounded feeds and the retune raised the gain at 32 GHz at tt by 2.3 dB ahead of an unchanged output stage, and P1dB at tt fell from -21.35 dBm (commit 3fd3101) to -24.36 dBm. The thinnest margins are the replica error of mismatch seed 4 at fast_cold (4.97% against 6%), the spread of S21 at 32 GHz (1.63 dB against 2 dB) and the noise figure at crossed_slow_hot (5.66 dB against 6 dB). At 105 C and 1.575 V with slow_hot models the replica error is 1.28%, the lowest S21 18.57 dB and the replica cascode collector-emitter voltage 0.489 V. A part calibrated at one end of the temperature range and run at the other, with its codes frozen (hold bench, ss at 1.425 V and ff at 1.575 V, both ways), keeps its replica within 1.63% of the target, a lowest S21 of at least 17.24 dB, and S21 at 32 GHz between 23.64 and 25.67 dB, within 1.62 dB of tt.
+The input P1dB stretch figure is missed: the grounded feeds and the retune raised the gain at 32 GHz at tt by 2.3 dB ahead of an unchanged output stage, and P1dB at tt fell from -21.35 dBm (commit 3fd3101) to -24.36 dBm. `make linearity` (commit 55daa1d, transistors, extracted stage cells, codes frozen) gives an input P1dB of -27.22, -24.36, -25.23 and -20.56 dBm and an IIP3 of -19.21, -16.88, -18.97 and -15.92 dBm at slow_cold, tt, slow_hot and fast_cold. Compression follows the supply, because on 1.425 V the two devices of the output cascode cannot both be reverse-biased. The design notes (section Mismatch, output headroom and linearity) keep the records and the attempts. The loop calibrates the replica, not the RF current. The kit draws every npn13G2 instance with its own 10% area sigma, so over the mismatch seeds the RF current is up to 22.6% from eight times its replica, while the gain stays within 2.58 dB of tt. The thinnest margins are the replica error of mismatch seed 4 at fast_cold (4.97% against 6%), the spread of S21 at 32 GHz (1.63 dB against 2 dB) and the noise figure at crossed_slow_hot (5.66 dB against 6 dB). At 105 C and 1.575 V with slow_hot models the replica error is 1.28%, the lowest S21 18.57 dB and the replica cascode collector-emitter voltage 0.489 V. A part calibrated at one end of the temperature range and run at the other, with its codes frozen (hold bench, ss at 1.425 V and ff at 1.575 V, both ways), keeps its replica within 1.63% of the target, a lowest S21 of at least 17.24 dB, and S21 at 32 GHz between 23.64 and 25.67 dB, within 1.62 dB of tt.
 
 The gain of the 32 GHz tone over the 16 mismatch samples lies between 22.67 and 25.28 dB, which includes the 10% area sigma that the kit gives every npn13G2 and that no replica loop can see. The drawn core passes its own configuration (`signoff run signoff/hbt_core.toml`): zero DRC errors and an LVS match on each of the three stage cells, and S21 at 32 GHz around the extracted stages with PTAT replica feeds of 25.35 dB (tt), 24.96 dB (slow_hot) and 23.68 dB (fast_cold). The search logic routes in the stock OpenROAD flow on sg13g2_stdcell to 266 cells in a core of 9435 um2. The flow's DRC deck also flags the global density rules over the block, which are left to the chip after its fill (design notes, Search logic layout). The five planted faults (an emitter coil entered tenfold, a DAC bit drawn at half its width, a replica drawn with two emitters, stage 3 latching the comparator of stage 2, and match_out drawn without the decoupling of its feed coil) are each caught by their row.
 
@@ -93,7 +98,7 @@ It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivl
 
 `make flow` takes cal_sar through the stock OpenROAD flow into `build/flow`, from scratch each time. It is not part of `make all` or `make test`, and `signoff run` runs the same script in the flow bench.
 
-`make startup CORNER=...` runs the calibration pass three times on the schematic: with iptat 2 us ahead of enable, with enable at the iptat edge, and from a supply ramp. `make model-params` fits the model at tt again and writes `model/luaten_params.sv`, and `make records` runs the model from -40 to 105 C with the codes frozen, with the packages of tt, slow_cold, slow_hot and fast_cold (`make frozen-points` runs the transistors with the codes tied at 34 at five temperatures, and `make records-plot` draws both in `doc/plots/gain_vs_temperature.png`).
+`make linearity` runs the input P1dB and a two-tone IIP3 at 32 GHz on transistors with frozen codes at slow_cold, tt, slow_hot and fast_cold, four runs at once on a thread each (22 min on commit 55daa1d), tables them and fits the model's linearity law to the first three; `make linearity-plot` draws `doc/plots/linearity.png` from those runs. `make startup CORNER=...` runs the calibration pass three times on the schematic: with iptat 2 us ahead of enable, with enable at the iptat edge, and from a supply ramp. `make model-params` fits the model at tt again and writes `model/luaten_params.sv`, and `make records` runs the model from -40 to 105 C with the codes frozen, with the packages of tt, slow_cold, slow_hot and fast_cold (`make frozen-points` runs the transistors with the codes tied at 34 at five temperatures, and `make records-plot` draws both in `doc/plots/gain_vs_temperature.png`).
 
 ## Layout of the project
 
@@ -105,8 +110,8 @@ It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivl
 | `rtl/` | the calibration search cal_sar, its self-checking testbench and its reset test |
 | `flow/` | the stock OpenROAD flow for cal_sar: its configuration, SDC, hooks and `run.sh` |
 | `model/` | the real-number SystemVerilog model of the bias chain and the RF path, its fitted parameters at tt, its check top and its records |
-| `benches/` | sign-off benches (cal, rf with its parasitic sweep and board port case, kick, p1db, hold, loop, model, logic, flow and their decks), the package model, the start-up passes and block testbenches |
-| `luaten/` | tone, S-parameter, stability-sweep and noise-figure reduction, the kick decay, calibration pass handling, the model fit and the flow report reader |
+| `benches/` | sign-off benches (cal, rf with its parasitic sweep and board port case, kick, p1db, hold, loop, model, logic, flow and their decks), the linearity bench and the fit of the model's linearity law (`make linearity`), the package model, the start-up passes and block testbenches |
+| `luaten/` | tone, two-tone, S-parameter, stability-sweep and noise-figure reduction, the kick decay, calibration pass handling, the compression sweep and the linearity law, the frozen circuit over code sets, the model fit and the flow report reader |
 | `tests/` | pytest tests, test cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | the datasheet, the design review, the design notes and the plots with their scripts |
@@ -132,8 +137,8 @@ It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivl
 
 Reset sets every code to mid-scale. The rising edge of enable passes a two-flop synchroniser, the loop waits 64 cycles for vgn, the DACs and vb to settle, and then searches the three codes in parallel, MSB first, five cycles a bit (trial code, three cycles of settling, one comparator strobe, latch). A sense voltage above its target clears the bit. Done rises 97 cycles after the enable edge and cmp_clk stays low from then on. Enable falling before done returns the codes to mid-scale, and after done enable is ignored until reset.
 
-The calibration bench runs in two passes. The first is the whole circuit on transistors with cal_sar co-simulated in Icarus, which stops 121 cycles after enable and prints the 18 code bits. The second ties the DAC buffer inputs to those codes and runs either a 2 ns transient with a 32 GHz tone (cal, p1db) or the S-parameter and noise analyses (rf). It checks that its replica currents agree with the end of the first pass within 0.5%.
+The calibration bench runs in two passes. The first is the whole circuit on transistors with cal_sar co-simulated in Icarus, which stops 121 cycles after enable and prints the 18 code bits. The second ties the DAC buffer inputs to those codes and runs either a 2 ns transient with a 32 GHz tone (cal, p1db, linearity), two tones over 11.5 ns (linearity) or the S-parameter and noise analyses (rf). It checks that its replica currents agree with the end of the first pass within 0.5%.
 
 ## Run time
 
-In the whole sign-off run on commit 98c105e, the rf bench took about 1 min 50 s at tt beside other passes on 8 cores: about 80 s for its calibration pass, 25 s for the 17 passes of the parasitic sweep and 2 s for the board port case, read from the times of its run folder's files. The kick bench took about 2 min 26 s at tt, 70 s of it for its six 1.2 ns transients. In that `.ci/run` the spec check of `signoff/luaten.toml` took 13 min 6 s and its four faults 7 min 58 s. The whole of `.ci/run` in a fresh clone with an empty HOME, from the Python package install to the printed open items, took 21 min 55 s on 8 cores and 120 CPU minutes (119 user, 1 system), inside the 30 minutes that CI aims at.
+In the whole sign-off run on commit dda10b8, the rf bench took 2 min 28 s to 4 min 46 s a corner beside other passes on 8 cores, the kick bench 4 min 18 s to 5 min 24 s and the p1db bench 8 min 51 s at tt, read from the times of their run folders' files. The circuit and its simulations are those of the run on commit 98c105e, where the rf bench took about 1 min 50 s at tt and the kick bench 2 min 26 s. The same work took 184 CPU minutes here against 120 there, so the machine ran it slower. What slowed it was not found. In that `.ci/run` the spec check of `signoff/luaten.toml` took 19 min 49 s and its four faults 13 min 2 s. The whole of `.ci/run` in a fresh clone with an empty HOME, from the Python package install to the printed open items, took 33 min 57 s on 8 cores and 184 CPU minutes (182 user, 2 system). That is over the 30 minutes that CI aims at, against 21 min 55 s for the run on commit 98c105e.
