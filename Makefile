@@ -157,8 +157,9 @@ linearity: all venv
 	    > build/linearity/$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	if [ $$status -ne 0 ]; then tail -n 5 build/linearity/*.log; exit 1; fi
-	$(PYTHON) benches/linearity_law.py build/linearity $(subst $(space),$(comma),$(LINEARITY_FIT)) \
-	  $(subst $(space),$(comma),$(LINEARITY_CHECK)) | tee build/linearity/law.txt
+	@$(PYTHON) benches/linearity_law.py build/linearity $(subst $(space),$(comma),$(LINEARITY_FIT)) \
+	  $(subst $(space),$(comma),$(LINEARITY_CHECK)) > build/linearity/law.txt; status=$$?; \
+	cat build/linearity/law.txt; exit $$status
 
 linearity-plot:
 	$(PYTHON) doc/plots/linearity.py build/linearity

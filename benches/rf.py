@@ -18,7 +18,7 @@ def main():
 
     results = calibration.frozen_figures(first, figures)
     results.update(rf.figures(network, *rf.noise_figure_db(folder / "noise.txt")))
-    results.update(rf.operating_points(figures))
+    results.update(calibration.device_points(figures))
 
     sim.run(sim.deck("sweep_pass.sp", folder, "sweep_pass.sp", temperature))
     sweep, worst_k, worst_delta = rf.sweep_figures(folder)

@@ -65,6 +65,18 @@ def frozen_figures(first, figures):
     return lines
 
 
+DEVICE_TERMS = ("rf{}_op", "rf{}_vce", "rf{}_vcb", "cascode{}_ic", "cascode{}_vce", "cascode{}_vcb")
+
+
+def device_points(figures):
+    """Collector current, collector-emitter and collector-base voltage of every common-emitter (rf) and
+    common-base (cascode) device of a frozen pass, and the collector-base of the output cascode device."""
+    names = [term.format(stage) for stage in STAGES for term in DEVICE_TERMS]
+    points = dict(zip(names, sim.need(figures, *names)))
+    points["output_cb_vcb"] = points["cascode3_vcb"]
+    return points
+
+
 def far_end(temperature, ends=(-40.0, 105.0)):
     """The other end of the temperature range, for a part calibrated at one end."""
     low, high = ends

@@ -34,7 +34,6 @@ def compression(folder, corner):
     results.update({f"output_cb_vcb_low_m{abs(power)}": value for power, value in zip(powers, lowest)})
     results["output_stage_ma"] = output_stage * 1e3
     results["ip1db_dbm"] = p1db
-    results["op1db_dbm"] = p1db + np.interp(p1db, powers, gains)
     results["output_cb_vcb_low_at_p1db"] = float(np.interp(p1db, powers, lowest))
     return results
 

@@ -165,18 +165,3 @@ def figures(network, noise_frequency, noise_db, band=(24e9, 40e9), stability=(1e
         "nf_32g_db": at(noise_frequency, noise_db, tone),
     }
 
-
-STAGES = (1, 2, 3)
-DEVICE_TERMS = ("rf{}_op", "rf{}_vce", "rf{}_vcb", "cascode{}_ic", "cascode{}_vce", "cascode{}_vcb")
-
-
-def operating_points(figures):
-    """Collector current, collector-emitter and collector-base voltage of every common-emitter (rf) and
-    common-base (cascode) device, and the collector-base of the output cascode device."""
-    names = [term.format(stage) for stage in STAGES for term in DEVICE_TERMS]
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ValueError(f"the rf pass printed no {', '.join(missing)}")
-    points = {name: figures[name] for name in names}
-    points["output_cb_vcb_min"] = figures["cascode3_vcb"]
-    return points

@@ -70,3 +70,26 @@ def test_far_end_of_the_temperature_range():
     assert calibration.far_end("105.0") == -40
     with pytest.raises(ValueError):
         calibration.far_end(27)
+
+
+def device_figures(output_vcb):
+    figures = {}
+    for stage in calibration.STAGES:
+        for index, term in enumerate(calibration.DEVICE_TERMS):
+            figures[term.format(stage)] = stage + index / 10
+    figures["cascode3_vcb"] = output_vcb
+    return figures
+
+
+def test_device_points_name_every_device_and_the_output_cascode():
+    points = calibration.device_points(device_figures(-0.012))
+    assert len(points) == 3 * len(calibration.DEVICE_TERMS) + 1
+    assert points["output_cb_vcb"] == -0.012
+    assert points["rf2_vce"] == pytest.approx(2.1)
+
+
+def test_device_points_with_a_device_missing_fail():
+    figures = device_figures(0.3)
+    del figures["cascode2_vce"]
+    with pytest.raises(sim.SimulationError, match="cascode2_vce"):
+        calibration.device_points(figures)

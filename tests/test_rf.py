@@ -214,25 +214,3 @@ def test_board_figures_known_answer():
     assert figures["k_board_min"] == pytest.approx(rollett(0.4, 0.2, 0.02, 4.0))
     assert figures["delta_board_max"] == pytest.approx(abs(0.08 - 0.08))
 
-
-def device_figures(output_vcb):
-    figures = {}
-    for stage in rf.STAGES:
-        for index, term in enumerate(rf.DEVICE_TERMS):
-            figures[term.format(stage)] = stage + index / 10
-    figures["cascode3_vcb"] = output_vcb
-    return figures
-
-
-def test_operating_points_name_every_device_and_the_output_cascode():
-    points = rf.operating_points(device_figures(-0.012))
-    assert len(points) == 3 * len(rf.DEVICE_TERMS) + 1
-    assert points["output_cb_vcb_min"] == -0.012
-    assert points["rf2_vce"] == pytest.approx(2.1)
-
-
-def test_operating_points_with_a_device_missing_fail():
-    figures = device_figures(0.3)
-    del figures["cascode2_vce"]
-    with pytest.raises(ValueError, match="cascode2_vce"):
-        rf.operating_points(figures)
