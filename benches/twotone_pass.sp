@@ -9,11 +9,8 @@ luaten two tones at 32 GHz, 100 MHz apart, through the circuit with its codes fr
 .include benches/frozen_circuit.spice
 .param package_scale=1
 
-* the caller sets amplitude, the incident wave of each tone; the tones at 32 and 32.1 GHz, their
-* third-order products at 31.9 and 32.2 GHz, the harmonics and every other product sit on the 100 MHz
-* grid of the 10 ns record, so each is orthogonal to the others over it
-.param tone_low=32g tone_high=32.1g
-.param settle=1.5n record=10n
+* the caller sets amplitude, the incident wave of each tone, the two tones tone_low and tone_high, and
+* the settling time and the record that follows it (luaten/linearity.py)
 .csparam settle={settle}
 .csparam stop={settle + record}
 

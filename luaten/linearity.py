@@ -7,10 +7,12 @@ PERIODS = 16
 POWERS_DBM = [-40, -32, -28, -26, -24, -22, -20, -18, -16, -14, -12, -10]
 STOP_DB = 1.5
 
-# two tones 100 MHz apart from 32 GHz, their lower and upper third-order products, and the record
-# that twotone_pass.sp writes
+# two tones 100 MHz apart from 32 GHz and their lower and upper third-order products; these, the
+# harmonics and every other product sit on the 100 MHz grid of the 10 ns record that follows the
+# settling, so each is orthogonal to the others over it
 TONES_HZ = (32.0e9, 32.1e9)
 PRODUCTS_HZ = (2 * TONES_HZ[0] - TONES_HZ[1], 2 * TONES_HZ[1] - TONES_HZ[0])
+SETTLE_S = 1.5e-9
 RECORD_S = 10e-9
 
 
@@ -41,7 +43,9 @@ def compression(folder, corner):
 def two_tone(folder, corner, power_dbm):
     """Output power of each tone and each third-order product (dBm into 50 ohm) with each tone at power_dbm,
     and the input intercept from the weaker tone and the stronger product."""
-    lines = [f".param celsius={corner['temp']}", f".param amplitude={tone.incident_volts(power_dbm):.6g}"]
+    lines = [f".param celsius={corner['temp']}", f".param amplitude={tone.incident_volts(power_dbm):.6g}",
+             f".param tone_low={TONES_HZ[0]:.6g} tone_high={TONES_HZ[1]:.6g}",
+             f".param settle={SETTLE_S:.6g} record={RECORD_S:.6g}"]
     sim.run(sim.deck("twotone_pass.sp", folder, f"twotone_m{abs(power_dbm)}.sp", lines))
     time, _, output = tone.read_columns(folder / "twotone.txt", 3)
     fundamentals = [tone.power_dbm(peak) for peak in tone.amplitudes(time, output, TONES_HZ, RECORD_S)]
