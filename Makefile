@@ -4,7 +4,7 @@ STAGES := hbt_stage1 hbt_stage2 hbt_stage3
 CELLS := $(STAGES) match_in interstage interstage2 match_out bias_ref bias_dac strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout layout-plot venv test check tt blocks startup flow linearity linearity-plot model-params records frozen-points records-plot logic-sweep clean
+.PHONY: all netlist rtl layout layout-plot coils em em-fit em-plot floorplan-plot venv test check tt blocks startup flow linearity linearity-plot model-params records frozen-points records-plot logic-sweep clean
 
 all: netlist rtl layout
 
@@ -60,6 +60,33 @@ doc/plots/hbt_core_layout.png: build/layout/hbt_core.gds doc/plots/hbt_core_layo
 	klayout -zz -r doc/plots/hbt_core_layout.py -rd gds=$< -rd png=$@
 
 PYTHON := .venv/bin/python
+
+# the drawn coils and transformers of the rf path, one gds and one record each
+COILS := build/layout/coils
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+coils: $(COILS)/drawn
+
+$(COILS)/drawn: layout/coils.py
+	@rm -rf $(COILS) && mkdir -p $(COILS)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -n sg13g2 -rd out=$(COILS) -r layout/coils.py
+	@touch $@
+
+# 3d em of every drawn structure (palace on every core, so nothing else should run beside it), then
+# the fit that writes spice/coil_em.spice; outside ci, whose geometry test ties the fit to the drawing
+em: coils venv
+	@rm -rf build/em
+	$(PYTHON) benches/em.py solve $(COILS) build/em
+	$(MAKE) em-fit
+
+em-fit: coils venv
+	$(PYTHON) benches/em.py fit $(COILS) build/em spice/coil_em.spice
+
+em-plot: venv
+	$(PYTHON) doc/plots/coils_em.py $(COILS) build/em doc/plots/coils_em.png
+
+floorplan-plot: layout coils
+	klayout -zz -r doc/plots/floorplan.py -rd core=build/layout/hbt_core.gds -rd coils=$(COILS) -rd png=doc/plots/floorplan.png
 
 venv: .venv/installed
 

@@ -154,9 +154,11 @@ def board_figures(network, band=(24e9, 40e9), span=SWEEP_SPAN):
 def figures(network, noise_frequency, noise_db, band=(24e9, 40e9), stability=(1e9, 60e9), tone=32e9):
     f = network.f
     s21_db, s11_db = network.s_db[:, 1, 0], network.s_db[:, 0, 0]
+    s21_band = in_band(f, s21_db, *band)
     return {
-        "s21_min_db": float(in_band(f, s21_db, *band).min()),
-        "s21_max_db": float(in_band(f, s21_db, *band).max()),
+        "s21_min_db": float(s21_band.min()),
+        "s21_max_db": float(s21_band.max()),
+        "s21_ripple_db": float(s21_band.max() - s21_band.min()) / 2,
         "s11_max_db": float(in_band(f, s11_db, *band).max()),
         "s22_max_db": float(in_band(f, network.s_db[:, 1, 1], *band).max()),
         "nf_max_db": float(in_band(noise_frequency, noise_db, *band).max()),

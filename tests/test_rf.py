@@ -84,6 +84,7 @@ def test_worst_gain_and_match_in_both_orders(rising):
     assert figures["s11_max_db"] == pytest.approx(20 * np.log10(ramp[band].max() / 2))
     assert figures["nf_max_db"] == pytest.approx(3 + ramp[band].max())
     assert figures["s22_max_db"] == pytest.approx(20 * np.log10(ramp[band].max() / 3))
+    assert figures["s21_ripple_db"] == pytest.approx(10 * np.log10(ramp[band].max() / ramp[band].min()))
 
 
 @pytest.mark.parametrize("rising", [True, False])

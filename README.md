@@ -92,9 +92,11 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 
 The project needs the sign-off command `signoff`, which judges every row of the specification from the benches' figures. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`, each with its reason and best figure.
 
-It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivlng`), Icarus Verilog, xschem, Magic, netgen and KLayout (layout, DRC and LVS), OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD (the search logic's layout), GNU make, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are numpy and scikit-rf (S-parameter and noise-figure reduction), matplotlib (plots) and pytest (tests), listed in `requirements.txt`.
+It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivlng`), Icarus Verilog, xschem, Magic, netgen and KLayout (layout, DRC and LVS), OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD (the search logic's layout), GNU make, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are numpy, scipy and scikit-rf (S-parameter and noise-figure reduction, the fit of the coil models), matplotlib (plots), pytest (tests), and palace-solver and gds2palace (3D EM of the drawn coils), listed in `requirements.txt`.
 
 `make logic-sweep` runs the search over 4000 cases of Gaussian comparator offset, target and temperature around the model (about 3 min) and prints the spread of the codes and of the replica error. Block testbenches that are not part of sign-off run from make at one corner, for example `make blocks CORNER=slow_hot BLOCKS="lna_ac bias_dc"`. The comparator offset runs with the kit's mismatch models: `make blocks BLOCKS=strongarm_offset CORNER=fast_cold MISMATCH=_mismatch`.
+
+`make coils` draws the coils and transformers of the RF path into `build/layout/coils`. `make em` simulates each of them in 3D EM (gds2palace and Palace on every core, about 40 minutes, outside CI) and fits `spice/coil_em.spice` to the results; `make em-fit` fits again from the EM results on disk, `make em-plot` draws `doc/plots/coils_em.png` and `make floorplan-plot` draws `doc/plots/floorplan.png`. A test draws the coils again and fails when their geometry no longer matches the digests recorded in `spice/coil_em.spice`.
 
 `make flow` takes cal_sar through the stock OpenROAD flow into `build/flow`, from scratch each time. It is not part of `make all` or `make test`, and `signoff run` runs the same script in the flow bench.
 
@@ -105,13 +107,13 @@ It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivl
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: hbt_stage (netlisted as hbt_stage1 to hbt_stage3), match_in, interstage, interstage2, match_out, bias_ref, bias_dac, strongarm |
-| `layout/` | the drawn core: a Magic script for the three stage cells and their assembly on the ground plane, and the KLayout script that writes the kit's PCells it places |
-| `spice/` | coil and transformer models, the RF level lna_rf, the analog top luaten_analog, the d_cosim wrapper of the logic |
+| `layout/` | the drawn core: a Magic script for the three stage cells and their assembly on the ground plane, and the KLayout script that writes the kit's PCells it places; the KLayout script that draws the coils and transformers of the RF path |
+| `spice/` | coil and transformer models and the models fitted to the 3D EM of the drawn ones (generated), the RF level lna_rf, the analog top luaten_analog, the d_cosim wrapper of the logic |
 | `rtl/` | the calibration search cal_sar, its self-checking testbench and its reset test |
 | `flow/` | the stock OpenROAD flow for cal_sar: its configuration, SDC, hooks and `run.sh` |
 | `model/` | the real-number SystemVerilog model of the bias chain and the RF path, its fitted parameters at tt, its check top and its records |
 | `benches/` | sign-off benches (cal, rf with its parasitic sweep and board port case, kick, p1db, hold, loop, model, logic, flow and their decks), the linearity bench and the fit of the model's linearity law (`make linearity`), the package model, the start-up passes and block testbenches |
-| `luaten/` | tone, two-tone, S-parameter, stability-sweep and noise-figure reduction, the kick decay, calibration pass handling, the compression sweep and the linearity law, the frozen circuit over code sets, the model fit and the flow report reader |
+| `luaten/` | tone, two-tone, S-parameter, stability-sweep and noise-figure reduction, the kick decay, calibration pass handling, the compression sweep and the linearity law, the frozen circuit over code sets, the model fit, the flow report reader, and the 3D EM set-up and coil model fit |
 | `tests/` | pytest tests, test cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | the datasheet, the design review, the design notes and the plots with their scripts |
