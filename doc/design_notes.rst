@@ -1251,6 +1251,163 @@ The rf bench prints S22 from 24 to 40 GHz (own stretch row s22, at most -10 dB).
 
 Even 100 ohm leaves S22 above -10 dB and costs 2.1 dB of the lowest S21. fast_cold has only 2.24 dB to the locked 15 dB, so that loss would use all of it. A flat 50 ohm across the band needs a second section in match_out, which would be retuned with the drawn coils. The stretch row is missed and gates nothing.
 
+Drawn passives in 3D EM
+-----------------------
+
+The four networks and the three emitter coils are drawn by ``layout/coils.py`` (KLayout, ``make coils``), one GDS and one record for each structure in ``build/layout/coils``. Each is drawn in the core's coordinates with its leads to the pins of hbt_core and a Metal1 plane under its leads, opened under the windings. The plane stands for the core's mesh and the networks' own ground. The script writes a port polygon for every terminal of a structure, on layers 201 and up, as a via port from the plane to the metal of the terminal. ``make em`` runs gds2palace and Palace on each structure from 1 to 60 GHz in 60 points and writes its S-parameters to ``build/em``. The fit in ``luaten/emfit.py`` turns them into the parameters of the models in ``spice/coil.spice`` and writes ``spice/coil_em.spice``, which records the geometry digest of each structure. ``tests/test_coils.py`` draws the structures again and fails when a digest no longer matches, so a changed coil needs a new ``make em``.
+
+.. figure:: plots/floorplan.png
+
+   The RF path as drawn: the core, match_in west of it, the interstages and match_out north of it and the emitter coils south of it (``doc/plots/floorplan.py``, ``make floorplan-plot``). Each structure's plane is cut back to the core's outline in the plot.
+
+Structures
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Structure
+     - Drawing
+     - Ports
+   * - match_in
+     - a tapped pair: the shunt loop on TopMetal2 (150 um by 180 um, 8 um wide) from rf_in to a stack down to the plane, and the series loop on TopMetal1 18 um inside it, leaving the tap in the opposite sense, to the block capacitor
+     - rf_in, series
+   * - interstage, interstage2
+     - stacked single-turn loops 8 um wide, the shunt winding on TopMetal2 and the series winding on TopMetal1 under it, both leaving the collector in the same sense. The collector lead rises from the c pad up the loop's west side; the cold end leaves south to the feed decoupling and the series end runs east on TopMetal1 to the block capacitor
+     - c, cold, series
+   * - match_out
+     - the kit's single-turn inductor2, 8 um wide and 115 um across, with the collector lead from the c pad
+     - c, cold
+   * - emitter1 to emitter3
+     - the emitter lead south from the e pin (TopMetal2 20 um wide, then TopMetal1 under the vcc bus) into a single-turn inductor2 8 um wide, whose far end is stacked down to the plane. Inner diameters 44 (the kit's smallest at this width), 116 and 56 um
+     - e
+
+The EM settings are the SG13G2_FEM_200um stackup shipped with gds2palace, a refined cell size of 2 um at the conductors, 10 cells a wavelength, 70 um at most elsewhere, no mesh refinement, Palace's adaptive frequency sweep and 8 MPI ranks. Palace's error estimator is switched off (``EstimatorMaxIts`` 0), because with no refinement it only costs time. The last runs of the seven structures took 108 to 581 s each, about 35 minutes for the set on 8 cores, so ``make em`` stays outside CI, and the geometry test guards the fit.
+
+Mesh
+~~~~
+
+emitter3 was run at a refined cell size of 2 um and of 1 um. At 30 GHz its inductance moved from 182.93 to 183.32 pH (0.2%) and its Q from 10.88 to 11.06 (1.6%), while the unknowns rose from 0.45 to 0.96 million and the time from 100 s to 249 s. The 2 um mesh is used.
+
+Models and fit
+~~~~~~~~~~~~~~
+
+Three models are fitted, each a lumped circuit in ``spice/coil.spice`` with a numpy twin in ``luaten/emfit.py`` that a test checks against ngspice:
+
+- em_coil: the inductance in series with its DC resistance and a skin-effect branch (a resistance in parallel with an inductance, so that the resistance rises and the inductance falls with frequency), a capacitance across the winding, and at each end a capacitance to the substrate in series with its loss.
+- em_xfmr: two such windings coupled by k, with capacitances between their ends.
+- em_tap: two windings that meet at an internal tap, reached from the port through a shared lead, with a capacitance between the far ends and an end branch at every node. The networks are this kind, because both windings of each share a terminal.
+
+The fit is a least-squares fit of the model's S-parameters to the EM over the whole grid, started from values read off the low-frequency impedance, from several splits of the skin-effect branch. Its error is the largest magnitude of S_model - S_em over every frequency and port pair. The fit is tested on S-parameters computed from a model with known values, which it gives back within 1%, and a truncated, garbled or non-passive EM file makes it fail.
+
+Results
+~~~~~~~
+
+Figures of the 3D EM at 30 GHz (``benches/em.py fit`` on the runs in ``build/em`` of the drawing committed with this section). A winding is measured between its ends with the other ports open, so its inductance includes its lead and rises towards its self-resonance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Structure
+     - Inductance
+     - Q
+     - Coupling
+     - Self-resonance
+     - Largest fit error
+   * - match_in, shunt and series
+     - 412 and 349 pH at 1 GHz
+     - 7.3 at 20 GHz
+     - -0.35 at 1 GHz
+     - 30.6 GHz
+     - 0.048
+   * - interstage, shunt and series
+     - 382 and 429 pH
+     - 12.0 and 9.1
+     - 0.64
+     - above 60 GHz
+     - 0.085
+   * - interstage2, shunt and series
+     - 415 and 468 pH
+     - 11.6 and 8.7
+     - 0.64
+     - above 60 GHz
+     - 0.112
+   * - match_out
+     - 300 pH
+     - 18.4
+     -
+     - above 60 GHz
+     - 0.041
+   * - emitter1, 2, 3 (lead, coil and return)
+     - 148, 478 and 183 pH
+     - 10.3, 10.1 and 10.9
+     -
+     - above 60 GHz, 45.5 GHz, above 60 GHz
+     - 0.008, 0.051, 0.011
+
+.. figure:: plots/coils_em.png
+
+   Inductance and Q of every winding against frequency, 3D EM and fitted model (``doc/plots/coils_em.py``, ``make em-plot``).
+
+The fitted em_tap values of the interstages are not physical (k sits at its bound of 0.95 and the shared lead takes about 136 pH), although the model meets the EM within 0.03 from 24 to 40 GHz. The fit error rises above 55 GHz, where the stacked windings, about a fifth of a wavelength long, behave as lines.
+
+RF figures on the fitted models
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off still runs the RF path on the lumped models of ``spice/coil.spice`` (Q of 12), and ``signoff/pending`` holds the RF rows on the fitted models as an open item. The attempts below ran the frozen S-parameter and noise pass of the rf bench at the six corners, with the codes and headers of rf bench runs of commit b8300d0, the extracted stage cells, and the networks, emitter coils and leads of the RF level replaced by the fitted models, in a work folder outside the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Drawing
+     - Result
+   * - 1
+     - every structure as in the tables above, match_in drawn as the kit's centre-tapped inductor3
+     - match_in resonated at 38 GHz with a coupling of 0.73 between its halves against 0.34 in the lumped design
+   * - 2
+     - match_in as stacked loops of opposite sense
+     - the input pair resonated at 29 GHz through its inter-winding capacitance
+   * - 3
+     - match_in as concentric loops (the drawing above), interstages as above
+     - lowest S21 16.3 to 17.6 dB and noise figure at most 5.5 dB, but S11 -4.6 to -5.2 dB against -7 dB and a spread of 2.38 dB against 2 dB. With the lumped match_in in its place S11 returned to -10.2 dB at tt, and the lumped match_in with its end capacitances doubled or tripled gave -9.2 and -7.5 dB, so the input pair's capacitance is what fails
+   * - 4
+     - the same loops larger and 6 um wide, and interstages shrunk to put their shunt branches into the 35 to 41 GHz window
+     - the input pair resonated at 25.5 GHz (S11 -5.8 dB), and the smaller interstages cost 4 dB at 24 GHz (lowest S21 12.0 to 13.1 dB)
+   * - 5
+     - match_in as two separate two-turn inductor2 coils
+     - S11 -3.3 to -4.3 dB and a noise figure up to 7.96 dB
+
+A search over the block capacitors, tank loads, emitter rppd and feedback resistors (50 passes of a simplex from attempt 3) did not move S11 above -4.5 dB. Lumped trials with the end capacitances doubled showed that the input needs a coupling near 0.2 to 0.25 or smaller windings to hold S11 under -8.5 dB, at a cost in noise figure at slow_hot. With the EM-based branch definition (the shunt winding with its cold end grounded, the series end open and 24 fF at the collector; the series winding with the collector grounded, in series with the block and 79 fF) the interstages of attempt 3 put their series branches at 25.1 and 24.2 GHz and their shunt branches at 34.0 and 32.3 GHz, under the 35 to 41 GHz window.
+
+Not done
+~~~~~~~~
+
+- The RF rows on the fitted models, a retune that meets them and a flatter band (the stretch row s21_ripple_db is printed on the lumped models).
+- The 3D EM of the core's ground plane and straps against the estimates in ``spice/lna_rf.spice``.
+- The drawn emitter lead and coil of stage 1 give 148 pH from the e pin to the plane against the 119 pH of the estimated lead, return and coil, and DC resistances of 0.85 to 1.14 ohm against 0.51 to 1.0 ohm, which the replica emitter rsil would have to follow.
+
+Failures and fixes with the drawn passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Port through another metal
+   The first interstage and inductor3 runs stopped in Palace with an MFEM abort in its face table. Their series ports ran from Metal1 to TopMetal2 through TopMetal1 metal. Each port now joins the plane to the metal of its own terminal, with nothing between.
+
+Emitter stub on the lead's stack
+   The first emitter1 drawing placed the coil's far-end stub across the stack of the lead, a short, and gmsh left 26 volumes without elements. The coil now sits 20 um west of the lead, its far end stacked down away from it.
+
+Error estimate costing half the run
+   match_out took 534 s, 276 s of them in Palace's error estimate, which serves only mesh refinement. It is switched off, and the same structure solves in about 6 minutes.
+
+Coil diameter under the kit's minimum
+   emitter1 drawn with inner diameters of 16 and 30 um gave the same coil, because the inductor2 PCell raises the diameter to its minimum for the width. The script now asks for 44 um, the value it draws.
+
+Port wider than its lead
+   A series port 6 um tall on a TopMetal1 lead 5 um wide left the winding open, and the EM showed a capacitance. Each port is now 2 um narrower than its lead.
+
+Negative lead inductance in the fit
+   The first em_tap fit of match_in gave a lead of -4.9 fH, because the start took a share of a negative mutual inductance. The start now takes its share of the magnitude, and a known-answer test with a coupling of -0.35 was added.
+
 Search logic verification
 -------------------------
 
