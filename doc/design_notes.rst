@@ -1370,7 +1370,7 @@ The sign-off still runs the RF path on the lumped models of ``spice/coil.spice``
      - the input pair resonated at 29 GHz through its inter-winding capacitance
    * - 3
      - match_in as concentric loops (the drawing above), interstages as above
-     - lowest S21 16.6 to 17.6 dB and noise figure at most 5.54 dB, but S11 -4.6 to -5.2 dB against -7 dB and a spread of 2.38 dB against 2 dB. With the lumped match_in in its place S11 returned to -10.2 dB at tt, and the lumped match_in with its end capacitances doubled or tripled gave -9.2 and -7.5 dB, so the input pair's capacitance is what fails
+     - lowest S21 16.6 to 17.6 dB and noise figure at most 5.54 dB, but S11 -4.6 to -5.2 dB against -7 dB and a spread of 2.38 dB against 2 dB. With the lumped match_in in its place S11 returned to -10.2 dB at tt, and the lumped match_in with its end capacitances doubled or tripled gave -9.2 and -7.5 dB (with the interstages of attempt 4), so the input pair's capacitance is what fails
    * - 4
      - the same loops larger and 6 um wide, and interstages shrunk to put their shunt branches into the 35 to 41 GHz window
      - the input pair resonated at 25.5 GHz (S11 -5.8 dB), and the smaller interstages cost 4 dB at 24 GHz (lowest S21 12.0 to 13.1 dB)
