@@ -1,7 +1,6 @@
 # run as: klayout -zz -n sg13g2 -rd out=FOLDER -r coils.py (KLAYOUT_PATH on the kit's klayout folder)
 import hashlib
 import json
-import math
 import os
 
 import pya

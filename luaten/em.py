@@ -7,8 +7,6 @@ import sys
 import numpy as np
 import skrf
 
-PRE = True
-MERGE = 1.2
 START = 1e9
 STOP = 60e9
 POINTS = 60
@@ -35,13 +33,14 @@ def prepare(gds, folder, mesh=MESH, ranks=8):
             from_layername=port["from"], to_layername=port["to"], direction="z"))
     layers = metals.getlayernumbers()
     layers.extend(ports.portlayers)
+    # via cuts closer than 1.2 um merge into one block whose conductivity counts the cuts
     polygons = gds_reader.read_gds(str(gds), layers, purposelist=[0], metals_list=metals,
-                                   preprocess=PRE, merge_polygon_size=MERGE)
+                                   preprocess=True, merge_polygon_size=1.2)
 
     # gmsh opens a window unless no_gui is set, and there is no display here
     settings = {
         "unit": 1e-6, "margin": 50, "fstart": START, "fstop": STOP, "fstep": (STOP - START) / (POINTS - 1),
-        "adaptive_mesh_iterations": 0, "z_thickness_factor": 0.33, "no_gui": True,
+        "adaptive_mesh_iterations": 0, "no_gui": True,
         "simulation_ports": ports, "materials_list": materials, "dielectrics_list": dielectrics,
         "metals_list": metals, "layernumbers": layers, "allpolygons": polygons,
         "sim_path": str(folder), "model_basename": record["name"], "MPI_RANKS": ranks,
@@ -80,8 +79,8 @@ def touchstone(csv, count, out):
     s = np.zeros((len(frequency), count, count), complex)
     for i in range(count):
         for j in range(count):
-            magnitude = names.index(next(n for n in names if re.match(rf"\|S\[{i + 1}\]\[{j + 1}\]\|", n)))
-            angle = names.index(next(n for n in names if re.match(rf"arg\(S\[{i + 1}\]\[{j + 1}\]\)", n)))
+            magnitude = next(k for k, n in enumerate(names) if re.match(rf"\|S\[{i + 1}\]\[{j + 1}\]\|", n))
+            angle = next(k for k, n in enumerate(names) if re.match(rf"arg\(S\[{i + 1}\]\[{j + 1}\]\)", n))
             s[:, i, j] = 10 ** (table[:, magnitude] / 20) * np.exp(1j * np.radians(table[:, angle]))
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=50)
     network.write_touchstone(str(out.with_suffix("")), form="ri")

@@ -20,7 +20,7 @@ def main(coils, emdir, png):
     figure, (inductance, quality) = plt.subplots(1, 2, figsize=(10, 4), sharex=True)
     for row in table:
         record = em.structure(coils / f"{row['name']}.gds")
-        pins = {pin: value for pin, value in row["pins"].items()}
+        pins = row["pins"]
         drawn = emfit.read_em(emdir / f"{row['name']}.s{len(record['ports'])}p", len(record["ports"]),
                               em.START, em.STOP, em.POINTS)
         model = emfit.model_network(row["kind"], row["params"], pins, drawn.f)
