@@ -96,7 +96,7 @@ It also needs ngspice 45 with XSPICE d_cosim and the Icarus Verilog bridge (`ivl
 
 `make logic-sweep` runs the search over 4000 cases of Gaussian comparator offset, target and temperature around the model (about 3 min) and prints the spread of the codes and of the replica error. Block testbenches that are not part of sign-off run from make at one corner, for example `make blocks CORNER=slow_hot BLOCKS="lna_ac bias_dc"`. The comparator offset runs with the kit's mismatch models: `make blocks BLOCKS=strongarm_offset CORNER=fast_cold MISMATCH=_mismatch`.
 
-`make coils` draws the coils and transformers of the RF path into `build/layout/coils`. `make em` simulates each of them in 3D EM (gds2palace and Palace on every core, about 40 minutes, outside CI) and fits `spice/coil_em.spice` to the results; `make em-fit` fits again from the EM results on disk, `make em-plot` draws `doc/plots/coils_em.png` and `make floorplan-plot` draws `doc/plots/floorplan.png`. A test draws the coils again and fails when their geometry no longer matches the digests recorded in `spice/coil_em.spice`.
+`make coils` draws the coils and transformers of the RF path into `build/layout/coils`. `make em` simulates each of them in 3D EM (gds2palace and Palace on every core, about 35 minutes for the last set, outside CI) and fits `spice/coil_em.spice` to the results; `make em-fit` fits again from the EM results on disk, `make em-plot` draws `doc/plots/coils_em.png` and `make floorplan-plot` draws `doc/plots/floorplan.png`. A test draws the coils again and fails when their geometry no longer matches the digests recorded in `spice/coil_em.spice`.
 
 `make flow` takes cal_sar through the stock OpenROAD flow into `build/flow`, from scratch each time. It is not part of `make all` or `make test`, and `signoff run` runs the same script in the flow bench.
 
