@@ -44,7 +44,7 @@ def main(coils, emdir, png):
     inductance.legend(fontsize=7, ncol=2)
     quality.set_title("solid: 3D EM, dotted: fitted model", fontsize=9)
     figure.tight_layout()
-    figure.savefig(png, dpi=110)
+    figure.savefig(png, dpi=80)
 
 
 if __name__ == "__main__":
