@@ -776,6 +776,9 @@ Solid ground plate
 Two Via1 grids at a junction
    Magic cuts a stage's Via1 and the assembly's on grids of their own, and where both fell on one mesh junction the two sets of cuts conflicted in the written GDS. The assembly now puts no Via1 on a junction near a stage's own ground Via1.
 
+vb strap beside the follower's emitter strap
+   The Metal2 strap of vb ended 0.235 um below the emitter strap of the vb follower, both 1.85 um wide, where M2.e asks 0.24 um beside a line wider than 0.39 um over a run of more than 1 um. The kit's KLayout deck, which sign-off runs, reports no M2.e there: it checks Metal2 against the wide part of Metal2 with ``sep``, which gave no pair on this layout, while a plain projected space check of Metal2 at 0.24 um gives this one pair in each stage cell. The strap and its Via1 row now end at 16.96 um, 0.255 um from the emitter strap, with the three cuts on the follower's 0.24 um base strip as before.
+
 Level-shift well too close
    The wells of the level shift (on the base line) and of the follower (on rcb) were less than 3.2 um apart on their buried layers (NBL.c). The level-shift PMOS moved up 1 um.
 

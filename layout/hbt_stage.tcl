@@ -554,8 +554,10 @@ proc stage {n} {
 
     # vb: replica cascode collector to the follower base, down to the bypass caps
     rect via1 23.4 10.04 24.6 10.24
-    rect metal2 23.075 10.02 24.925 16.98
-    rect via1 23.4 16.75 24.6 16.97
+    # The strap ends 0.255 um below the follower's emitter strap, where M2.e asks 0.24 um beside
+    # a wide line, so the Via1 row onto the follower's 0.24 um base strip is one 0.19 um cut high.
+    rect metal2 23.075 10.02 24.925 16.96
+    rect via1 23.4 16.74 24.6 16.96
     stack 23.075 12 27.5 13.5 2 4
     rect metal4 25.5 -22 27.5 13.5
     stack 24.5 -22 28.5 -18 4 6
