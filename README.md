@@ -143,4 +143,4 @@ The calibration bench runs in two passes. The first is the whole circuit on tran
 
 ## Run time
 
-In the whole sign-off run on commit dda10b8, the rf bench took 2 min 28 s to 4 min 46 s a corner beside other passes on 8 cores, the kick bench 4 min 18 s to 5 min 24 s and the p1db bench 8 min 51 s at tt, read from the times of their run folders' files. The circuit and its simulations are those of the run on commit 98c105e, where the rf bench took about 1 min 50 s at tt and the kick bench 2 min 26 s. The same work took 184 CPU minutes here against 120 there, so the machine ran it slower. What slowed it was not found. In that `.ci/run` the spec check of `signoff/luaten.toml` took 19 min 49 s and its four faults 13 min 2 s. The whole of `.ci/run` in a fresh clone with an empty HOME, from the Python package install to the printed open items, took 33 min 57 s on 8 cores and 184 CPU minutes (182 user, 2 system). That is over the 30 minutes that CI aims at, against 21 min 55 s for the run on commit 98c105e. The last `.ci/run`, in a fresh clone of commit d2ae7dc, came after the figure of the own row output_cb_vcb was renamed and its reader moved. It ended the same way, SIGNOFF OPEN on that row alone and SIGNOFF PASS for the core. The lowest and highest figure of each of the 18 rows compared (those of the table above among them) were the same. It took 30 min 5 s and 163 CPU minutes (161 user, 2 system).
+In the whole sign-off run on commit dda10b8, the rf bench took 2 min 28 s to 4 min 46 s a corner beside other passes on 8 cores, the kick bench 4 min 18 s to 5 min 24 s and the p1db bench 8 min 51 s at tt, read from the times of their run folders' files. The circuit and its simulations are those of the run on commit 98c105e, where the rf bench took about 1 min 50 s at tt and the kick bench 2 min 26 s. The same work took 184 CPU minutes here against 120 there, so the machine ran it slower. What slowed it was not found. In that `.ci/run` the spec check of `signoff/luaten.toml` took 19 min 49 s and its four faults 13 min 2 s. The whole of `.ci/run` in a fresh clone with an empty HOME, from the Python package install to the printed open items, took 33 min 57 s on 8 cores and 184 CPU minutes (182 user, 2 system). That is over the 30 minutes that CI aims at, against 21 min 55 s for the run on commit 98c105e. A `.ci/run` in a fresh clone of commit d2ae7dc came after the figure of the own row output_cb_vcb was renamed and its reader moved. It ended the same way, SIGNOFF OPEN on that row alone and SIGNOFF PASS for the core. The lowest and highest figure of each of the 18 rows compared (those of the table above among them) were the same. It took 30 min 5 s and 163 CPU minutes (161 user, 2 system). The last `.ci/run`, in a fresh clone of commit 8746542 with an empty HOME, ran on the drawing whose vb strap ends 20 nm lower in each stage cell. It ended the same way, SIGNOFF OPEN on output_cb_vcb alone and SIGNOFF PASS for the core, with 124 tests passed. Every worst figure of the table above came out the same to the digits printed, except the lowest kick decay, 228 (228.46, fast_cold) against 229. It took 38 min 9 s and 200 CPU minutes (198 user, 2 system), over the 180 CPU minutes that the project allows, where the same checks in a fresh clone of commit df82e8f took 31 min 33 s and 157 CPU minutes. What made this run slower was not found. On 2 cores it would need at least 100 minutes.
